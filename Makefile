@@ -1,0 +1,32 @@
+PYTHON ?= python3
+KLAYOUT ?= klayout
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+CELLS := npn_pair res_array_rppd res_array_rsil guard_ring
+CELL_GDS := $(CELLS:%=build/cells/%.gds)
+LAYOUT_SOURCES := $(filter-out %/current_density.py %/rules.py,$(wildcard kimtrimbias/layout/*.py))
+
+.PHONY: all install cells checks signoff test clean
+
+all: install cells checks signoff
+
+install:
+	$(PYTHON) -m pip install -q -e .
+
+cells: $(CELL_GDS)
+
+build/cells/%.gds: $(LAYOUT_SOURCES)
+	$(KLAYOUT) -zz -r kimtrimbias/layout/build.py -rd out=build/cells -rd cells=$*
+
+checks: cells
+	$(PYTHON) -m kimtrimbias.layout.current_density $(CELLS:%=build/cells/%)
+	$(PYTHON) -m kimtrimbias.layout.rules $(CELL_GDS)
+
+signoff: cells
+	signoff run signoff/tia.toml
+
+test: cells
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

@@ -1,0 +1,146 @@
+=============
+Design review
+=============
+
+Before any design work, the architecture plan was read by three readers who had only the requirements and the plan.
+Each tried to break it by working concrete failing cases through it, one looking at normal operation, one at limits
+and mode changes and one at budgets. Where a number was needed they reran the exploratory half circuit, so the figures
+in rows R1 to R9 belong to that circuit and not to a sized core. The plan was changed for each of those findings, as
+recorded in the design review of the plan. Rows S1 and S2 come from a second reading of the plan with nothing
+simulated. Both hold for the plan as written, and their fixes are not yet in the architecture plan. Each row keeps the
+failing case, its severity, the fix or the reason for none, and the test or run that covers it. Step 1 builds only the
+primitive cells and the current-density and layout checks, so every covering test below belongs to a later step and is
+not built yet, except the CI time of R9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 31 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The exploratory script loads each output with 20 fF, while the specification has 25 fF. At 25 fF slow_cold
+       reaches 29.1 GHz and passive_slow_hot 29.9 GHz. With 5 fF of wiring on the input and output nodes, four of five
+       corners drop to 27.1 to 29.7 GHz. At tt the response rises 4.9 dB to 65.7 dBOhm at 21 GHz, so the quoted
+       bandwidth is the edge of a resonance.
+     - high
+     - The hand analysis re-sizes the core for 25 fF plus a wiring allowance with at most 2 dB of peaking, and a
+       binding peaking row (2 dB above the 1 GHz value) was added to the specification. If slow_cold still misses
+       30 GHz, an emitter follower isolates the load and enters the power and VCE budgets.
+     - Bandwidth and peaking per corner in the hand-analysis report and the schematic benches at every corner (step 2,
+       hand analysis and trim study). The ``bw`` and ``peaking`` rows on the extracted block (step 5, calibration).
+       Not built yet.
+   * - R2
+     - With Q2's emitter grounded, the loop holds the output at 2VBE and the half current is (VCC - 2VBE)/RC, which no
+       mirror leg sets. The exploratory trim table fed Q2's emitter from an ideal sink that sits at -0.39 V for 6 mA at
+       tt and at -0.73 V at slow_cold and 2.375 V. A 200 um sg13_hv_nmos sink loses 16 % of its current at 0.3 V of
+       compliance, so above about 2.5 mA the current no longer follows the code and the DAC step falls to zero.
+     - high
+     - That table is no longer treated as a design. The trim study chooses the mechanism with real HV devices at both
+       supply ends, -40 C and code 31, and states the stack budget (VCC - I RC - VBE1 - VBE2 against the saturation
+       voltage of the device). The candidates are injection at the cascode emitter, a split of the Q2 collector current
+       and a T feedback network.
+     - The trim study (step 2, hand analysis and trim study). The ``dac_monotonic`` rows at every corner (step 4, bias
+       and whole block). Not built yet.
+   * - R3
+     - A realistic 10 pF bypass on the sink node takes 6,700 um2 of MIM, more than the area goal. With it the tt half
+       gives 51.54 and 51.53 dBOhm at DC for 2.5 and 4 mA, but 60.40 and 60.62 dBOhm at 1 GHz. The replica's DC level
+       moves by 0.01 dB over the code range, the comparator never flips and the search runs to an end. The brute force
+       agrees, both calibration rows pass and ``zt_trim`` fails.
+     - high
+     - The trim path must be DC coupled. The trim study adds a figure of the replica's DC transimpedance against the
+       core's 1 GHz transimpedance at codes 0, 16 and 31 at every corner, which must agree within 0.1 dB.
+     - The replica-tracking study on the schematic (step 2, hand analysis and trim study), repeated on the extracted
+       block (step 4, bias and whole block). Not built yet.
+   * - R4
+     - A single replica half compared with a fixed level sees 2VBE + Itest Zt. 2VBE runs from 1.60 V
+       (passive_slow_hot) to 1.87 V (passive_fast_cold), while 100 uA of test current into a full-size half moves the
+       output by about 55 mV, which makes the +/-0.5 dB window about +/-3 mV wide. The decision follows VBE and RC, the
+       search converges, the brute force agrees and only ``zt_trim`` fails.
+     - high
+     - The replica is made pseudo-differential. Two matched scaled halves carry the trimmed current, the test current
+       flows into one and out of the other, and the comparator compares their output difference with the threshold.
+     - The replica-tracking study (step 2, hand analysis and trim study, and step 4, bias and whole block). The
+       ``cal_code_match`` and ``zt_trim`` rows (step 5, calibration). Not built yet.
+   * - R5
+     - A PTAT test current into an rppd resistor, compared with a flat comparator level, aims at a target that scales
+       as 1/T, about 62.1 dBOhm at slow_cold and 58.5 dBOhm at fast_hot. Every on-chip reference element carries its
+       own corner (rppd +/-10 %, which also tracks RF so the trim never moves, rsil +/-14 %, rhigh +/-25 %, MIM
+       +/-10 %), and each choice leaves the window at the res corners.
+     - high
+     - The block gets calibration pins ICAL (test current) and VCAL (comparator threshold), driven by the tester. The
+       benches drive them from ideal sources, as they do the photodiode, and the datasheet states the accuracy a tester
+       must give them.
+     - The ``trimmed`` bench at the res bcs and wcs corners (passive_slow_hot, passive_fast_cold, slow_cold and
+       fast_hot) in step 5, calibration. Not built yet.
+   * - R6
+     - The power row also runs every corner at 2.625 V. There each self-biased half draws 5.42 mA at fast_hot, 28.5 mW
+       for both, and with the 3 mW bias target 31.5 mW is spent before any trim. That leaves 0.67 mA per half, worth
+       about 0.05 dB, while fast_hot sits 0.82 dB below tt and must trim upwards. The exploratory top point (6 mA plus
+       1 mA in Q1 per half) takes 36.8 mW.
+     - high
+     - The trim study budgets power at 85 C, 2.625 V and code 31 and sets the DAC full scale from that budget. The
+       alternatives are a trim that keeps the supply current nearly constant over code, or a core current made
+       independent of VCC.
+     - The trim study (step 2, hand analysis and trim study). The ``power`` row at both supply ends (step 5,
+       calibration). Not built yet.
+   * - R7
+     - VCE1 reaches 1.81 V at fast_hot and passive_slow_hot at 2.625 V, not the 1.71 V of the plan, so a collector
+       drop sized from 1.71 V leaves Q1 near 1.56 V. At 2.375 V slow_cold gives 28.0 GHz, and no row measured the
+       bandwidth there because slow_cold was defined at 2.625 V.
+     - medium
+     - Q1's collector drops about 0.4 V through a bypassed resistor near 400 Ohm, sized at Q1's smallest current at
+       85 C. slow_cold was moved to 2.375 V, so the bandwidth, noise and transimpedance rows see the starved core. The
+       power and VCE rows still add both supply ends at every corner, and the crossing runs outside CI take slow_cold
+       and fast_hot at both supply ends.
+     - The ``vce`` row and the ``bw`` row at slow_cold (step 5, calibration). The crossing study (step 6, views and
+       crossings). Not built yet.
+   * - R8
+     - At slow_cold with a target out of range, every decision goes the same way, the code ends at 0 and done is
+       asserted. A comparator stuck low (no test current, or a reference that has not started) ends at 31. Both
+       calibration rows pass when the brute force also returns the rail. Near the threshold, the transient decision
+       after one clock period can differ from the DC brute force by one code.
+     - medium
+     - When the search rails, the logic flags a range error and withholds done. In that case the brute force returns
+       the end code with the range error, and it exits non-zero on any other failure. The clock period is at least 8
+       replica time constants at the slowest corner.
+     - The Icarus tests with CMP stuck at 0 and at 1, a planted case in the logic tests and the ``cal_converged`` row
+       (step 5, calibration). Not built yet.
+   * - R9
+     - A co-simulation in every trimmed bench would have needed about 70 of them. At 30 s each that is 35 CPU-minutes,
+       and DRC on 2 cores takes about 12 minutes rather than 6, so about 49 minutes are spent before any slow corner.
+     - medium
+     - One bench (``trimmed``) co-simulates once per corner and measures every trimmed figure at the code it settles
+       on. The DAC sweep and the 40-sample offset use DC operating points. One co-simulation at slow_cold on the
+       extracted block is timed before the trimmed rows are written.
+     - The CI time is printed by ``.ci/run`` on every run and must stay under 60 minutes on a 2-core machine. The
+       co-simulation timing is step 5, calibration, and is not built yet.
+   * - S1
+     - Replica and comparator offset is trimmed into the gain. With VCAL = 100 mV the +/-0.5 dB window is about
+       +/-6 mV, and the stretch offset row allows 10 mV of output offset. With 10 mV of offset in the replica halves
+       and the comparator, the loop stops when the real signal is 90 or 110 mV, and the core is trimmed about 0.8 to
+       0.9 dB off target. The brute-force sweep uses the same criterion, so the codes agree. ``trimmed`` runs without
+       mismatch and ``offset`` reports only the output offset, so every row passes while typical dies miss the
+       +/-0.5 dB window.
+     - high
+     - Cancel the offset, either by measuring with ICAL in both polarities and taking the difference or by auto-zeroing
+       at ICAL = 0. Add a project row that checks the trimmed transimpedance within +/-0.5 dB on the mismatch samples
+       at the brute-force code.
+     - Step 5, calibration. Not built yet. The rule is written into the pending rows ``missing:rtl:calibration`` and
+       ``missing:bench:offset``, which stay until it is met.
+   * - S2
+     - The current-density check sees no current in DAC legs that are switched off. Strap currents taken from one DC
+       operating point at the worst corner with some trim code (12, with three of seven thermometer segments on) show
+       0 A in the off legs and well under half of full current in the mirrored legs, while a die that needs code 31
+       runs them at full current. No single corner is worst for every strap, because the RE current peaks cold where
+       VBE is high and the RC current peaks hot at 2.625 V.
+     - medium
+     - Each strap is checked with its largest current magnitude over all corners, both supply ends, the codes that
+       switch every leg on and off (0, 31 and each thermometer and binary step) and both CAL_EN states. The primitives
+       of step 1 state the design currents of their straps as parameters, so the case does not arise there.
+     - Block strap currents from the extracted core and ``tia_bias`` (step 3, core layout, and step 4, bias and whole
+       block). Not built yet. The rule is written into the pending row ``missing:cell:tia_bias``, and the core's straps
+       follow it in step 3.

@@ -1,0 +1,55 @@
+import klayout.db as db
+
+from .draw import cut_array, label, rect
+from .kit import box, layer
+
+RING_WIDTH = 0.5       # Activ and Metal1 width of the ring
+PSD_ENCLOSURE = 0.1    # pSD beyond Activ on both edges
+CORNER_KEEPOUT = 0.05  # keeps side contacts apart from corner contacts
+
+
+def draw_ring(cell, x1, y1, x2, y2, width=RING_WIDTH, port="VSS"):
+    """Closed ptap ring whose inner edge is the box; returns the outer box of its Activ."""
+    layout = cell.layout()
+    outer = (x1 - width, y1 - width, x2 + width, y2 + width)
+
+    # ACTIV, METAL1 AND PSD
+    ring = db.Region(box(*outer)) - db.Region(box(x1, y1, x2, y2))
+    cell.shapes(layer(layout, "Activ")).insert(ring)
+    cell.shapes(layer(layout, "Metal1")).insert(ring)
+    grown = (db.Region(box(*outer)).sized(int(PSD_ENCLOSURE * 1000))
+             - db.Region(box(x1, y1, x2, y2)).sized(-int(PSD_ENCLOSURE * 1000)))
+    cell.shapes(layer(layout, "pSD")).insert(grown)
+
+    # CONTACTS
+    ox1, oy1, ox2, oy2 = outer
+    cut_array(cell, "Cont", ox1, oy1, ox2, y1)
+    cut_array(cell, "Cont", ox1, y2, ox2, oy2)
+    cut_array(cell, "Cont", ox1, y1 + CORNER_KEEPOUT, x1, y2 - CORNER_KEEPOUT)
+    cut_array(cell, "Cont", x2, y1 + CORNER_KEEPOUT, ox2, y2 - CORNER_KEEPOUT)
+
+    # TIE LABEL
+    if port:
+        label(cell, "Metal1", port, ox1, y2, ox2, oy2)
+    return outer
+
+
+def tie_straps(outer, inner, tie_ma):
+    """Straps of the label side, which carries the whole substrate current of the ring."""
+    ox1, oy1, ox2, oy2 = outer
+    x1, y1, x2, y2 = inner
+    middle = (ox1 + ox2) / 2
+    return [
+        {"name": "ring_metal1", "kind": "metal", "layer": "Metal1",
+         "cut": [[middle, y2 - 0.1], [middle, oy2 + 0.1]], "current_ma": tie_ma},
+        {"name": "ring_contacts", "kind": "via", "layer": "Cont",
+         "box": [ox1, y2, ox2, oy2], "current_ma": tie_ma},
+    ]
+
+
+def build(layout, name="guard_ring", region=(20.0, 20.0), tie_ma=0.2):
+    cell = layout.create_cell(name)
+    width, height = region
+    outer = draw_ring(cell, 0.0, 0.0, width, height)
+    netlist = [f".subckt {name} VSS", f".ends {name}"]
+    return cell, netlist, tie_straps(outer, (0.0, 0.0, width, height), tie_ma)

@@ -1,0 +1,409 @@
+import argparse
+import os
+import sys
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from .kit import LABEL_PURPOSE, LAYERS, PIN_PURPOSE
+
+ROW_TOLERANCE = 0.05  # um, spread of device centres in y within one row
+RING_FILL = 0.5       # a contacted tap shape filling less of its box is taken as an open ring
+RING_CORNERS = 8      # and has at least this many corners (a U or C shape)
+VSS = "VSS"
+
+NET_STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
+             "Metal5", "TopVia1", "TopMetal1"]
+TERMINAL_METAL = {"C": "Metal1", "B": "Metal1", "E": "Metal2"}  # npn13G2 text labels
+
+# FINDING CODES
+CODES = {
+    "input": "GDS missing, unreadable or without exactly one top cell",
+    "ring_missing": "no closed guard ring in the cell, or a device outside every closed ring",
+    "ring_open": "contacted Activ and pSD ring with a gap",
+    "ring_vss": "guard ring Metal1 not on the net of the VSS label",
+    "vss_label": "no VSS label in the top cell, or a VSS label off Metal1",
+    "dummy": "row of matched devices without a shorted dummy at one end",
+    "device": "device that cannot be read (terminal label or head metal missing)",
+}
+
+
+@dataclass(frozen=True)
+class Finding:
+    cell: str
+    code: str
+    message: str
+
+    def __str__(self):
+        return f"{self.cell}: {self.message}"
+
+
+@dataclass
+class Device:
+    kind: str
+    size: tuple
+    label: str           # size as printed
+    anchor: db.Box       # TRANS or PolyRes, gives the centre
+    extent: db.Box       # must lie in a ring hole
+    nets: list           # one per terminal, None where it has no metal
+
+    @property
+    def dummy(self):
+        return None not in self.nets and len(set(self.nets)) == 1
+
+
+@dataclass
+class Result:
+    cell: str
+    findings: list = field(default_factory=list)
+    rings: int = 0
+    devices: int = 0
+    rows: int = 0
+
+
+class Geometry:
+    """Flattened, merged layers of one top cell and the metal nets on them."""
+
+    def __init__(self, layout, top):
+        self.dbu = layout.dbu
+        metal1 = LAYERS["Metal1"][0]
+        self.top_labels = labels(layout, top, [(metal1, LABEL_PURPOSE), (metal1, PIN_PURPOSE)], top_only=True)
+        self.layout = layout.dup()
+        self.top = self.layout.cell(top.name)
+        self.top.flatten(True)
+        self.regions = {}
+        self._nets()
+
+    def region(self, name):
+        if name not in self.regions:
+            number, datatype = LAYERS[name]
+            index = self.layout.layer(number, datatype)
+            self.regions[name] = db.Region(self.top.begin_shapes_rec(index)).merged()
+        return self.regions[name]
+
+    def texts(self, name):
+        return labels(self.layout, self.top, [LAYERS[name]])
+
+    def _nets(self):
+        self.netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
+        self.net_layers = {}
+        for name in NET_STACK:
+            number, datatype = LAYERS[name]
+            self.net_layers[name] = self.netlist.make_layer(self.layout.layer(number, datatype), name)
+            self.netlist.connect(self.net_layers[name])
+        for lower, cut, upper in zip(NET_STACK[0::2], NET_STACK[1::2], NET_STACK[2::2]):
+            self.netlist.connect(self.net_layers[lower], self.net_layers[cut])
+            self.netlist.connect(self.net_layers[cut], self.net_layers[upper])
+        self.netlist.extract_netlist()
+
+    def net_of_polygon(self, metal, polygon):
+        net = self.netlist.probe_net(self.net_layers[metal], interior_point(polygon, self.dbu))
+        return None if net is None else net.cluster_id
+
+    def net_at(self, metal, point):
+        """Net of the metal shape that contains or touches the point, None if there is none."""
+        probe = db.Region(db.Box(point, point).enlarged(1, 1))
+        for polygon in self.region(metal).interacting(probe).each():
+            return self.net_of_polygon(metal, polygon)
+        return None
+
+    def um(self, value):
+        return value * self.dbu
+
+    def where(self, point):
+        return f"({self.um(point.x):.3f}, {self.um(point.y):.3f})"
+
+    def span(self, box):
+        return (f"({self.um(box.left):.3f}, {self.um(box.bottom):.3f})"
+                f"..({self.um(box.right):.3f}, {self.um(box.top):.3f})")
+
+
+def labels(layout, top, layers, top_only=False):
+    """Text strings and positions on the layers, from the top cell alone or through the hierarchy."""
+    found = []
+    for number, datatype in layers:
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            continue
+        if top_only:
+            found += [(shape.text_string, db.Point(shape.text.x, shape.text.y))
+                      for shape in top.shapes(index).each(db.Shapes.STexts)]
+            continue
+        shapes = top.begin_shapes_rec(index)
+        while not shapes.at_end():
+            shape = shapes.shape()
+            if shape.is_text():
+                text = shape.text.transformed(shapes.trans())
+                found.append((text.string, db.Point(text.x, text.y)))
+            shapes.next()
+    return found
+
+
+def interior_point(polygon, dbu):
+    """A point strictly inside the polygon, in um."""
+    for piece in polygon.decompose_trapezoids():
+        points = list(piece.each_point())
+        if piece.area() > 0:
+            x = sum(point.x for point in points) / len(points)
+            y = sum(point.y for point in points) / len(points)
+            return db.DPoint(x * dbu, y * dbu)
+    raise ValueError(f"polygon {polygon} has no area")
+
+
+def centre(box, dbu):
+    return (box.left + box.right) * dbu / 2, (box.bottom + box.top) * dbu / 2
+
+
+# DEVICES
+
+def npn_devices(geometry, findings, cell):
+    devices = []
+    windows = geometry.region("EmWind")
+    labels = [(text, point) for text, point in geometry.texts("TEXT") if text in TERMINAL_METAL]
+    for polygon in geometry.region("TRANS").each():
+        body = db.Region(polygon)
+        anchor = polygon.bbox()
+        x, y = centre(anchor, geometry.dbu)
+        inside = list(windows.inside(body).each())
+        emitters = tuple(sorted({(w.bbox().width(), w.bbox().height()) for w in inside}))
+        nets = []
+        for terminal, metal in TERMINAL_METAL.items():
+            points = [point for text, point in labels if text == terminal and polygon.inside(point)]
+            if not points:
+                findings.append(Finding(cell, "device", f"npn13G2 at ({x:.3f}, {y:.3f}) has no '{terminal}' label"))
+                nets.append(None)
+                continue
+            net = geometry.net_at(metal, points[0])
+            if net is None:
+                findings.append(Finding(cell, "device", f"npn13G2 at ({x:.3f}, {y:.3f}): '{terminal}' label at "
+                                        f"{geometry.where(points[0])} is on no {metal}"))
+            nets.append(net)
+        devices.append(Device("npn13G2", (len(inside), emitters), f"Nx={len(inside)}", anchor, anchor, nets))
+    return devices
+
+
+def resistor_devices(geometry, findings, cell):
+    devices = []
+    heads = geometry.region("GatPoly") - geometry.region("PolyRes")
+    metal = geometry.region("Metal1")
+    for polygon in geometry.region("PolyRes").each():
+        body = db.Region(polygon)
+        anchor = polygon.bbox()
+        x, y = centre(anchor, geometry.dbu)
+        if not geometry.region("RES").interacting(body).is_empty():
+            kind = "rsil"
+        elif not (geometry.region("SalBlock").interacting(body).is_empty()
+                  or geometry.region("pSD").interacting(body).is_empty()):
+            kind = "rppd"
+        else:
+            findings.append(Finding(cell, "device", f"PolyRes at ({x:.3f}, {y:.3f}) is neither rsil (RES) "
+                                    "nor rppd (SalBlock and pSD)"))
+            continue
+
+        ends = list(heads.interacting(body).each())
+        if len(ends) != 2:
+            findings.append(Finding(cell, "device", f"{kind} at ({x:.3f}, {y:.3f}) has {len(ends)} GatPoly "
+                                    "heads, expected 2"))
+            continue
+        first, second = sorted((end.bbox() for end in ends), key=lambda b: (b.center().y, b.center().x))
+        if first.top <= anchor.bottom and second.bottom >= anchor.top:
+            width, length = anchor.width(), anchor.height()
+        elif first.right <= anchor.left and second.left >= anchor.right:
+            width, length = anchor.height(), anchor.width()
+        elif second.right <= anchor.left and first.left >= anchor.right:
+            width, length = anchor.height(), anchor.width()
+        else:
+            findings.append(Finding(cell, "device", f"{kind} at ({x:.3f}, {y:.3f}) has its GatPoly heads "
+                                    "not at opposite ends"))
+            continue
+
+        nets = []
+        for end in ends:
+            pieces = list(metal.interacting(db.Region(end)).each())
+            if not pieces:
+                where = geometry.where(end.bbox().center())
+                findings.append(Finding(cell, "device", f"{kind} at ({x:.3f}, {y:.3f}) has no Metal1 on its "
+                                        f"head at {where}"))
+                nets.append(None)
+                continue
+            nets.append(geometry.net_of_polygon("Metal1", pieces[0]))
+        extent = anchor + first + second
+        label = f"w={geometry.um(width):g}, l={geometry.um(length):g}"
+        devices.append(Device(kind, (width, length), label, anchor, extent, nets))
+    return devices
+
+
+# RINGS
+
+def ring_holes(polygon):
+    return [db.Region(db.Polygon(list(polygon.each_point_hole(hole)))) for hole in range(polygon.holes())]
+
+
+def in_hole(box, holes):
+    device = db.Region(box)
+    return any((device - hole).is_empty() for hole in holes)
+
+
+def ring_like(polygon, devices):
+    if any(device.extent.inside(polygon.bbox()) for device in devices):
+        return True
+    return polygon.num_points() >= RING_CORNERS and polygon.area() < RING_FILL * polygon.bbox().area()
+
+
+def check(layout, top):
+    cell = top.name
+    result = Result(cell)
+    findings = result.findings
+    geometry = Geometry(layout, top)
+    devices = npn_devices(geometry, findings, cell) + resistor_devices(geometry, findings, cell)
+    result.devices = len(devices)
+
+    # GUARD RINGS
+    contacts = geometry.region("Cont")
+    metal = geometry.region("Metal1")
+    tap = geometry.region("Activ") & geometry.region("pSD")
+    closed, open_rings = [], []
+    for polygon in tap.interacting(contacts).each():
+        if polygon.holes():
+            closed.append(polygon)
+        elif ring_like(polygon, devices):
+            open_rings.append(polygon)
+    result.rings = len(closed)
+    if not closed:
+        findings.append(Finding(cell, "ring_missing", "no closed guard ring (contacted Activ and pSD with a hole)"))
+    for polygon in open_rings:
+        findings.append(Finding(cell, "ring_open", f"guard ring not closed, the open ring spans "
+                                f"{geometry.span(polygon.bbox())}"))
+    holes = [hole for polygon in closed for hole in ring_holes(polygon)]
+    for device in devices:
+        if not in_hole(device.extent, holes):
+            x, y = centre(device.anchor, geometry.dbu)
+            findings.append(Finding(cell, "ring_missing", f"guard ring missing around {device.kind} at "
+                                    f"({x:.3f}, {y:.3f})"))
+
+    # VSS TIE
+    vss_nets = set()
+    labels = [point for text, point in geometry.top_labels if text.strip() == VSS]
+    if not labels:
+        findings.append(Finding(cell, "vss_label", "no VSS text on Metal1 label (8/25) or pin (8/2) in the top cell"))
+    for point in labels:
+        net = geometry.net_at("Metal1", point)
+        if net is None:
+            findings.append(Finding(cell, "vss_label", f"VSS label at {geometry.where(point)} is not on Metal1"))
+        else:
+            vss_nets.add(net)
+    for polygon in closed + open_rings:
+        pieces = list(metal.interacting(contacts.interacting(db.Region(polygon))).each())
+        nets = {geometry.net_of_polygon("Metal1", piece) for piece in pieces}
+        where = geometry.span(polygon.bbox())
+        if not pieces:
+            findings.append(Finding(cell, "ring_vss", f"guard ring not tied to VSS, no Metal1 on the contacts "
+                                    f"of the ring at {where}"))
+        elif not vss_nets:
+            findings.append(Finding(cell, "ring_vss", f"guard ring not tied to VSS, the cell has no VSS net "
+                                    f"for the ring at {where}"))
+        elif not nets <= vss_nets:
+            findings.append(Finding(cell, "ring_vss", f"guard ring not tied to VSS, Metal1 of the ring at "
+                                    f"{where} is not on the net of the VSS label"))
+
+    # DUMMIES
+    result.rows = check_rows(geometry, devices, findings, cell)
+    return result
+
+
+def check_rows(geometry, devices, findings, cell):
+    """Rows of equal devices along x must end in a shorted dummy on both sides; returns the row count."""
+    tolerance = 2 * int(round(ROW_TOLERANCE / geometry.dbu))
+    groups = {}
+    for device in devices:
+        groups.setdefault((device.kind, device.size), []).append(device)
+    count = 0
+    for members in groups.values():
+        members.sort(key=lambda device: device.anchor.bottom + device.anchor.top)
+        rows = [[members[0]]]
+        for device in members[1:]:
+            first = rows[-1][0].anchor
+            if device.anchor.bottom + device.anchor.top - (first.bottom + first.top) <= tolerance:
+                rows[-1].append(device)
+            else:
+                rows.append([device])
+        for row in rows:
+            if len(row) < 2:
+                continue
+            count += 1
+            row.sort(key=lambda device: device.anchor.left + device.anchor.right)
+            y = sum(centre(device.anchor, geometry.dbu)[1] for device in row) / len(row)
+            for side, device in (("left", row[0]), ("right", row[-1])):
+                if device.dummy:
+                    continue
+                x, device_y = centre(device.anchor, geometry.dbu)
+                findings.append(Finding(cell, "dummy", f"row of {device.kind} ({device.label}) at y={y:.3f} "
+                                        f"lacks its end dummy on the {side}, the {device.kind} at "
+                                        f"({x:.3f}, {device_y:.3f}) is not shorted"))
+    return count
+
+
+# ENTRY POINTS
+
+def check_layout(layout, top=None):
+    """Findings for the top cell of a layout (or the given cell); an empty list is a pass."""
+    return inspect(layout, top).findings
+
+
+def check_gds(path):
+    return inspect_gds(path).findings
+
+
+def inspect_gds(path):
+    name = os.path.basename(path)
+    if not os.path.isfile(path):
+        return Result(name, [Finding(name, "input", f"no GDS file at {path}")])
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        reason = str(error).splitlines()[0] if str(error) else "unknown reader error"
+        return Result(name, [Finding(name, "input", f"cannot read {path} as GDS ({reason})")])
+    tops = list(layout.each_top_cell())
+    if len(tops) != 1:
+        return Result(name, [Finding(name, "input", f"{path} has {len(tops)} top cells, expected exactly one")])
+    return inspect(layout, layout.cell(tops[0]))
+
+
+def inspect(layout, top=None):
+    if top is None:
+        tops = list(layout.each_top_cell())
+        if len(tops) != 1:
+            return Result("layout", [Finding("layout", "input", f"layout has {len(tops)} top cells, "
+                                             "expected exactly one")])
+        top = layout.cell(tops[0])
+    return check(layout, top)
+
+
+def main(argv=None):
+    codes = "\n".join(f"  {code:13} {meaning}" for code, meaning in CODES.items())
+    parser = argparse.ArgumentParser(prog="python -m kimtrimbias.layout.rules",
+                                     description="Guard ring, VSS tie and end dummy check of SG13G2 primitive cells.",
+                                     epilog=f"finding codes:\n{codes}",
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("gds", nargs="+", help="GDS file with one top cell")
+    arguments = parser.parse_args(argv)
+    failed = False
+    for path in arguments.gds:
+        try:
+            result = inspect_gds(path)
+        except Exception as error:  # a crash is a failure of that cell, never a pass
+            result = Result(os.path.basename(path), [Finding(os.path.basename(path), "input",
+                                                             f"check crashed on {path}: {error!r}")])
+        for finding in result.findings:
+            print(finding)
+        if result.findings:
+            failed = True
+        else:
+            print(f"{result.cell}: OK, {result.rings} guard ring(s), {result.devices} device(s), "
+                  f"{result.rows} row(s) of matched devices")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,705 @@
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from kimtrimbias.layout import rules
+from kimtrimbias.layout.kit import DBU, KitError, box, layer, pdk_klayout_path, um
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "layout_rules"
+GENERATOR = CASES / "cells.py"
+CELLS = ["npn_pair", "res_array_rppd", "res_array_rsil", "guard_ring"]
+DEVICE_CELLS = {"npn13G2", "rppd", "rsil"}
+
+
+# SKETCHES
+# Hand-drawn cells on exactly the layers the check reads, for the limit cases.
+
+class Sketch:
+    def __init__(self, name="sketch"):
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.top = self.layout.create_cell(name)
+
+    def rect(self, name, x1, y1, x2, y2, purpose=None, cell=None):
+        (cell or self.top).shapes(layer(self.layout, name, purpose)).insert(box(x1, y1, x2, y2))
+
+    def region(self, name, region):
+        self.top.shapes(layer(self.layout, name)).insert(region)
+
+    def text(self, name, purpose, string, x, y, cell=None):
+        target = (cell or self.top).shapes(layer(self.layout, name, purpose))
+        target.insert(db.Text(string, db.Trans(db.Vector(um(x), um(y)))))
+
+    def ring(self, x1, y1, x2, y2, width=0.5, gap=0.0, metal=True, label=True):
+        """Contacted ptap ring with its inner edge on the box; a gap cuts the left side above mid-height."""
+        outer = db.Region(box(x1 - width, y1 - width, x2 + width, y2 + width))
+        inner = db.Region(box(x1, y1, x2, y2))
+        middle = (y1 + y2) / 2
+        cut = db.Region(box(x1 - width - 1.0, middle, x1 + 0.2, middle + gap)) if gap else db.Region()
+        frame = outer - inner - cut
+        self.region("Activ", frame)
+        self.region("pSD", outer.sized(um(0.1)) - inner.sized(-um(0.1)) - cut)
+        if metal:
+            self.region("Metal1", frame)
+        contacts = db.Region()
+        sides = [(x1 - width, y1 - width, x2 + width, y1), (x1 - width, y2, x2 + width, y2 + width),
+                 (x1 - width, y1, x1, y2), (x2, y1, x2 + width, y2)]
+        for left, bottom, right, top in sides:
+            along_x = right - left > top - bottom
+            span = (right - left) if along_x else (top - bottom)
+            for step in range(int((span - 0.3) / 0.5) + 1):
+                offset = 0.15 + step * 0.5
+                if along_x:
+                    y = (bottom + top) / 2 - 0.08
+                    contacts.insert(box(left + offset, y, left + offset + 0.16, y + 0.16))
+                else:
+                    x = (left + right) / 2 - 0.08
+                    contacts.insert(box(x, bottom + offset, x + 0.16, bottom + offset + 0.16))
+        self.region("Cont", contacts - contacts.interacting(cut))
+        if label:
+            self.text("Metal1", 25, "VSS", (x1 + x2) / 2, y1 - width / 2)
+
+    def resistor(self, x, y, width=1.0, length=2.0, kind="rppd", shorted=False):
+        """Upright resistor, PolyRes from (x, y); its extent reaches 0.4 um beyond each end."""
+        self.rect("PolyRes", x, y, x + width, y + length)
+        self.rect("GatPoly", x, y - 0.4, x + width, y)
+        self.rect("GatPoly", x, y + length, x + width, y + length + 0.4)
+        self.rect("Metal1", x + 0.02, y - 0.38, x + width - 0.02, y - 0.08)
+        self.rect("Metal1", x + 0.02, y + length + 0.08, x + width - 0.02, y + length + 0.38)
+        if kind == "rppd":
+            self.rect("SalBlock", x - 0.2, y, x + width + 0.2, y + length)
+            self.rect("pSD", x - 0.18, y - 0.6, x + width + 0.18, y + length + 0.6)
+        elif kind == "rsil":
+            self.rect("RES", x, y, x + width, y + length)
+        if shorted:
+            self.rect("Metal1", x + 0.02, y - 0.38, x + 0.22, y + length + 0.38)
+
+    def npn(self, x, y, shorted=False, terminals="CBE", own_ring=False):
+        """npn13G2 outline centred on (x, y) with the PCell's bars and terminal texts."""
+        self.rect("TRANS", x - 1.5, y - 1.5, x + 1.5, y + 1.8)
+        self.rect("EmWind", x - 0.035, y - 0.45, x + 0.035, y + 0.45)
+        self.rect("Metal1", x - 0.9, y + 1.02, x + 0.9, y + 1.46)
+        self.rect("Metal1", x - 0.9, y - 1.26, x + 0.9, y - 1.02)
+        self.rect("Metal2", x - 0.35, y - 0.785, x + 0.35, y + 0.77)
+        spots = {"C": (x, y + 1.24), "B": (x, y - 1.14), "E": (x, y - 0.007)}
+        for terminal in terminals:
+            self.text("TEXT", None, terminal, *spots[terminal])
+        if shorted:
+            self.rect("Metal2", x + 0.2, y - 1.26, x + 0.7, y + 1.46)
+            for middle in (y + 1.24, y - 1.14):
+                self.rect("Via1", x + 0.355, middle - 0.095, x + 0.545, middle + 0.095)
+        if own_ring:
+            frame = db.Region(box(x - 2.2, y - 2.2, x + 2.2, y + 2.5))
+            frame -= db.Region(box(x - 1.9, y - 1.9, x + 1.9, y + 2.2))
+            self.region("Activ", frame)
+            self.region("pSD", frame.sized(um(0.2)))
+
+    def write(self, folder, name=None):
+        path = Path(folder) / f"{name or self.top.name}.gds"
+        self.layout.write(str(path))
+        return path
+
+    def codes(self):
+        return codes(rules.check_layout(self.layout))
+
+
+def codes(findings):
+    return sorted({finding.code for finding in findings})
+
+
+def resistor_row(sketch, ends="both", reverse=False, y=0.0):
+    """Four rppd at a 2 um pitch; ends tells which end devices are shorted dummies."""
+    xs = [0.0, 2.0, 4.0, 6.0]
+    order = list(reversed(range(4))) if reverse else list(range(4))
+    for index in order:
+        dummy = (index == 0 and ends in ("both", "left")) or (index == 3 and ends in ("both", "right"))
+        sketch.resistor(xs[index], y, shorted=dummy)
+    sketch.ring(-1.0, -1.0, 8.0, 3.0)
+
+
+# CLEAN SKETCHES
+
+def test_sketch_row_with_both_dummies_passes():
+    sketch = Sketch()
+    resistor_row(sketch)
+    assert rules.check_layout(sketch.layout) == []
+
+
+def test_sketch_rsil_and_npn_pass():
+    sketch = Sketch()
+    for x in (0.0, 2.0):
+        sketch.resistor(x, 0.0, kind="rsil", shorted=True)
+    for x in (6.0, 10.0, 14.0):
+        sketch.npn(x, 1.0, shorted=x != 10.0)
+    sketch.ring(-1.0, -1.5, 16.0, 3.5)
+    assert rules.check_layout(sketch.layout) == []
+
+
+# ROWS
+
+@pytest.mark.parametrize("offset, failing", [(0.05, True), (-0.05, True), (0.051, False), (-0.051, False)])
+def test_row_takes_centres_within_tolerance(offset, failing):
+    sketch = Sketch()
+    sketch.resistor(0.0, 0.0)
+    sketch.resistor(3.0, offset)
+    sketch.ring(-1.0, -1.0, 5.0, 3.0)
+    findings = rules.check_layout(sketch.layout)
+    assert codes(findings) == (["dummy"] if failing else [])
+
+
+@pytest.mark.parametrize("widths, failing", [((1.0, 1.0), True), ((1.0, 1.001), False), ((1.001, 1.0), False)])
+def test_row_needs_equal_size(widths, failing):
+    sketch = Sketch()
+    sketch.resistor(0.0, 0.0, width=widths[0])
+    sketch.resistor(3.0, 0.0, width=widths[1])
+    sketch.ring(-1.0, -1.0, 5.0, 3.0)
+    assert sketch.codes() == (["dummy"] if failing else [])
+
+
+def test_row_needs_equal_kind():
+    sketch = Sketch()
+    sketch.resistor(0.0, 0.0, kind="rppd")
+    sketch.resistor(3.0, 0.0, kind="rsil")
+    sketch.ring(-1.0, -1.0, 5.0, 3.0)
+    assert sketch.codes() == []
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("shorted, missing", [("left", "right"), ("right", "left")])
+def test_row_names_the_end_without_dummy(shorted, missing, reverse):
+    sketch = Sketch("res_array_rppd")
+    resistor_row(sketch, ends=shorted, reverse=reverse)
+    findings = rules.check_layout(sketch.layout)
+    assert [finding.code for finding in findings] == ["dummy"]
+    assert str(findings[0]).startswith("res_array_rppd: row of rppd (w=1, l=2) at y=1.000 lacks its end dummy")
+    assert f"on the {missing}" in findings[0].message
+
+
+@pytest.mark.parametrize("rise", [0.02, -0.02])
+def test_row_orders_by_x_not_by_y(rise):
+    sketch = Sketch()
+    for step, x in enumerate((0.0, 2.0, 4.0)):
+        sketch.resistor(x, step * rise, shorted=x == 0.0)
+    sketch.ring(-1.0, -1.0, 6.0, 3.0)
+    messages = [finding.message for finding in rules.check_layout(sketch.layout)]
+    assert len(messages) == 1 and "on the right, the rppd at (4.500, " in messages[0]
+
+
+def test_npn_row_without_left_dummy():
+    sketch = Sketch("npn_pair")
+    for x, shorted in ((0.0, False), (4.0, False), (8.0, True)):
+        sketch.npn(x, 0.0, shorted=shorted)
+    sketch.ring(-2.0, -2.0, 10.0, 2.5)
+    findings = rules.check_layout(sketch.layout)
+    assert [finding.code for finding in findings] == ["dummy"]
+    assert "row of npn13G2 (Nx=1)" in findings[0].message and "on the left" in findings[0].message
+
+
+def test_single_device_needs_no_dummy():
+    sketch = Sketch()
+    sketch.resistor(0.0, 0.0)
+    sketch.ring(-1.0, -1.0, 2.0, 3.0)
+    assert sketch.codes() == []
+
+
+# GUARD RINGS
+
+@pytest.mark.parametrize("gap, failing", [(0.001, True), (0.0, False)])
+def test_ring_gap(gap, failing):
+    sketch = Sketch()
+    for x, shorted in ((0.0, True), (2.0, False), (4.0, True)):
+        sketch.resistor(x, 0.0, shorted=shorted)
+    sketch.ring(-1.0, -1.0, 6.0, 3.0, gap=gap)
+    found = sketch.codes()
+    assert found == (["ring_missing", "ring_open"] if failing else [])
+
+
+@pytest.mark.parametrize("arm, failing", [(1.66, True), (1.67, False)])
+def test_open_ring_takes_a_sparse_u(arm, failing):
+    sketch = Sketch()
+    sketch.ring(0.0, 0.0, 14.0, 8.0)
+    shape = (db.Region(box(2.0, 2.0, 12.0, 6.0)) - db.Region(box(2.0 + arm, 3.0, 12.0 - arm, 6.0)))
+    sketch.region("Activ", shape)
+    sketch.region("pSD", shape)
+    sketch.rect("Cont", 2.2, 2.2, 2.36, 2.36)
+    sketch.rect("Metal1", 2.1, 2.1, 2.46, 2.46)
+    findings = rules.check_layout(sketch.layout)
+    assert codes(findings) == (["ring_open", "ring_vss"] if failing else [])
+    if failing:
+        assert findings[0].message == "guard ring not closed, the open ring spans (2.000, 2.000)..(12.000, 6.000)"
+
+
+def test_open_ring_leaves_an_l_strip():
+    sketch = Sketch()
+    sketch.ring(0.0, 0.0, 14.0, 8.0)
+    shape = db.Region(box(2.0, 2.0, 12.0, 2.5)) + db.Region(box(2.0, 2.0, 2.5, 6.0))
+    sketch.region("Activ", shape)
+    sketch.region("pSD", shape)
+    sketch.rect("Cont", 2.2, 2.2, 2.36, 2.36)
+    sketch.rect("Metal1", 2.1, 2.1, 2.46, 2.46)
+    assert sketch.codes() == []
+
+
+def test_ring_gap_message():
+    sketch = Sketch("guard_ring")
+    sketch.ring(0.0, 0.0, 10.0, 8.0, gap=0.5)
+    messages = [str(finding) for finding in rules.check_layout(sketch.layout)]
+    assert "guard_ring: no closed guard ring (contacted Activ and pSD with a hole)" in messages
+    assert any(message.startswith("guard_ring: guard ring not closed") for message in messages)
+
+
+@pytest.mark.parametrize("side", ["bottom", "left"])
+@pytest.mark.parametrize("overlap, failing", [(0.0, False), (0.001, True)])
+def test_device_at_the_hole_edge(side, overlap, failing):
+    sketch = Sketch()
+    sketch.resistor(0.0, 0.0, kind="rsil")
+    if side == "bottom":
+        sketch.ring(-1.0, -0.4 + overlap, 2.0, 3.0)
+    else:
+        sketch.ring(0.0 + overlap, -1.0, 2.0, 3.0)
+    findings = rules.check_layout(sketch.layout)
+    assert codes(findings) == (["ring_missing"] if failing else [])
+    if failing:
+        assert findings[0].message == "guard ring missing around rsil at (0.500, 1.000)"
+
+
+def test_device_outside_the_ring():
+    sketch = Sketch("npn_pair")
+    sketch.npn(0.0, 0.0)
+    sketch.ring(4.0, -2.0, 8.0, 2.5)
+    messages = [str(finding) for finding in rules.check_layout(sketch.layout)]
+    assert messages == ["npn_pair: guard ring missing around npn13G2 at (0.000, 0.150)"]
+
+
+def test_uncontacted_device_ring_is_no_guard_ring():
+    sketch = Sketch("npn_pair")
+    sketch.npn(0.0, 0.0, own_ring=True)
+    sketch.text("Metal1", 25, "VSS", 0.0, 1.24)
+    messages = [str(finding) for finding in rules.check_layout(sketch.layout)]
+    assert "npn_pair: no closed guard ring (contacted Activ and pSD with a hole)" in messages
+    assert "npn_pair: guard ring missing around npn13G2 at (0.000, 0.150)" in messages
+
+    sketch.ring(-3.0, -3.0, 3.0, 3.5)
+    assert sketch.codes() == []
+
+
+def test_empty_cell_fails():
+    sketch = Sketch("guard_ring")
+    assert sketch.codes() == ["ring_missing", "vss_label"]
+
+
+# VSS TIE
+
+def test_vss_on_pin_purpose_passes():
+    sketch = Sketch()
+    sketch.ring(0.0, 0.0, 4.0, 4.0, label=False)
+    sketch.text("Metal1", 2, "VSS", 2.0, -0.25)
+    assert sketch.codes() == []
+
+
+def test_vss_label_missing():
+    sketch = Sketch("guard_ring")
+    sketch.ring(0.0, 0.0, 4.0, 4.0, label=False)
+    messages = [str(finding) for finding in rules.check_layout(sketch.layout)]
+    assert messages[0] == "guard_ring: no VSS text on Metal1 label (8/25) or pin (8/2) in the top cell"
+    assert messages[1].startswith("guard_ring: guard ring not tied to VSS")
+
+
+def test_vss_label_in_subcell_does_not_count():
+    sketch = Sketch()
+    sketch.ring(0.0, 0.0, 4.0, 4.0, label=False)
+    child = sketch.layout.create_cell("child")
+    sketch.text("Metal1", 25, "VSS", 2.0, -0.25, cell=child)
+    sketch.top.insert(db.CellInstArray(child.cell_index(), db.Trans()))
+    assert sketch.codes() == ["ring_vss", "vss_label"]
+
+
+def test_vss_label_off_metal():
+    sketch = Sketch()
+    sketch.ring(0.0, 0.0, 4.0, 4.0, label=False)
+    sketch.text("Metal1", 25, "VSS", 2.0, -2.0)
+    messages = [finding.message for finding in rules.check_layout(sketch.layout)]
+    assert "VSS label at (2.000, -2.000) is not on Metal1" in messages
+    assert sketch.codes() == ["ring_vss", "vss_label"]
+
+
+def test_vss_on_an_island():
+    sketch = Sketch("guard_ring")
+    sketch.ring(0.0, 0.0, 4.0, 4.0, label=False)
+    sketch.rect("Metal1", 6.0, 0.0, 7.0, 1.0)
+    sketch.text("Metal1", 25, "VSS", 6.5, 0.5)
+    findings = rules.check_layout(sketch.layout)
+    assert [finding.code for finding in findings] == ["ring_vss"]
+    assert str(findings[0]).startswith("guard_ring: guard ring not tied to VSS, Metal1 of the ring at (-0.500, -0.500)")
+
+
+@pytest.mark.parametrize("tied", [True, False])
+def test_vss_tie_through_vias(tied):
+    sketch = Sketch()
+    sketch.ring(0.0, 0.0, 4.0, 4.0, label=False)
+    sketch.rect("Metal1", 6.0, 0.0, 7.0, 1.0)
+    sketch.text("Metal1", 25, "VSS", 6.5, 0.5)
+    sketch.rect("Metal2", 4.1, 0.2, 6.9, 0.8)
+    sketch.rect("Via1", 6.4, 0.4, 6.59, 0.59)
+    if tied:
+        sketch.rect("Via1", 4.15, 0.4, 4.34, 0.59)
+    assert sketch.codes() == ([] if tied else ["ring_vss"])
+
+
+def test_vss_tie_through_diffusion_does_not_count():
+    sketch = Sketch()
+    sketch.ring(0.0, 0.0, 4.0, 4.0, label=False)
+    sketch.rect("Activ", 4.5, 1.0, 7.0, 2.0)
+    sketch.rect("pSD", 4.4, 0.9, 7.1, 2.1)
+    sketch.rect("Cont", 6.42, 1.42, 6.58, 1.58)
+    sketch.rect("Metal1", 6.0, 1.0, 7.0, 2.0)
+    sketch.text("Metal1", 25, "VSS", 6.5, 1.5)
+    assert sketch.codes() == ["ring_vss"]
+
+
+def test_ring_metal_split_with_a_floating_piece():
+    sketch = Sketch()
+    sketch.ring(0.0, 0.0, 4.0, 4.0, metal=False)
+    frame = db.Region(box(-0.5, -0.5, 4.5, 4.5)) - db.Region(box(0.0, 0.0, 4.0, 4.0))
+    sketch.region("Metal1", frame - db.Region(box(-1.0, 1.9, 5.0, 2.1)))
+    assert sketch.codes() == ["ring_vss"]
+
+
+def test_ring_without_metal():
+    sketch = Sketch()
+    sketch.ring(0.0, 0.0, 4.0, 4.0, metal=False)
+    messages = [finding.message for finding in rules.check_layout(sketch.layout)]
+    assert "VSS label at (2.000, -0.250) is not on Metal1" in messages
+    assert any(message.startswith("guard ring not tied to VSS, no Metal1 on the contacts") for message in messages)
+
+
+# DEVICE READING
+
+@pytest.mark.parametrize("terminals", ["BE", "CE", "CB"])
+def test_npn_label_missing(terminals):
+    sketch = Sketch()
+    sketch.npn(0.0, 0.0, terminals=terminals)
+    sketch.ring(-2.0, -2.0, 2.0, 2.5)
+    findings = rules.check_layout(sketch.layout)
+    assert codes(findings) == ["device"]
+    missing = ({"C", "B", "E"} - set(terminals)).pop()
+    assert findings[0].message == f"npn13G2 at (0.000, 0.150) has no '{missing}' label"
+
+
+def test_npn_label_off_metal():
+    sketch = Sketch()
+    sketch.npn(0.0, 0.0, terminals="CB")
+    sketch.text("TEXT", None, "E", 1.2, -0.007)
+    sketch.ring(-2.0, -2.0, 2.0, 2.5)
+    messages = [finding.message for finding in rules.check_layout(sketch.layout)]
+    assert messages == ["npn13G2 at (0.000, 0.150): 'E' label at (1.200, -0.007) is on no Metal2"]
+
+
+def test_polyres_of_unknown_kind():
+    sketch = Sketch()
+    sketch.resistor(0.0, 0.0, kind="none")
+    sketch.ring(-1.0, -1.0, 2.0, 3.0)
+    messages = [finding.message for finding in rules.check_layout(sketch.layout)]
+    assert messages == ["PolyRes at (0.500, 1.000) is neither rsil (RES) nor rppd (SalBlock and pSD)"]
+
+
+def test_resistor_head_without_metal():
+    sketch = Sketch()
+    sketch.resistor(0.0, 0.0, kind="rsil")
+    metal = sketch.top.shapes(layer(sketch.layout, "Metal1"))
+    for shape in list(metal.each()):
+        if shape.bbox().top < 0:
+            metal.erase(shape)
+    sketch.ring(-1.0, -1.0, 2.0, 3.0)
+    messages = [finding.message for finding in rules.check_layout(sketch.layout)]
+    assert messages == ["rsil at (0.500, 1.000) has no Metal1 on its head at (0.500, -0.200)"]
+
+
+def test_resistor_with_one_head():
+    sketch = Sketch()
+    sketch.rect("PolyRes", 0.0, 0.0, 1.0, 2.0)
+    sketch.rect("RES", 0.0, 0.0, 1.0, 2.0)
+    sketch.rect("GatPoly", 0.0, -0.4, 1.0, 0.0)
+    sketch.ring(-1.0, -1.0, 2.0, 3.0)
+    messages = [finding.message for finding in rules.check_layout(sketch.layout)]
+    assert messages == ["rsil at (0.500, 1.000) has 1 GatPoly heads, expected 2"]
+
+
+def test_resistor_across_its_width():
+    sketch = Sketch()
+    for x in (0.0, 4.0):
+        sketch.rect("PolyRes", x, 0.0, x + 2.0, 1.0)
+        sketch.rect("RES", x, 0.0, x + 2.0, 1.0)
+        sketch.rect("GatPoly", x - 0.4, 0.0, x, 1.0)
+        sketch.rect("GatPoly", x + 2.0, 0.0, x + 2.4, 1.0)
+        sketch.rect("Metal1", x - 0.38, 0.02, x - 0.08, 0.98)
+        sketch.rect("Metal1", x + 2.08, 0.02, x + 2.38, 0.98)
+    sketch.ring(-1.0, -1.0, 7.0, 2.0)
+    messages = [finding.message for finding in rules.check_layout(sketch.layout)]
+    assert len(messages) == 2
+    assert messages[0].startswith("row of rsil (w=1, l=2) at y=0.500 lacks its end dummy on the left")
+
+
+# INPUT
+
+def test_missing_gds(tmp_path):
+    findings = rules.check_gds(str(tmp_path / "npn_pair.gds"))
+    assert [finding.code for finding in findings] == ["input"]
+    assert "no GDS file at" in findings[0].message
+
+
+@pytest.mark.parametrize("content", [b"", b"not a stream\n", b"\x00\x06\x00\x02\x02\x58\x00\x1c\x01\x02"])
+def test_garbled_gds(tmp_path, content):
+    path = tmp_path / "npn_pair.gds"
+    path.write_bytes(content)
+    findings = rules.check_gds(str(path))
+    assert [finding.code for finding in findings] == ["input"]
+    assert findings[0].message.startswith(f"cannot read {path} as GDS")
+
+
+@pytest.mark.parametrize("tops", [0, 2])
+def test_top_cell_count(tmp_path, tops):
+    layout = db.Layout()
+    for index in range(tops):
+        layout.create_cell(f"top{index}").shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 100, 100))
+    path = tmp_path / "cell.gds"
+    layout.write(str(path))
+    findings = rules.check_gds(str(path))
+    assert [finding.code for finding in findings] == ["input"]
+    assert f"has {tops} top cells, expected exactly one" in findings[0].message
+
+
+# COMMAND LINE
+
+def run_rules(*paths):
+    return subprocess.run([sys.executable, "-m", "kimtrimbias.layout.rules", *map(str, paths)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=300)
+
+
+def test_command_line(tmp_path):
+    clean = Sketch("clean")
+    resistor_row(clean)
+    broken = Sketch("broken")
+    resistor_row(broken, ends="left")
+    run = run_rules(clean.write(tmp_path))
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert run.stdout == "clean: OK, 1 guard ring(s), 4 device(s), 1 row(s) of matched devices\n"
+
+    run = run_rules(clean.write(tmp_path), broken.write(tmp_path), tmp_path / "none.gds")
+    assert run.returncode == 1
+    lines = run.stdout.splitlines()
+    assert lines[0].startswith("clean: OK")
+    assert lines[1].startswith("broken: row of rppd (w=1, l=2) at y=1.000 lacks its end dummy on the right")
+    assert lines[2].startswith("none.gds: no GDS file at")
+
+
+def test_command_line_without_arguments():
+    run = run_rules()
+    assert run.returncode != 0
+    assert "usage" in run.stderr
+
+
+# PLANTED CASES
+# Each JSON case is an edit of a copy of a clean cell, built by `make cells` or drawn
+# with the kit PCells by the generator next to the cases.
+
+def planted_cases():
+    found = []
+    for path in sorted(CASES.glob("*.json")):
+        case = json.loads(path.read_text())
+        for cell in case["cells"]:
+            found.append(pytest.param(path.stem, case, cell, id=f"{path.stem}-{cell}"))
+    return found
+
+
+@pytest.fixture(scope="session")
+def built_cells():
+    paths = {name: ROOT / "build" / "cells" / f"{name}.gds" for name in CELLS}
+    if not all(path.is_file() for path in paths.values()):
+        run = subprocess.run(["make", "cells"], cwd=ROOT, capture_output=True, text=True, timeout=1800)
+        if run.returncode != 0:
+            pytest.fail(f"make cells failed:\n{run.stdout[-3000:]}\n{run.stderr[-3000:]}")
+    missing = [name for name, path in paths.items() if not path.is_file()]
+    if missing:
+        pytest.fail(f"make cells wrote no GDS for {', '.join(missing)}")
+    return paths
+
+
+@pytest.fixture(scope="session")
+def generated_cells(tmp_path_factory):
+    klayout = shutil.which("klayout")
+    if klayout is None:
+        pytest.fail("klayout is not on PATH, the PCell cells cannot be drawn")
+    try:
+        environment = dict(os.environ, KLAYOUT_PATH=pdk_klayout_path())
+    except KitError as error:
+        pytest.fail(str(error))
+    folder = tmp_path_factory.mktemp("generated")
+    run = subprocess.run([klayout, "-zz", "-r", str(GENERATOR), "-rd", f"out={folder}"], env=environment,
+                         capture_output=True, text=True, timeout=600)
+    if run.returncode != 0:
+        pytest.fail(f"cell generator failed:\n{run.stdout[-3000:]}\n{run.stderr[-3000:]}")
+    paths = {name: folder / f"{name}.gds" for name in CELLS}
+    missing = [name for name, path in paths.items() if not path.is_file()]
+    if missing:
+        pytest.fail(f"cell generator wrote no GDS for {', '.join(missing)}")
+    return paths
+
+
+@pytest.fixture(params=["built_cells", "generated_cells"], ids=["built", "generated"])
+def source(request):
+    return request.getfixturevalue(request.param)
+
+
+def read(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell()
+
+
+def replace(layout, top, name, region):
+    """New polygons for one layer of a flat cell, texts kept."""
+    shapes = top.shapes(layer(layout, name))
+    texts = [shape.text for shape in shapes.each(db.Shapes.STexts)]
+    shapes.clear()
+    shapes.insert(region)
+    for text in texts:
+        shapes.insert(text)
+
+
+def flat_region(layout, top, name):
+    return db.Region(top.begin_shapes_rec(layer(layout, name))).merged()
+
+
+def outer_ring(layout, top):
+    """Largest contacted Activ and pSD shape with a hole, and its largest hole."""
+    tap = flat_region(layout, top, "Activ") & flat_region(layout, top, "pSD")
+    rings = [polygon for polygon in tap.interacting(flat_region(layout, top, "Cont")).each() if polygon.holes()]
+    assert rings, "the clean cell has no guard ring to edit"
+    ring = max(rings, key=lambda polygon: polygon.bbox().area())
+    holes = [db.Polygon(list(ring.each_point_hole(index))) for index in range(ring.holes())]
+    return ring, max(holes, key=lambda hole: hole.bbox().area())
+
+
+def ring_footprint(ring, hole):
+    """The ring and 1 um around it, the hole left out."""
+    hull = db.Region(db.Polygon(list(ring.each_point_hull())))
+    return hull.sized(um(1.0)) - db.Region(hole)
+
+
+def edit_ring_gap(layout, top, case):
+    ring, hole = outer_ring(layout, top)
+    outside, inside = ring.bbox(), hole.bbox()
+    gap = um(case["gap"])
+    middle_x = (outside.left + outside.right) // 2
+    middle_y = (outside.bottom + outside.top) // 2
+    reach = um(1.0)
+    side = case["side"]
+    cut = {
+        "left": db.Box(outside.left - reach, middle_y, inside.left, middle_y + gap),
+        "right": db.Box(inside.right, middle_y, outside.right + reach, middle_y + gap),
+        "bottom": db.Box(middle_x, outside.bottom - reach, middle_x + gap, inside.bottom),
+        "top": db.Box(middle_x, inside.top, middle_x + gap, outside.top + reach),
+    }[side]
+    for name in ("Activ", "pSD", "Cont", "Metal1"):
+        replace(layout, top, name, flat_region(layout, top, name) - db.Region(cut))
+
+
+def edit_ring_delete(layout, top, case):
+    footprint = ring_footprint(*outer_ring(layout, top))
+    for name in case["layers"]:
+        replace(layout, top, name, flat_region(layout, top, name) - footprint)
+
+
+def vss_texts(layout, top):
+    found = []
+    for purpose in (25, 2):
+        index = layout.find_layer(8, purpose)
+        if index is not None:
+            found += [shape for shape in top.shapes(index).each(db.Shapes.STexts) if shape.text_string == "VSS"]
+    assert found, "the clean cell has no VSS label to edit"
+    return found
+
+
+def edit_vss_remove(layout, top, case):
+    for shape in vss_texts(layout, top):
+        shape.delete()
+
+
+def edit_vss_island(layout, top, case):
+    edit_vss_remove(layout, top, case)
+    extent = top.bbox()
+    x, y = extent.right * DBU + 2.0, extent.top * DBU + 2.0
+    top.shapes(layer(layout, "Metal1")).insert(box(x, y, x + 1.0, y + 1.0))
+    top.shapes(layer(layout, "Metal1", 2)).insert(box(x, y, x + 1.0, y + 1.0))
+    top.shapes(layer(layout, "Metal1", 25)).insert(db.Text("VSS", db.Trans(db.Vector(um(x + 0.5), um(y + 0.5)))))
+
+
+def drop_dummy(layout, top, end):
+    """Deletes the end instance of the longest row of device instances in the top cell."""
+    devices = [instance for instance in top.each_inst()
+               if layout.cell(instance.cell_index).name.split("$")[0] in DEVICE_CELLS]
+    assert devices, "the clean cell has no device instances in its top cell"
+    rows = {}
+    for instance in devices:
+        rows.setdefault(instance.bbox().center().y, []).append(instance)
+    row = max(rows.values(), key=len)
+    assert len(row) >= 3, "the clean cell has no row of three or more devices"
+    row.sort(key=lambda instance: instance.bbox().center().x)
+    (row[0] if end == "left" else row[-1]).delete()
+
+
+EDITS = {
+    "ring_gap": edit_ring_gap,
+    "ring_delete": edit_ring_delete,
+    "vss_remove": edit_vss_remove,
+    "vss_island": edit_vss_island,
+}
+
+
+def plant(path, case, folder):
+    layout, top = read(path)
+    if case["edit"] == "drop_dummy":
+        drop_dummy(layout, top, case["end"])
+    else:
+        top.flatten(True)
+        EDITS[case["edit"]](layout, top, case)
+    out = Path(folder) / path.name
+    layout.write(str(out))
+    return out
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_clean_cell_passes(source, cell):
+    findings = rules.check_gds(str(source[cell]))
+    assert findings == [], "\n".join(map(str, findings))
+
+
+@pytest.mark.parametrize("name, case, cell", planted_cases())
+def test_planted_case_fails(source, name, case, cell, tmp_path):
+    findings = rules.check_gds(str(plant(source[cell], case, tmp_path)))
+    found = codes(findings)
+    report = "\n".join(map(str, findings)) or "no findings"
+    for code in case["expect"]:
+        assert code in found, f"{name} on {cell} expected {code}, got:\n{report}"
+    assert all(str(finding).startswith(f"{cell}: ") for finding in findings)
+    if "says" in case:
+        assert any(case["says"] in finding.message for finding in findings), report
+
+
+def test_command_line_on_cells(source, tmp_path):
+    run = run_rules(*(source[cell] for cell in CELLS))
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert [line.split(":")[0] for line in run.stdout.splitlines()] == CELLS
+
+    broken = plant(source["npn_pair"], {"edit": "ring_gap", "side": "left", "gap": 0.5}, tmp_path)
+    run = run_rules(broken)
+    assert run.returncode == 1
+    assert "npn_pair: guard ring not closed" in run.stdout

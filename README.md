@@ -1,0 +1,47 @@
+# kimtrimbias
+
+A Python library of layout primitives for IHP SG13G2, and `tia`, a trimmed differential Darlington transimpedance amplifier built from it. The primitives draw with `klayout.db` on the kit's SG13_dev PCells and write, for every cell, its GDS, a SPICE subcircuit of what they drew and the DC current of each strap.
+
+## Set-up
+
+On a fresh machine, from the project root:
+
+```
+make          # install, build every layout and netlist, run signoff run signoff/tia.toml
+make test     # build the cells and run the tests
+```
+
+## Tools
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: kit DRC, LVS, extraction, the specification rows and the faults |
+| KLayout with `KLAYOUT_PATH` on the kit's klayout folder | the PCells and the primitives (`klayout -zz -r`) |
+| Magic, Netgen | extraction and LVS, called by `signoff` |
+| ngspice | benches |
+| Python 3 with numpy, scipy, sympy, spicelib, pytest and klayout | the package, its checks and tests |
+
+The kit is `ihp-sg13g2` under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run signoff/tia.toml` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, which CI prints at the end of every run together with the listed test misses in `tests/misses.txt`.
+
+## Cells
+
+| cell | contents |
+|---|---|
+| `npn_pair` | two npn13G2 of Nx=4 as Nx=2 units in an ABBA row, one dummy at each end, ptap guard ring on VSS |
+| `res_array_rppd` | two 550 Ohm rppd resistors of two 2 um wide segments each, ABBA, one dummy at each end, guard ring |
+| `res_array_rsil` | two 100 Ohm rsil resistors of two 1 um wide segments each, ABBA, one dummy at each end, guard ring |
+| `guard_ring` | closed ptap ring on VSS around an empty 20 x 20 um region |
+
+`make cells` writes `build/cells/CELL.gds`, `CELL.spice` (the LVS reference of a primitive) and `CELL.straps.json`. `make checks` runs the two own checks on them:
+
+- `python -m kimtrimbias.layout.current_density CELL.gds CELL.straps.json ...` measures each strap's drawn width or cut count in the GDS and compares the stated current with the SG13G2 Process Specification, Section 2.15 and Section 3.1.
+- `python -m kimtrimbias.layout.rules CELL.gds ...` fails on a guard ring that is open, missing or not on VSS, and on a row of matched devices without its end dummies. LVS drops shorted dummies and RC extraction cannot see a ring, so this check is their only guard.
+
+## Layout
+
+```
+kimtrimbias/layout/   primitives, drawing helpers and the two checks
+signoff/              tia.toml, the locked tia.limits.toml and pending
+doc/                  design review table
+tests/                pytest; cases/ (own inputs), faults/ (patches for signoff's faults)
+```
