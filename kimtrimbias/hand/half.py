@@ -1,0 +1,248 @@
+import math
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from .. import ngspice
+
+# HALF CIRCUIT SIZES
+# Resistors are given in nominal Ohm and drawn as kit rppd of the given width (um). The drawn length
+# follows from the typical sheet resistance, so a resistor corner moves the value as silicon would.
+STATIC = {
+    "rf": 550.0, "rc": 180.0, "re1": 800.0, "rq1": 0.0,
+    "n1": 1, "n2": 4, "n3": 4, "vcas": 1.85,
+    "cw_in": 5e-15, "cw_out": 5e-15, "cw_y": 5e-15, "width": 2.0,
+}
+
+RPPD_SHEET = 260.0     # Ohm per square, typical
+RPPD_HEADS = 70.0      # Ohm um, both heads together
+RPPD_SHRINK = 0.006    # um, width correction
+RPPD_AREA_CAP = 90e-18       # F per um2 of each head region
+RPPD_PERIMETER_CAP = 25e-18  # F per um of each head region
+BYPASS = 1e-6          # F, Q1 collector bypass when rq1 is used
+
+HBTS = ("q1", "q2", "q3")
+RESISTORS = ("rf", "rc", "re1")
+INSTANCE = ("vbe", "vbc", "ic", "ib", "gm", "go", "gpi", "gmu", "gx",
+            "cbe", "cbex", "cbc", "cbcx", "cbep", "cbcp")
+MODEL = ("rbx", "re", "rcx", "rci", "rbp", "rs", "cbeo", "cbco",
+         "xrbx", "xre", "xrcx", "xrci", "xrbp", "xrs", "tnom", "kfn", "afn", "bfn")
+RESISTOR_OP = ("r_dc", "a1", "p1", "ibody", "leff_um", "weff_um")
+RESISTOR_FLICKER = ("kfn", "afn", "bfn")
+
+
+class HandError(Exception):
+    pass
+
+
+def check_sizes(sizes):
+    if not isinstance(sizes, dict):
+        raise HandError(f"sizes must be a dict, got {type(sizes).__name__}")
+    missing = sorted(set(STATIC) - set(sizes))
+    unknown = sorted(set(sizes) - set(STATIC))
+    if missing or unknown:
+        raise HandError(f"sizes: missing {missing}, unknown {unknown}")
+    checked = {}
+    for key, value in sizes.items():
+        try:
+            number = float(value)
+        except (TypeError, ValueError):
+            raise HandError(f"sizes: {key} = {value!r} is not a number") from None
+        if not math.isfinite(number) or number < 0:
+            raise HandError(f"sizes: {key} = {value!r} must be finite and not negative")
+        checked[key] = number
+    for key in ("n1", "n2", "n3"):
+        if checked[key] < 1 or checked[key] != int(checked[key]):
+            raise HandError(f"sizes: {key} = {sizes[key]!r} must be a whole number of emitters")
+        checked[key] = int(checked[key])
+    width = checked["width"]
+    for key in ("rf", "rc", "re1") + (("rq1",) if checked["rq1"] else ()):
+        if checked[key] <= RPPD_HEADS / width:
+            raise HandError(f"sizes: {key} = {sizes[key]!r} Ohm is below the heads of a {width:g} um rppd")
+    return checked
+
+
+def rppd_length(ohms, width):
+    return (ohms - RPPD_HEADS / width) * (width + RPPD_SHRINK) / RPPD_SHEET
+
+
+def rppd(name, plus, minus, ohms, width):
+    return f"x{name} {plus} {minus} 0 rppd w={width:g}u l={rppd_length(ohms, width):.4f}u"
+
+
+# DECKS
+
+def netlist(sizes):
+    sizes = check_sizes(sizes)
+    width = sizes["width"]
+    collector = "c1" if sizes["rq1"] else "vcc"
+    lines = [
+        "vcc vcc 0 {vdd}",
+        "iin 0 in dc 0 ac 1",
+        "cpd in 0 {cpd}",
+        "cl out 0 {cload}",
+        rppd("rf", "out", "in", sizes["rf"], width),
+        f"xq1 {collector} in x 0 npn13G2 Nx={sizes['n1']}",
+        rppd("re1", "x", "0", sizes["re1"], width),
+        f"xq2 y x 0 0 npn13G2 Nx={sizes['n2']}",
+        f"xq3 out cas y 0 npn13G2 Nx={sizes['n3']}",
+        f"vcas cas 0 {sizes['vcas']:g}",
+        rppd("rc", "vcc", "out", sizes["rc"], width),
+    ]
+    if sizes["rq1"]:
+        lines += [rppd("rq1", "vcc", "c1", sizes["rq1"], width), f"cq1 c1 0 {BYPASS:g}"]
+    for name, node in (("cw_in", "in"), ("cw_out", "out"), ("cw_y", "y")):
+        if sizes[name]:
+            lines.append(f"c{name.replace('_', '')} {node} 0 {sizes[name]:g}")
+    return "\n".join(lines)
+
+
+def deck(sizes, corner, control):
+    return "\n".join([
+        "* kimtrimbias half circuit",
+        corner.header(),
+        netlist(sizes),
+        ".control",
+        "op",
+        control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def op_control():
+    lines = []
+    for device in HBTS:
+        instance = f"@q.x{device}.qnpn13g2"
+        model = f"@x{device}:npn13g2_nx_vbic"
+        for name in INSTANCE:
+            lines.append(f"let {device}_{name} = {instance}[{name}]")
+        for name in MODEL:
+            lines.append(f"let {device}_m_{name} = {model}[{name}]")
+        lines.append(f"let {device}_dtemp = v(x{device}.t)")
+        lines.append(f"let {device}_rsub = @r.x{device}.rsub[resistance]")
+        lines.append(f"let {device}_csub = @c.x{device}.csub[capacitance]")
+    for resistor in RESISTORS:
+        for name in RESISTOR_OP:
+            lines.append(f"let {resistor}_{name} = @n.x{resistor}.nr1[{name}]")
+        for name in RESISTOR_FLICKER:
+            lines.append(f"let {resistor}_m_{name} = @x{resistor}:res_rppd[{name}]")
+    names = [line.split()[1] for line in lines]
+    for start in range(0, len(names), 8):
+        lines.append("print " + " ".join(names[start:start + 8]))
+    return "\n".join(lines)
+
+
+# OPERATING POINT
+
+def operating_point(sizes, corner):
+    """One op of the half circuit: per-device small-signal values as the kit models have them."""
+    figures = ngspice.run(deck(sizes, corner, op_control()))
+    return parse_op(figures, sizes, corner)
+
+
+def parse_op(figures, sizes, corner):
+    def take(name):
+        if name not in figures:
+            raise HandError(f"operating point: ngspice printed no {name}")
+        return figures[name]
+
+    temperature = corner.temp + 273.15
+    devices = {}
+    for device in HBTS:
+        values = {name: take(f"{device}_{name}") for name in INSTANCE}
+        model = {name: take(f"{device}_m_{name}") for name in MODEL}
+        values["dtemp"] = take(f"{device}_dtemp")
+        values["rsub"] = take(f"{device}_rsub")
+        values["csub"] = take(f"{device}_csub")
+        # The self-heated device runs above ambient, and ngspice scales the ohmic resistances with it.
+        ratio = (temperature + values["dtemp"]) / (model["tnom"] + 273.15)
+        for name, exponent in (("rbx", "xrbx"), ("re", "xre"), ("rcx", "xrcx"),
+                               ("rci", "xrci"), ("rbp", "xrbp"), ("rs", "xrs")):
+            values[name] = model[name] * ratio ** model[exponent]
+        for name in ("cbeo", "cbco", "kfn", "afn", "bfn"):
+            values[name] = model[name]
+        values["rbi"] = 1.0 / values["gx"]
+        values["rb"] = values["rbx"] + values["rbi"]
+        values["rpi"] = 1.0 / values["gpi"]
+        values["beta"] = values["ic"] / values["ib"]
+        values["cbe_total"] = values["cbe"] + values["cbex"] + values["cbeo"]
+        values["cbc_total"] = values["cbc"] + values["cbcx"] + values["cbep"] + values["cbco"]
+        devices[device] = values
+    resistors = {}
+    for resistor in RESISTORS:
+        values = {name: take(f"{resistor}_{name}") for name in RESISTOR_OP}
+        for name in RESISTOR_FLICKER:
+            values[name] = take(f"{resistor}_m_{name}")
+        values["ohms"] = values["r_dc"]
+        # Kit rppd puts its parasitic capacitance at both heads, from each end to the substrate.
+        values["cend"] = RPPD_AREA_CAP * values["a1"] * 1e12 + RPPD_PERIMETER_CAP * values["p1"] * 1e6
+        resistors[resistor] = values
+    return {"devices": devices, "resistors": resistors, "temperature": temperature,
+            "sizes": check_sizes(sizes), "cpd": corner.cpd, "cload": corner.cload, "corner": corner.name}
+
+
+# SIMULATED FIGURES
+
+AC_START = 1e7
+AC_STOP = 2e11
+AC_POINTS = 200        # per decade
+NOISE_STEP = 1e7       # Hz, linear grid from 10 MHz
+
+
+def read_table(path):
+    if not path.is_file():
+        raise HandError(f"ngspice wrote no {path.name}")
+    rows = path.read_text().split("\n")
+    header = rows[0].split()
+    data = np.loadtxt(rows[1:], ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise HandError(f"{path.name}: {data.shape} does not match its header {header}")
+    return header, data
+
+
+def simulate(sizes, corner, control, table):
+    with tempfile.TemporaryDirectory(prefix="hand-") as folder:
+        figures = ngspice.run(deck(sizes, corner, control), folder=folder)
+        return figures, read_table(Path(folder) / table)
+
+
+def ac_response(sizes, corner):
+    """Transimpedance V(out)/I(in) of the half from ngspice .ac, log grid 10 MHz to 200 GHz."""
+    control = "\n".join([
+        f"ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}",
+        "let points = length(frequency)",
+        "print points",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata ac.txt v(out)",
+    ])
+    _, (header, data) = simulate(sizes, corner, control, "ac.txt")
+    if len(header) != 3:
+        raise HandError(f"ac.txt: expected frequency and a complex v(out), got {header}")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def noise_grid(stop):
+    count = max(2, int(math.floor(stop / NOISE_STEP)))
+    return NOISE_STEP * np.arange(1, count + 1)
+
+
+def noise_spectrum(sizes, corner, stop):
+    """Input-referred noise current density (A/rtHz) from ngspice .noise on a 10 MHz step grid."""
+    grid = noise_grid(stop)
+    control = "\n".join([
+        f"noise v(out) iin lin {len(grid)} {grid[0]:g} {grid[-1]:g}",
+        "setplot noise1",
+        "let points = length(frequency)",
+        "print points",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata noise.txt inoise_spectrum onoise_spectrum",
+    ])
+    _, (header, data) = simulate(sizes, corner, control, "noise.txt")
+    if header[1:] != ["inoise_spectrum", "onoise_spectrum"]:
+        raise HandError(f"noise.txt: unexpected columns {header}")
+    return data[:, 0], data[:, 1]

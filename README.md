@@ -37,10 +37,16 @@ The kit is `ihp-sg13g2` under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` fro
 - `python -m kimtrimbias.layout.current_density CELL.gds CELL.straps.json ...` measures each strap's drawn width or cut count in the GDS and compares the stated current with the SG13G2 Process Specification, Section 2.15 and Section 3.1.
 - `python -m kimtrimbias.layout.rules CELL.gds ...` fails on a guard ring that is open, missing or not on VSS, and on a row of matched devices without its end dummies. LVS drops shorted dummies and RC extraction cannot see a ring, so this check is their only guard.
 
+## Hand analysis
+
+`kimtrimbias.hand` holds the small-signal model of one core half (Q1 follower with RE, Q2 with its cascode Q3, RC, RF, the photodiode, the load and a wiring allowance on each node), with device parameters from an ngspice operating point of the kit models. It reports Equations 1 to 3 of "A 63.74 dBOhm Gain 60.84 GHz Bandwidth Power-Efficient Transimpedance Amplifier in 130 nm SiGe BiCMOS Technology", Section 2, beside its own nodal transimpedance, bandwidth, peaking and input-referred noise. `python -m kimtrimbias.hand.report` prints the comparison with ngspice at the static bias point that `tests/test_hand.py` holds to 2 dB (noise) and a factor of 2 (transimpedance).
+
 ## Layout
 
 ```
 kimtrimbias/layout/   primitives, drawing helpers and the two checks
+kimtrimbias/hand/     hand analysis of the core half
+kimtrimbias/ngspice.py  corners from the limits file and the ngspice runner
 signoff/              tia.toml, the locked tia.limits.toml and pending
 doc/                  design review table
 tests/                pytest; cases/ (own inputs), faults/ (patches for signoff's faults)
