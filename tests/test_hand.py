@@ -319,6 +319,13 @@ def test_parse_op_missing_value_fails():
 
 
 def test_rppd_length_gives_the_nominal_value():
+    # 550 Ohm at 2 um: (550 - 70 / 2) * 2.006 / 260 = 3.9734 um, drawn on the 5 nm grid as 3.975 um
+    assert half.rppd_length(550, 2.0) == pytest.approx(3.975)
     for ohms in (180, 550, 800):
         length = half.rppd_length(ohms, 2.0)
-        assert half.RPPD_SHEET * length / (2.0 + half.RPPD_SHRINK) + half.RPPD_HEADS / 2.0 == pytest.approx(ohms)
+        assert 260 * length / 2.006 + 70 / 2.0 == pytest.approx(ohms, abs=0.35)
+
+
+def test_rppd_too_short_fails():
+    with pytest.raises(HandError, match="shorter than"):
+        half.rppd_length(60, 2.0)

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import ngspice
+from ..layout.res_array import SHEET, segment_length
 
 # HALF CIRCUIT SIZES
 # Resistors are given in nominal Ohm and drawn as kit rppd of the given width (um). The drawn length
@@ -15,9 +16,7 @@ STATIC = {
     "cw_in": 5e-15, "cw_out": 5e-15, "cw_y": 5e-15, "width": 2.0,
 }
 
-RPPD_SHEET = 260.0     # Ohm per square, typical
-RPPD_HEADS = 70.0      # Ohm um, both heads together
-RPPD_SHRINK = 0.006    # um, width correction
+RPPD_HEADS = 2 * SHEET["rppd"]["rz"] * 1e6  # Ohm um, both heads together
 RPPD_AREA_CAP = 90e-18       # F per um2 of each head region
 RPPD_PERIMETER_CAP = 25e-18  # F per um of each head region
 BYPASS = 1e-6          # F, Q1 collector bypass when rq1 is used
@@ -64,7 +63,11 @@ def check_sizes(sizes):
 
 
 def rppd_length(ohms, width):
-    return (ohms - RPPD_HEADS / width) * (width + RPPD_SHRINK) / RPPD_SHEET
+    # the length the resistor array would draw, so hand, bench and layout agree
+    try:
+        return segment_length("rppd", ohms, width)
+    except ValueError as error:
+        raise HandError(f"sizes: {error}") from None
 
 
 def rppd(name, plus, minus, ohms, width):
