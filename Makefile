@@ -15,8 +15,11 @@ install:
 
 cells: $(CELL_GDS)
 
+# The kit's PCell library writes fixed-name modules into the temporary folder
+# and deletes them, so runs side by side (signoff's faults) each get their own.
 build/cells/%.gds: $(LAYOUT_SOURCES)
-	$(KLAYOUT) -zz -r kimtrimbias/layout/build.py -rd out=build/cells -rd cells=$*
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -r kimtrimbias/layout/build.py -rd out=build/cells -rd cells=$*; \
+	status=$$?; rm -rf $$scratch; exit $$status
 
 checks: cells
 	$(PYTHON) -m kimtrimbias.layout.current_density $(CELLS:%=build/cells/%)

@@ -188,8 +188,12 @@ def test_wrong_kit_is_refused(tmp_path):
         check_kit("nokit")
     environment = dict(os.environ)
     environment["KLAYOUT_PATH"] = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
-    result = subprocess.run(["klayout", "-zz", "-r", "kimtrimbias/layout/build.py", "-rd", f"out={tmp_path}",
+    scratch = tmp_path / "scratch"
+    scratch.mkdir()
+    environment["TMPDIR"] = str(scratch)
+    out = tmp_path / "out"
+    result = subprocess.run(["klayout", "-zz", "-r", "kimtrimbias/layout/build.py", "-rd", f"out={out}",
                              "-rd", "kit=nokit"], cwd=ROOT, env=environment, capture_output=True, text=True)
     assert result.returncode != 0
     assert "kit 'nokit' is not supported" in result.stderr
-    assert not list(tmp_path.iterdir())
+    assert not out.exists()
