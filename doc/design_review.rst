@@ -144,3 +144,37 @@ not built yet, except the CI time of R9.
      - Block strap currents from the extracted core and ``tia_bias`` (step 3, core layout, and step 4, bias and whole
        block). Not built yet. The rule is written into the pending row ``missing:cell:tia_bias``, and the core's straps
        follow it in step 3.
+   * - T1
+     - Sizing of the follower core (step 2). With RC hung from VCC the half current is (VCC - 2VBE)/RC, which runs
+       from its least at slow_cold and 2.375 V to its most at fast_hot and 2.625 V. A PTAT bias current makes this
+       worse, because it adds current hot, where power peaks, and takes it away cold, where the bandwidth is short.
+       Runs of the sizing routine on earlier grids (RC 300 to 350 Ohm, 1.4 mA of PTAT injection, their output not
+       kept) reached only 30.1 to 30.7 GHz at slow_cold while fast_hot at 2.625 V took 33.7 to 36.3 mW.
+     - high
+     - HV PMOS units inject a current that is flat over temperature (bias exponent 0) at the cascode emitter, so
+       most of Q2's current no longer follows VCC or VBE. The same run of the routine with a flat current gave
+       31.9 GHz and 32.9 mW. The bias block must give that current flat, not PTAT. The DAC current stays PTAT, so the
+       steering offset keeps its ratio to VT.
+     - ``python -m kimtrimbias.hand.characterise`` (power and bandwidth per corner in the hand-analysis report). The
+       ``power`` and ``bw`` rows on the extracted block (step 5, calibration). Not built yet.
+   * - T2
+     - Replica scale (step 2). The split device Q5 has one emitter, and the replica must copy its ratio to Q3 at the
+       same current density, so a replica half cannot be smaller than a core half. Two full halves on all the time
+       take about 15 mW and put the block over 35 mW at every corner at 2.625 V.
+     - high
+     - The replica halves sit on their own supply node VCCR, which the bias block switches off while CAL_EN is low.
+       The power row is met in normal operation with the replica off, and the power with the replica on is stated
+       for calibration only. The switch must drop less than 25 mV at full replica current, so that the replica
+       still tracks the core.
+     - The calibration table of the hand-analysis report (power with the replica on, replica DC transimpedance
+       against the core). The switch and the ``power`` row with CAL_EN low are step 4, bias and whole block. Not
+       built yet.
+   * - T3
+     - Replica tracking at the ends of the code range (step 2). Self-heating makes the core's transimpedance at DC
+       differ from that at 1 GHz by up to 0.26 dB when the split carries much of Q2's current (code 0 of a DAC range
+       of 5 to 7 dB). The replica measures at DC, so the search would trim such a die up to 0.26 dB off.
+     - medium
+     - The sizing routine sets the DAC range to just cover the untrimmed spread with 0.4 dB beyond the target at
+       both ends, so that code 0 steers far less current.
+     - The replica-tracking columns of the trim study at codes 0, 16 and 31, and the calibration table of the
+       hand-analysis report at the trimmed code.

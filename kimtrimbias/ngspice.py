@@ -116,9 +116,11 @@ def run(deck, folder=None, timeout=600):
             raise SimulationError(f"ngspice ran past {timeout} s") from error
         output = result.stdout + result.stderr
         (work / "deck.out").write_text(output)
+        # A singular matrix warning is followed by gmin and source stepping, and only an
+        # analysis that still fails after them is fatal.
         fatal = [line for line in output.splitlines()
-                 if re.search(r"\berror\b|could not find|singular matrix|timestep too small", line, re.I)
-                 and "no error" not in line.lower()]
+                 if re.search(r"\berror\b|could not find|singular matrix|timestep too small|aborted", line, re.I)
+                 and "no error" not in line.lower() and not line.lstrip().lower().startswith("warning:")]
         if result.returncode != 0 or fatal:
             raise SimulationError(f"ngspice failed: {(fatal or output.splitlines()[-5:])[:5]}")
         figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}

@@ -47,3 +47,10 @@ def test_failed_deck_is_no_result():
 def test_figures_are_read():
     deck = "* divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nlet half = v(b)\nprint half\n.endc\n.end\n"
     assert ngspice.run(deck)["half"] == pytest.approx(1.0)
+
+
+def test_op_that_aborts_is_no_result():
+    # two sources on one node: ngspice warns of a singular matrix, every homotopy fails and the op aborts
+    deck = "* loop\nv1 a 0 1\nv2 a 0 2\nr1 a 0 1k\n.control\nop\nlet level = v(a)\nprint level\n.endc\n.end\n"
+    with pytest.raises(SimulationError):
+        ngspice.run(deck)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 
 from .. import ngspice
-from . import half, model
+from . import core, follower, half, model
 from .half import HandError
 
 REFERENCE = 1e9             # Hz, transimpedance and peaking reference
@@ -233,3 +233,113 @@ def hand_figures(sizes, corner):
     zt, _ = model.nodal(point, ac_frequency)
     _, noise_frequency = hand_grids(bandwidth(ac_frequency, zt))
     return differential(hand(point, ac_frequency, noise_frequency))
+
+
+# FOLLOWER CORE
+# The hand model is one half of the core. Differential figures follow as in DIFFERENTIAL FIGURES,
+# and the ngspice benches of the core already give differential curves.
+
+def core_hand(point, ac_frequency, noise_frequency, stop=None):
+    """Differential hand figures of the follower core from one operating point.
+
+    The noise average runs up to stop (the ngspice bandwidth in a comparison), or else to the
+    bandwidth of the nodal model.
+    """
+    zt, _ = model.nodal(point, ac_frequency)
+    loop = model.paper(point, ac_frequency)
+    paper = model.paper(point, noise_frequency)
+    figures = {
+        "zt_db": 20 * math.log10(spot(ac_frequency, zt, REFERENCE)) + DIFFERENTIAL_DB,
+        "bw_ghz": bandwidth(ac_frequency, zt) / 1e9,
+        "peaking_db": peaking(ac_frequency, zt),
+        "zt_loop_db": 20 * math.log10(spot(ac_frequency, loop["closed_loop"], REFERENCE)) + DIFFERENTIAL_DB,
+        "zt_equation_1_db": 20 * math.log10(paper["equation_1"]) + DIFFERENTIAL_DB,
+        "loop_gain": paper["loop_gain"],
+        "pole_1_ghz": paper["pole_1"] / 1e9,
+        "pole_2_ghz": paper["pole_2"] / 1e9,
+        "flicker_share_10m": model.flicker_share(point, 1e7),
+    }
+    stop = figures["bw_ghz"] * 1e9 if stop is None else stop
+    density, _ = model.input_noise(point, noise_frequency)
+    for name, at in SPOTS.items():
+        figures[f"irn_{name}_pa"] = spot(noise_frequency, density, at) * 1e12 / math.sqrt(2)
+        figures[f"irn_equation_3_{name}_pa"] = spot(noise_frequency, paper["equation_3"], at) * 1e12 / math.sqrt(2)
+    figures["irn_pa"] = rms_average(noise_frequency, density, stop) * 1e12 / math.sqrt(2)
+    figures["irn_equation_3_pa"] = rms_average(noise_frequency, paper["equation_3"], stop) * 1e12 / math.sqrt(2)
+    estimate = follower.dc_estimate(point)
+    figures["power_mw"] = estimate["power_mw"]
+    figures["replica_mw"] = estimate["replica_mw"]
+    figures["vce_max_v"] = estimate["vce_max_v"]
+    return figures
+
+
+def hand_core(sizes, corner, code, wiring=None, replica=True):
+    """Differential hand figures of the follower core at a corner and trim code, from one ngspice op."""
+    point = follower.operating_point(sizes, corner, code, wiring, replica)
+    ac_frequency, _ = hand_grids(SPOTS["20g"])
+    zt, _ = model.nodal(point, ac_frequency)
+    _, noise_frequency = hand_grids(bandwidth(ac_frequency, zt))
+    return core_hand(point, ac_frequency, noise_frequency)
+
+
+def simulate_core(sizes, corner, code, wiring=None, replica=True):
+    """One op, one .ac and one .noise of the core bench."""
+    wiring = core.WIRING if wiring is None else wiring
+    point = follower.operating_point(sizes, corner, code, wiring, replica)
+    ac_frequency, ac_zt = core.response(sizes, corner, code, wiring, replica)
+    stop = bandwidth(ac_frequency, ac_zt)
+    noise_frequency, noise = core.noise(sizes, corner, code, max(stop, SPOTS["20g"]), wiring, replica)
+    return {"point": point, "ac_frequency": ac_frequency, "ac_zt": ac_zt, "bandwidth": stop,
+            "noise_frequency": noise_frequency, "noise": noise}
+
+
+def core_measured(bench):
+    """Differential figures of ngspice on the core bench."""
+    frequency, zt = bench["ac_frequency"], bench["ac_zt"]
+    figures = {"zt_db": 20 * math.log10(spot(frequency, zt, REFERENCE)), "bw_ghz": bench["bandwidth"] / 1e9,
+               "peaking_db": peaking(frequency, zt)}
+    for name, at in SPOTS.items():
+        figures[f"irn_{name}_pa"] = spot(bench["noise_frequency"], bench["noise"], at) * 1e12
+    figures["irn_pa"] = rms_average(bench["noise_frequency"], bench["noise"], bench["bandwidth"]) * 1e12
+    figures["power_mw"] = bench["point"]["ngspice"]["power_mw"]
+    figures["vce_max_v"] = bench["point"]["ngspice"]["vce_max_v"]
+    return figures
+
+
+CORE_ROWS = (
+    # label, hand figure, ngspice figure, unit
+    ("Zt at 1 GHz, nodal", "zt_db", "zt_db", "dBOhm"),
+    ("Zt at 1 GHz, closed loop", "zt_loop_db", "zt_db", "dBOhm"),
+    ("Zt, Equation 1", "zt_equation_1_db", "zt_db", "dBOhm"),
+    ("bandwidth, nodal", "bw_ghz", "bw_ghz", "GHz"),
+    ("peaking, nodal", "peaking_db", "peaking_db", "dB"),
+    ("noise at 1 GHz", "irn_1g_pa", "irn_1g_pa", "pA/rtHz"),
+    ("noise at 20 GHz", "irn_20g_pa", "irn_20g_pa", "pA/rtHz"),
+    ("noise average", "irn_pa", "irn_pa", "pA/rtHz"),
+    ("noise at 1 GHz, Equation 3", "irn_equation_3_1g_pa", "irn_1g_pa", "pA/rtHz"),
+    ("noise at 20 GHz, Equation 3", "irn_equation_3_20g_pa", "irn_20g_pa", "pA/rtHz"),
+    ("noise average, Equation 3", "irn_equation_3_pa", "irn_pa", "pA/rtHz"),
+    ("power, DC estimate", "power_mw", "power_mw", "mW"),
+    ("largest HBT VCE, DC estimate", "vce_max_v", "vce_max_v", "V"),
+)
+
+
+def compare_core(bench, point=None):
+    """Differential hand figures against ngspice, row by row. A planted copy of the op may replace the bench's."""
+    point = bench["point"] if point is None else point
+    mine = core_hand(point, bench["ac_frequency"], bench["noise_frequency"], stop=bench["bandwidth"])
+    theirs = core_measured(bench)
+    rows = []
+    for label, hand_name, sim_name, unit in CORE_ROWS:
+        hand_value, sim_value = mine[hand_name], theirs[sim_name]
+        if unit in ("dBOhm", "dB"):
+            error, error_unit = hand_value - sim_value, "dB"
+        elif unit == "pA/rtHz":
+            error, error_unit = error_db(hand_value, sim_value), "dB"
+        elif unit == "V":
+            error, error_unit = 1e3 * (hand_value - sim_value), "mV"
+        else:
+            error, error_unit = 100 * (hand_value / sim_value - 1), "%"
+        rows.append({"label": label, "hand": hand_value, "ngspice": sim_value, "unit": unit, "error": error,
+                     "error_unit": error_unit, "hand_name": hand_name})
+    return rows

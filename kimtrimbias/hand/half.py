@@ -115,27 +115,34 @@ def deck(sizes, corner, control):
     ])
 
 
+def hbt_lets(label, instance):
+    """ngspice lets for one npn13G2 instance (x name) under the label used in the printed names."""
+    lines = [f"let {label}_{name} = @q.{instance}.qnpn13g2[{name}]" for name in INSTANCE]
+    lines += [f"let {label}_m_{name} = @{instance}:npn13g2_nx_vbic[{name}]" for name in MODEL]
+    lines += [f"let {label}_dtemp = v({instance}.t)",
+              f"let {label}_rsub = @r.{instance}.rsub[resistance]",
+              f"let {label}_csub = @c.{instance}.csub[capacitance]"]
+    return lines
+
+
+def rppd_lets(label, instance):
+    lines = [f"let {label}_{name} = @n.{instance}.nr1[{name}]" for name in RESISTOR_OP]
+    lines += [f"let {label}_m_{name} = @{instance}:res_rppd[{name}]" for name in RESISTOR_FLICKER]
+    return lines
+
+
+def prints(lines):
+    names = [line.split()[1] for line in lines if line.startswith("let ")]
+    return [f"print {' '.join(names[start:start + 8])}" for start in range(0, len(names), 8)]
+
+
 def op_control():
     lines = []
     for device in HBTS:
-        instance = f"@q.x{device}.qnpn13g2"
-        model = f"@x{device}:npn13g2_nx_vbic"
-        for name in INSTANCE:
-            lines.append(f"let {device}_{name} = {instance}[{name}]")
-        for name in MODEL:
-            lines.append(f"let {device}_m_{name} = {model}[{name}]")
-        lines.append(f"let {device}_dtemp = v(x{device}.t)")
-        lines.append(f"let {device}_rsub = @r.x{device}.rsub[resistance]")
-        lines.append(f"let {device}_csub = @c.x{device}.csub[capacitance]")
+        lines += hbt_lets(device, f"x{device}")
     for resistor in RESISTORS:
-        for name in RESISTOR_OP:
-            lines.append(f"let {resistor}_{name} = @n.x{resistor}.nr1[{name}]")
-        for name in RESISTOR_FLICKER:
-            lines.append(f"let {resistor}_m_{name} = @x{resistor}:res_rppd[{name}]")
-    names = [line.split()[1] for line in lines]
-    for start in range(0, len(names), 8):
-        lines.append("print " + " ".join(names[start:start + 8]))
-    return "\n".join(lines)
+        lines += rppd_lets(resistor, f"x{resistor}")
+    return "\n".join(lines + prints(lines))
 
 
 # OPERATING POINT
@@ -146,43 +153,51 @@ def operating_point(sizes, corner):
     return parse_op(figures, sizes, corner)
 
 
-def parse_op(figures, sizes, corner):
+def taker(figures):
     def take(name):
         if name not in figures:
             raise HandError(f"operating point: ngspice printed no {name}")
         return figures[name]
+    return take
 
+
+def hbt_values(take, label, temperature):
+    values = {name: take(f"{label}_{name}") for name in INSTANCE}
+    model = {name: take(f"{label}_m_{name}") for name in MODEL}
+    values["dtemp"] = take(f"{label}_dtemp")
+    values["rsub"] = take(f"{label}_rsub")
+    values["csub"] = take(f"{label}_csub")
+    # The self-heated device runs above ambient, and ngspice scales the ohmic resistances with it.
+    ratio = (temperature + values["dtemp"]) / (model["tnom"] + 273.15)
+    for name, exponent in (("rbx", "xrbx"), ("re", "xre"), ("rcx", "xrcx"),
+                           ("rci", "xrci"), ("rbp", "xrbp"), ("rs", "xrs")):
+        values[name] = model[name] * ratio ** model[exponent]
+    for name in ("cbeo", "cbco", "kfn", "afn", "bfn"):
+        values[name] = model[name]
+    values["rbi"] = 1.0 / values["gx"]
+    values["rb"] = values["rbx"] + values["rbi"]
+    values["rpi"] = 1.0 / values["gpi"]
+    values["beta"] = values["ic"] / values["ib"]
+    values["cbe_total"] = values["cbe"] + values["cbex"] + values["cbeo"]
+    values["cbc_total"] = values["cbc"] + values["cbcx"] + values["cbep"] + values["cbco"]
+    return values
+
+
+def rppd_values(take, label):
+    values = {name: take(f"{label}_{name}") for name in RESISTOR_OP}
+    for name in RESISTOR_FLICKER:
+        values[name] = take(f"{label}_m_{name}")
+    values["ohms"] = values["r_dc"]
+    # Kit rppd puts its parasitic capacitance at both heads, from each end to the substrate.
+    values["cend"] = RPPD_AREA_CAP * values["a1"] * 1e12 + RPPD_PERIMETER_CAP * values["p1"] * 1e6
+    return values
+
+
+def parse_op(figures, sizes, corner):
+    take = taker(figures)
     temperature = corner.temp + 273.15
-    devices = {}
-    for device in HBTS:
-        values = {name: take(f"{device}_{name}") for name in INSTANCE}
-        model = {name: take(f"{device}_m_{name}") for name in MODEL}
-        values["dtemp"] = take(f"{device}_dtemp")
-        values["rsub"] = take(f"{device}_rsub")
-        values["csub"] = take(f"{device}_csub")
-        # The self-heated device runs above ambient, and ngspice scales the ohmic resistances with it.
-        ratio = (temperature + values["dtemp"]) / (model["tnom"] + 273.15)
-        for name, exponent in (("rbx", "xrbx"), ("re", "xre"), ("rcx", "xrcx"),
-                               ("rci", "xrci"), ("rbp", "xrbp"), ("rs", "xrs")):
-            values[name] = model[name] * ratio ** model[exponent]
-        for name in ("cbeo", "cbco", "kfn", "afn", "bfn"):
-            values[name] = model[name]
-        values["rbi"] = 1.0 / values["gx"]
-        values["rb"] = values["rbx"] + values["rbi"]
-        values["rpi"] = 1.0 / values["gpi"]
-        values["beta"] = values["ic"] / values["ib"]
-        values["cbe_total"] = values["cbe"] + values["cbex"] + values["cbeo"]
-        values["cbc_total"] = values["cbc"] + values["cbcx"] + values["cbep"] + values["cbco"]
-        devices[device] = values
-    resistors = {}
-    for resistor in RESISTORS:
-        values = {name: take(f"{resistor}_{name}") for name in RESISTOR_OP}
-        for name in RESISTOR_FLICKER:
-            values[name] = take(f"{resistor}_m_{name}")
-        values["ohms"] = values["r_dc"]
-        # Kit rppd puts its parasitic capacitance at both heads, from each end to the substrate.
-        values["cend"] = RPPD_AREA_CAP * values["a1"] * 1e12 + RPPD_PERIMETER_CAP * values["p1"] * 1e6
-        resistors[resistor] = values
+    devices = {device: hbt_values(take, device, temperature) for device in HBTS}
+    resistors = {resistor: rppd_values(take, resistor) for resistor in RESISTORS}
     return {"devices": devices, "resistors": resistors, "temperature": temperature,
             "sizes": check_sizes(sizes), "cpd": corner.cpd, "cload": corner.cload, "corner": corner.name}
 

@@ -1,0 +1,198 @@
+import argparse
+import math
+import sys
+import tempfile
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from spicelib import SpiceEditor
+
+from .. import ngspice
+from . import core, figures
+from .half import HandError
+
+SCHEMATIC = ngspice.ROOT / "schematics" / "tia_core.spice"
+REPORT = ngspice.ROOT / "doc" / "hand_analysis.md"
+COMMAND = "python -m kimtrimbias.hand.characterise"
+TARGET_DB = 60.0
+SUPPLIES = (2.375, 2.625)
+ICAL = 10e-6
+
+ROWS = (
+    # key, label, unit, digits
+    ("zt_db", "transimpedance at 1 GHz", "dBOhm", 2),
+    ("bw_ghz", "bandwidth", "GHz", 1),
+    ("peaking_db", "peaking", "dB", 2),
+    ("irn_pa", "input noise, average", "pA/rtHz", 1),
+    ("power_mw", "power, worst supply end", "mW", 1),
+    ("vce_max_v", "largest HBT VCE, both supply ends", "V", 3),
+)
+
+
+# SCHEMATIC AGAINST SIZES
+# The hand column is computed on the halves that core.py builds from core.SIZES, so the hand-written
+# schematic must hold exactly those devices.
+
+KIT_DEVICES = {"npn13g2", "rppd", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos"}
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def number(text):
+    text = str(text).strip().lower()
+    try:
+        if text[-1:] in SUFFIX:
+            return float(text[:-1]) * SUFFIX[text[-1]]
+        return float(text)
+    except ValueError:
+        raise HandError(f"schematic: {text!r} is not a number") from None
+
+
+def device(nodes, model, parameters):
+    nodes = tuple("0" if node.lower() == "vss" else node.lower() for node in nodes)
+    values = tuple(sorted((key.lower(), round(number(value), 12)) for key, value in parameters.items()))
+    return nodes, model.lower(), values
+
+
+def schematic_devices(path=SCHEMATIC):
+    path = Path(path)
+    if not path.is_file():
+        raise HandError(f"no schematic at {path}")
+    # spicelib wants a closing .end, which a file for .include must not carry
+    with tempfile.TemporaryDirectory(prefix="schematic-") as folder:
+        copy = Path(folder) / path.name
+        copy.write_text(path.read_text() + "\n.end\n")
+        return _read(copy, path.name)
+
+
+def _read(copy, label):
+    try:
+        editor = SpiceEditor(str(copy))
+        subcircuit = editor.get_subcircuit_named("tia_core")
+    except Exception as error:
+        raise HandError(f"{label}: not readable as a tia_core subcircuit ({error})") from None
+    found = {}
+    for name in subcircuit.get_components():
+        parameters = dict(subcircuit.get_component_parameters(name))
+        model = str(parameters.pop("Value", ""))
+        if model.lower() not in KIT_DEVICES:
+            raise HandError(f"{label}: {name} is {model or 'not a kit device'}, not a kit device")
+        if any(key.lower() == "m" for key in parameters):
+            raise HandError(f"{label}: {name} carries m=")
+        found[name.lower()] = device(subcircuit.get_component_nodes(name), model, parameters)
+    return found
+
+
+def built_devices(sizes=None):
+    found = {}
+    for line in core.core(dict(core.SIZES if sizes is None else sizes)):
+        words = line.split()
+        split = next(index for index, word in enumerate(words) if word.lower() in KIT_DEVICES)
+        parameters = dict(word.split("=", 1) for word in words[split + 1:])
+        found[words[0].lower()] = device(words[1:split], words[split], parameters)
+    return found
+
+
+def differences(path=SCHEMATIC, sizes=None):
+    """Devices that differ between the schematic and the halves built from the sizes, by instance."""
+    drawn, built = schematic_devices(path), built_devices(sizes)
+    names = sorted(set(drawn) | set(built))
+    return [(name, drawn.get(name), built.get(name)) for name in names if drawn.get(name) != built.get(name)]
+
+
+def trim_code(sizes, corner, schematic):
+    """Least code whose 1 GHz transimpedance reaches the target, the comparator's criterion."""
+    low, high = 0, core.CODES - 1
+    while low < high:
+        middle = (low + high) // 2
+        if core.spot_zt(sizes, corner, middle, schematic=schematic) >= TARGET_DB:
+            high = middle
+        else:
+            low = middle + 1
+    return low
+
+
+def corner_figures(name, sizes=None, schematic=SCHEMATIC):
+    sizes = dict(core.SIZES if sizes is None else sizes)
+    corner = ngspice.corner(name)
+    code = trim_code(sizes, corner, schematic)
+    bench = core.characterise(sizes, corner, code, schematic=schematic)
+    ends = [core.operating(sizes, corner.at(vdd), code, schematic=schematic) for vdd in SUPPLIES]
+    bench["power_mw"] = max(end["power_mw"] - end["replica_mw"] for end in ends)
+    bench["power_calibrating_mw"] = max(end["power_mw"] for end in ends)
+    bench["vce_max_v"] = max(end["vce_max_v"] for end in ends)
+    bench["replica_error_db"] = (core.replica_zt(sizes, corner, code, ICAL, schematic=schematic)
+                                 - 20 * math.log10(sizes["replica_scale"]) - bench["zt_db"])
+    hand = figures.hand_core(sizes, corner, code)
+    hand_ends = [figures.hand_core(sizes, corner.at(vdd), code) for vdd in SUPPLIES]
+    hand["power_mw"] = max(end["power_mw"] - end["replica_mw"] for end in hand_ends)
+    hand["vce_max_v"] = max(end["vce_max_v"] for end in hand_ends)
+    return {"corner": name, "code": code, "schematic": bench, "hand": hand}
+
+
+def table(results):
+    lines = ["| figure | unit | " + " | ".join(f"{result['corner']} hand | schematic" for result in results) + " |",
+             "|---|---|" + "---|---|" * len(results)]
+    for key, label, unit, digits in ROWS:
+        cells = []
+        for result in results:
+            cells += [f"{result['hand'][key]:.{digits}f}", f"{result['schematic'][key]:.{digits}f}"]
+        lines.append(f"| {label} | {unit} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def report(results):
+    codes = ", ".join(f"{result['corner']} {result['code']}" for result in results)
+    extra = "\n".join(
+        f"| {result['corner']} | {result['code']} | {result['schematic']['power_calibrating_mw']:.1f} "
+        f"| {result['schematic']['replica_error_db']:+.3f} |" for result in results)
+    return "\n".join([
+        f"<!-- generated by `{COMMAND}`; edit the generator, not this file -->",
+        "# Core: hand and schematic figures",
+        "",
+        "Each corner runs `schematics/tia_core.spice` in the core bench of `kimtrimbias.hand.core`. The bench",
+        "holds ideal PTAT reference currents into HV MOS mirror diodes, an ideal cascode bias, the trim DAC",
+        "and the photodiode, load and 5 fF of wiring on each input, gain node and output. At each corner the",
+        "trim code is the least code whose 1 GHz transimpedance reaches 60 dBOhm, as the calibration's",
+        f"comparator would pick it ({codes}). The hand column is the nodal model of `kimtrimbias.hand` at",
+        "the operating point of the same code.",
+        "",
+        "Power is the worst of the two supply ends with the replica halves off, as in normal operation.",
+        "The largest VCE covers every HBT of the core and the replica at both supply ends. The hand DC",
+        "estimate solves one half with the VBEs of the operating point, and its power counts the bias",
+        "references, the DAC and the cascode base currents as the bench draws them.",
+        "",
+        table(results[:3]),
+        "",
+        table(results[3:]),
+        "",
+        "## Calibration",
+        "",
+        "With the replica halves on, as during calibration, the power and the replica's DC transimpedance",
+        "(less the replica scale) against the core's 1 GHz transimpedance are:",
+        "",
+        "| corner | code | power, replica on, mW | replica error, dB |",
+        "|---|---|---|---|",
+        extra,
+        "",
+    ])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND)
+    parser.add_argument("--schematic", default=str(SCHEMATIC))
+    parser.add_argument("--out", default=str(REPORT))
+    parser.add_argument("--workers", type=int, default=5)
+    arguments = parser.parse_args(argv)
+    mismatched = differences(arguments.schematic)
+    if mismatched:
+        raise HandError(f"the schematic differs from core.SIZES: {mismatched[:3]}")
+    names = [corner.name for corner in ngspice.corners()]
+    with ProcessPoolExecutor(arguments.workers) as pool:
+        results = list(pool.map(corner_figures, names, [None] * len(names), [arguments.schematic] * len(names)))
+    Path(arguments.out).write_text(report(results))
+    print(f"wrote {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,379 @@
+import math
+import re
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from .. import ngspice
+from ..layout.res_array import segment_length
+from .half import HandError, read_table
+from . import figures
+
+# CORE SIZES
+# One half: Q1 follower with RE1 and a collector drop R1C, Q2 with cascode Q3, Q5 steering part of Q2's
+# collector current into the input, RC and RF on the gain node, Cf across RF, Q4 follower with its own
+# collector drop R4C and an HV NMOS sink. HV PMOS units inject a bias current at the cascode emitter.
+# Resistors are nominal Ohm of rppd at the stated width. Bias currents are per unit at 27 C and scale
+# as absolute temperature to the power bias_exponent (1 is PTAT). The DAC current is always PTAT, so
+# the vst offset keeps its ratio to VT.
+SIZES = {
+    "rf": 645.0, "rc": 325.0, "re1": 1200.0, "r1c": 623.0, "r4c": 762.0,
+    "n1": 2, "n2": 4, "n3": 2, "n5": 1, "n4": 2,
+    "cf": 7.5e-15, "cb": 1e-12,
+    "sink_units": 6, "inject_units": 14, "unit_current": 100e-6,
+    "bias_exponent": 0.0, "vcas": 1.85, "rt": 2000.0, "dac_offset_units": 9, "dac_lsb": 3.24e-6,
+    "replica_scale": 1, "width": 2.0,
+}
+WHOLE = ("n1", "n2", "n3", "n5", "n4", "sink_units", "inject_units", "dac_offset_units", "replica_scale")
+RESISTORS = ("rf", "rc", "re1", "r1c", "r4c", "rt")
+CODES = 32
+MIM_DENSITY = 1.5e-15        # F per um2, kit cap_cmim
+MIM_MIN_SIDE = 1.14          # um
+SINK = "w=10u l=1u ng=2"     # HV NMOS unit of the follower sinks and their reference
+INJECT = "w=10u l=1u ng=2"   # HV PMOS unit of the cascode-emitter bias and its reference
+DAC_UNIT = "w=1u l=4u ng=1"
+DAC_SWITCH = "w=2u l=0.45u ng=1"
+DAC_REFERENCE_UNITS = 8
+NOMINAL_KELVIN = 300.15
+WIRING = 5e-15               # F on each input, gain and output node in benches of the bare schematic
+
+
+def check_sizes(sizes):
+    if not isinstance(sizes, dict):
+        raise HandError(f"sizes must be a dict, got {type(sizes).__name__}")
+    missing = sorted(set(SIZES) - set(sizes))
+    unknown = sorted(set(sizes) - set(SIZES))
+    if missing or unknown:
+        raise HandError(f"sizes: missing {missing}, unknown {unknown}")
+    checked = {}
+    for key, value in sizes.items():
+        try:
+            number = float(value)
+        except (TypeError, ValueError):
+            raise HandError(f"sizes: {key} = {value!r} is not a number") from None
+        if not math.isfinite(number) or number < 0:
+            raise HandError(f"sizes: {key} = {value!r} must be finite and not negative")
+        if key in WHOLE:
+            if number < 1 or number != int(number):
+                raise HandError(f"sizes: {key} = {value!r} must be a whole number of at least 1")
+            number = int(number)
+        checked[key] = number
+    for key in ("n1", "n2", "n3", "n5", "n4", "sink_units", "inject_units"):
+        if checked[key] % checked["replica_scale"]:
+            raise HandError(f"sizes: {key} = {checked[key]} does not divide by the replica scale")
+    return checked
+
+
+def rppd(name, plus, minus, ohms, width):
+    try:
+        length = segment_length("rppd", ohms, width)
+    except ValueError as error:
+        raise HandError(f"sizes: {error}") from None
+    return f"x{name} {plus} {minus} 0 rppd w={width:g}u l={length:.4f}u"
+
+
+def mim(name, plus, minus, farads):
+    side = math.sqrt(farads / MIM_DENSITY)
+    if side < MIM_MIN_SIDE:
+        raise HandError(f"sizes: {farads:g} F needs a cap_cmim side under {MIM_MIN_SIDE} um")
+    return f"x{name} {plus} {minus} cap_cmim w={side:.3f}u l={side:.3f}u"
+
+
+# HALVES
+
+def half(sizes, tag, inp, out, supply, scale=1):
+    """One half, its devices divided by scale and its resistors multiplied by it."""
+    width = sizes["width"]
+    n = {key: sizes[key] // scale for key in ("n1", "n2", "n3", "n5", "n4", "sink_units", "inject_units")}
+    lines = [
+        rppd(f"r1c{tag}", supply, f"c1{tag}", sizes["r1c"] * scale, width),
+        mim(f"cb1{tag}", f"c1{tag}", "0", sizes["cb"] / scale),
+        f"xq1{tag} c1{tag} {inp} x{tag} 0 npn13G2 Nx={n['n1']}",
+        rppd(f"re{tag}", f"x{tag}", "0", sizes["re1"] * scale, width),
+        f"xq2{tag} y{tag} x{tag} 0 0 npn13G2 Nx={n['n2']}",
+        f"xq3{tag} g{tag} vcas y{tag} 0 npn13G2 Nx={n['n3']}",
+        f"xq5{tag} {inp} vst y{tag} 0 npn13G2 Nx={n['n5']}",
+        rppd(f"rc{tag}", supply, f"g{tag}", sizes["rc"] * scale, width),
+        rppd(f"rf{tag}", f"g{tag}", inp, sizes["rf"] * scale, width),
+        mim(f"cf{tag}", f"g{tag}", inp, sizes["cf"] / scale),
+        rppd(f"r4c{tag}", supply, f"c4{tag}", sizes["r4c"] * scale, width),
+        mim(f"cb4{tag}", f"c4{tag}", "0", sizes["cb"] / scale),
+        f"xq4{tag} c4{tag} g{tag} {out} 0 npn13G2 Nx={n['n4']}",
+    ]
+    lines += [f"xmi{tag}_{unit} y{tag} vbp {supply} {supply} sg13_hv_pmos {INJECT}"
+              for unit in range(n["inject_units"])]
+    lines += [f"xms{tag}_{unit} {out} vbn 0 0 sg13_hv_nmos {SINK}" for unit in range(n["sink_units"])]
+    return lines
+
+
+HBT_NODES = {
+    # device: collector, base, emitter, with {t} for the half tag and {i} for its input
+    "q1": ("c1{t}", "{i}", "x{t}"), "q2": ("y{t}", "x{t}", "0"), "q3": ("g{t}", "vcas", "y{t}"),
+    "q5": ("{i}", "vst", "y{t}"), "q4": ("c4{t}", "g{t}", "{o}"),
+}
+HALVES = {"p": ("inp", "outp"), "n": ("inn", "outn"), "rp": ("rinp", "routp"), "rn": ("rinn", "routn")}
+
+
+def core(sizes, with_replica=True):
+    """Both halves on vcc and the two replica halves on vccr, sharing vcas, vst, vbp and vbn."""
+    sizes = check_sizes(sizes)
+    lines = []
+    for tag, (inp, out) in HALVES.items():
+        replica = tag.startswith("r")
+        if replica and not with_replica:
+            continue
+        lines += half(sizes, tag, inp, out, "vccr" if replica else "vcc",
+                      sizes["replica_scale"] if replica else 1)
+    return lines
+
+
+# BENCH BIAS
+# Ideal PTAT reference currents into real HV mirror diodes, the DAC as switched HV NMOS units pulling
+# vst down from vcas through RT, and the TRIM bits as ideal logic levels.
+
+def dac_units(code):
+    if not isinstance(code, int) or not 0 <= code < CODES:
+        raise HandError(f"trim code {code!r} is not a whole number from 0 to {CODES - 1}")
+    return code
+
+
+def bias(sizes, corner, code, delta=None):
+    """Bench bias. A given delta replaces the DAC and RT by an ideal vst = vcas - delta, for sizing only."""
+    sizes = check_sizes(sizes)
+    scale = (corner.temp + 273.15) / NOMINAL_KELVIN
+    unit = sizes["unit_current"] * scale ** sizes["bias_exponent"]
+    reference = sizes["dac_lsb"] * DAC_REFERENCE_UNITS * scale
+    lines = [
+        "vcc vcc 0 {vdd}",
+        "vccr vcc vccr 0",
+        "vcas vcasin 0 " + f"{sizes['vcas']:g}",
+        "vmcas vcasin vcas 0",
+        f"iref_n vcc vbn {unit:.6g}",
+        f"xmbn vbn vbn 0 0 sg13_hv_nmos {SINK}",
+        f"iref_p vbp 0 {unit:.6g}",
+        f"xmbp vbp vbp vcc vcc sg13_hv_pmos {INJECT}",
+        f"iref_d vcc vbd {reference:.6g}",
+    ]
+    if delta is not None:
+        return lines + [f"vdelta vcas vst {delta:g}"]
+    lines += [f"xmbd{index} vbd vbd 0 0 sg13_hv_nmos {DAC_UNIT}" for index in range(DAC_REFERENCE_UNITS)]
+    lines.append(rppd("rt", "vcas", "vst", sizes["rt"], sizes["width"]))
+    units = sizes["dac_offset_units"] + dac_units(code)
+    for index in range(sizes["dac_offset_units"] + CODES - 1):
+        gate = "vcc" if index < units else "0"
+        lines += [f"xsw{index} vst {gate} d{index} 0 sg13_hv_nmos {DAC_SWITCH}",
+                  f"xdac{index} d{index} vbd 0 0 sg13_hv_nmos {DAC_UNIT}"]
+    return lines
+
+
+def nodeset(sizes, corner, replica=True, delta=None):
+    """Starting levels from VBE alone, a fallback where the seeded start fails."""
+    vbe = 0.85 - 0.00095 * (corner.temp - 27)
+    # never on a node that a voltage source drives, which crashes ngspice
+    levels = {"vbn": 1.1, "vbp": corner.vdd - 1.2}
+    if delta is None:
+        levels["vst"] = sizes["vcas"] - 0.1
+    for tag, (inp, out) in HALVES.items():
+        if tag.startswith("r") and not replica:
+            continue
+        levels.update({inp: 2 * vbe, f"x{tag}": vbe, f"y{tag}": sizes["vcas"] - vbe, f"g{tag}": 2 * vbe + 0.05,
+                       out: vbe + 0.05, f"c1{tag}": corner.vdd - 0.4, f"c4{tag}": corner.vdd - 0.4})
+    return ".nodeset " + " ".join(f"v({node})={level:.3f}" for node, level in levels.items())
+
+
+LEVEL = re.compile(r"^([\w.]+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$", re.M)
+DRIVEN = {"vcc", "vccr", "vcasin", "vcas", "vst"}
+
+
+def seeded(arguments):
+    """Levels of the same bench with self-heating off. Started from zero, the self-heated op often ends in
+    NaN through an HBT's thermal node, and then every homotopy ngspice tries fails too."""
+    with tempfile.TemporaryDirectory(prefix="core-seed-") as folder:
+        ngspice.run(bench(**dict(arguments, control="op\nprint all", start=None, cold=True)), folder=folder)
+        found = LEVEL.findall((Path(folder) / "deck.out").read_text())
+    levels = [(node, level) for node, level in found if node not in DRIVEN]
+    if not levels:
+        raise ngspice.SimulationError("the op without self-heating printed no node levels")
+    return ".nodeset " + " ".join(f"v({node})={float(level):.7g}" for node, level in levels)
+
+
+# A leak of 1e8 Ohm from every node, about 25 nA at the supply, also helps the op at -40 C converge.
+LEAK = ".option rshunt=1e8"
+STARTS = (
+    lambda arguments: seeded(arguments) + "\n" + LEAK,
+    lambda arguments: LEAK,
+    lambda arguments: nodeset(arguments["sizes"], arguments["corner"], arguments["replica"],
+                              arguments["delta"]) + "\n" + LEAK,
+    lambda arguments: seeded(arguments),
+)
+
+
+def solve(make, folder=None):
+    """Runs the deck of each starting strategy in turn until one converges."""
+    errors = []
+    for start in range(len(STARTS)):
+        try:
+            return ngspice.run(make(start), folder=folder)
+        except ngspice.SimulationError as error:
+            errors.append(str(error)[-160:])
+    raise ngspice.SimulationError(f"no starting strategy converged: {errors}")
+
+
+def schematic_text(path, wiring, cold):
+    """The tia_core subcircuit of the schematic, with the gain-node wiring of the bench added inside it."""
+    path = Path(path)
+    if not path.is_file():
+        raise HandError(f"no schematic at {path}")
+    lines = path.read_text().splitlines()
+    if cold:
+        lines = [line + " selft=0" if " npn13G2 " in line else line for line in lines]
+    if wiring:
+        ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
+        if not ends:
+            raise HandError(f"{path.name}: no .ends")
+        lines[ends[-1]:ends[-1]] = [f"cwgp gp vss {wiring:g}", f"cwgn gn vss {wiring:g}"]
+    return lines
+
+
+SCHEMATIC_PORTS = "inp inn outp outn rinp rinn routp routn vcc vccr vcas vst vbp vbn 0"
+
+
+def bench(sizes, corner, code, control, wiring=WIRING, ical=0.0, replica=True, delta=None, start=0,
+          schematic=None, cold=False):
+    """Bench of the core at a trim code. With a schematic file, its tia_core stands in for the built halves."""
+    if schematic is not None and not replica:
+        raise HandError("a schematic bench always holds the replica halves")
+    arguments = {"sizes": sizes, "corner": corner, "code": code, "wiring": wiring, "ical": ical,
+                 "replica": replica, "delta": delta, "schematic": schematic}
+    start_line = "" if start is None else STARTS[start](arguments)
+    if schematic is not None and start_line.startswith(".nodeset") and "xcore." not in start_line:
+        start_line = start_line.replace("v(", "v(xcore.").replace("v(xcore.vbn)", "v(vbn)").replace(
+            "v(xcore.vbp)", "v(vbp)").replace("v(xcore.vst)", "v(vst)")
+        for port in ("inp", "inn", "outp", "outn", "rinp", "rinn", "routp", "routn"):
+            start_line = start_line.replace(f"v(xcore.{port})", f"v({port})")
+    lines = ["* kimtrimbias core bench", corner.header(), start_line]
+    lines += bias(sizes, corner, code, delta)
+    if schematic is None:
+        built = core(sizes, replica)
+        lines += [line + " selft=0" if cold and " npn13G2 " in line else line for line in built]
+    else:
+        lines += schematic_text(schematic, wiring, cold) + [f"xcore {SCHEMATIC_PORTS} tia_core"]
+    lines += [
+        "iin inn inp dc 0 ac 1",
+        "cpdp inp 0 {cpd}", "cpdn inn 0 {cpd}",
+        "clp outp 0 {cload}", "cln outn 0 {cload}",
+    ]
+    if replica:
+        lines.append(f"ical rinn rinp dc {ical:g}")
+    else:
+        lines = [line for line in lines if not line.startswith("vccr ")]
+    if wiring:
+        for node in ("inp", "inn", "outp", "outn") + (("gp", "gn") if schematic is None else ()):
+            lines.append(f"cw{node} {node} 0 {wiring:g}")
+    return "\n".join(lines + [".control", control, ".endc", ".end", ""])
+
+
+# MEASUREMENTS
+
+def op_control(sizes, replica=True, schematic=None):
+    prefix = "" if schematic is None else "xcore."
+    lines = ["op", "let power = (-i(vcc) - i(vcas)) * v(vcc)"]
+    names = ["power"]
+    if replica:
+        lines.append("let replica_current = i(vccr)")
+        names.append("replica_current")
+    for tag in HALVES if replica else ("p", "n"):
+        inp, out = HALVES[tag]
+        for device, nodes in HBT_NODES.items():
+            collector, _, emitter = (inside(node.format(t=tag, i=inp, o=out), prefix) for node in nodes)
+            name = f"vce_{device}{tag}"
+            lines.append(f"let {name} = v({collector})" + ("" if emitter == "0" else f" - v({emitter})"))
+            names.append(name)
+    lines += ["let vst_level = v(vst)", "let vcas_level = v(vcas)", "let vout_p = v(outp)", "let vin_p = v(inp)"]
+    names += ["vst_level", "vcas_level", "vout_p", "vin_p"]
+    for start in range(0, len(names), 8):
+        lines.append("print " + " ".join(names[start:start + 8]))
+    return "\n".join(lines)
+
+
+def inside(node, prefix):
+    ports = ("0", "inp", "inn", "outp", "outn", "rinp", "rinn", "routp", "routn", "vcc", "vccr", "vst", "vcas")
+    return node if node in ports else prefix + node
+
+
+def operating(sizes, corner, code, replica=True, delta=None, schematic=None):
+    figures_ = solve(lambda start: bench(sizes, corner, code, op_control(sizes, replica, schematic),
+                                         replica=replica, delta=delta, start=start, schematic=schematic))
+    vce = {name[4:]: value for name, value in figures_.items() if name.startswith("vce_")}
+    if len(vce) != (len(HALVES) if replica else 2) * len(HBT_NODES):
+        raise HandError(f"operating point: {len(vce)} HBT voltages printed")
+    replica_mw = figures_["replica_current"] * corner.vdd * 1e3 if replica else 0.0
+    return {"power_mw": figures_["power"] * 1e3, "replica_mw": replica_mw,
+            "vce": vce, "vce_max_v": max(vce.values()), "vst": figures_["vst_level"],
+            "vcas": figures_["vcas_level"], "vout": figures_["vout_p"], "vin": figures_["vin_p"]}
+
+
+AC_START, AC_STOP, AC_POINTS = 1e7, 2e11, 100
+
+
+def response(sizes, corner, code, wiring=WIRING, replica=True, delta=None, schematic=None):
+    control = "\n".join([
+        f"ac dec {AC_POINTS} {AC_START:g} {AC_STOP:g}",
+        "let zd = v(outp) - v(outn)",
+        "let points = length(frequency)", "print points",
+        "set wr_singlescale", "set wr_vecnames", "wrdata ac.txt zd",
+    ])
+    with tempfile.TemporaryDirectory(prefix="core-") as folder:
+        solve(lambda start: bench(sizes, corner, code, control, wiring, replica=replica, delta=delta,
+                                  start=start, schematic=schematic), folder)
+        header, data = read_table(Path(folder) / "ac.txt")
+    if len(header) != 3:
+        raise HandError(f"ac.txt: expected frequency and a complex zd, got {header}")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def noise(sizes, corner, code, stop, wiring=WIRING, replica=True, delta=None, schematic=None):
+    count = max(2, int(stop // figures.half.NOISE_STEP))
+    step = figures.half.NOISE_STEP
+    control = "\n".join([
+        f"noise v(outp,outn) iin lin {count} {step:g} {count * step:g}",
+        "setplot noise1", "let points = length(frequency)", "print points",
+        "set wr_singlescale", "set wr_vecnames", "wrdata noise.txt inoise_spectrum",
+    ])
+    with tempfile.TemporaryDirectory(prefix="core-") as folder:
+        solve(lambda start: bench(sizes, corner, code, control, wiring, replica=replica, delta=delta,
+                                  start=start, schematic=schematic), folder)
+        header, data = read_table(Path(folder) / "noise.txt")
+    return data[:, 0], data[:, 1]
+
+
+def replica_zt(sizes, corner, code, ical, schematic=None):
+    """Replica DC transimpedance from ICAL at plus and minus its value, in dBOhm."""
+    levels = []
+    for sign in (1, -1):
+        control = "op\nlet vrep = v(routp) - v(routn)\nprint vrep"
+        levels.append(solve(lambda start: bench(sizes, corner, code, control, ical=sign * ical, start=start,
+                                                schematic=schematic))["vrep"])
+    # inverting, like the core: current into RINP pulls ROUTP down
+    slope = (levels[1] - levels[0]) / (2 * ical)
+    if slope <= 0:
+        raise HandError(f"replica: differential output rises with ICAL ({-slope:g} Ohm)")
+    return 20 * math.log10(slope)
+
+
+def spot_zt(sizes, corner, code, replica=True, delta=None, schematic=None):
+    """Differential transimpedance at 1 GHz alone, in dBOhm."""
+    control = f"ac lin 1 {figures.REFERENCE:g} {figures.REFERENCE:g}\nlet zt = vdb(outp, outn)\nprint zt"
+    return solve(lambda start: bench(sizes, corner, code, control, replica=replica, delta=delta, start=start,
+                                     schematic=schematic))["zt"]
+
+
+def characterise(sizes, corner, code, wiring=WIRING, with_noise=True, replica=True, delta=None, schematic=None):
+    frequency, zd = response(sizes, corner, code, wiring, replica, delta, schematic)
+    result = {"zt_db": 20 * math.log10(figures.spot(frequency, zd, figures.REFERENCE)),
+              "bw_ghz": figures.bandwidth(frequency, zd) / 1e9, "peaking_db": figures.peaking(frequency, zd)}
+    if with_noise:
+        grid, density = noise(sizes, corner, code, result["bw_ghz"] * 1e9, wiring, replica, delta, schematic)
+        result["irn_pa"] = figures.rms_average(grid, density, result["bw_ghz"] * 1e9) * 1e12
+    return result

@@ -41,13 +41,32 @@ The kit is `ihp-sg13g2` under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` fro
 
 `kimtrimbias.hand` holds the small-signal model of one core half (Q1 follower with RE, Q2 with its cascode Q3, RC, RF, the photodiode, the load and a wiring allowance on each node), with device parameters from an ngspice operating point of the kit models. It reports Equations 1 to 3 of "A 63.74 dBOhm Gain 60.84 GHz Bandwidth Power-Efficient Transimpedance Amplifier in 130 nm SiGe BiCMOS Technology", Section 2, beside its own nodal transimpedance, bandwidth, peaking and input-referred noise. `python -m kimtrimbias.hand.report` prints the comparison with ngspice at the static bias point that `tests/test_hand.py` holds to 2 dB (noise) and a factor of 2 (transimpedance).
 
+## Core
+
+The core is a differential Darlington with an emitter-follower output. Each half has Q1 as an emitter follower with
+RE1, Q2 with its cascode Q3, RC and RF on the gain node with Cf across RF, and Q4 driving the output against an
+HV NMOS sink. HV PMOS units inject a bias current at the cascode emitter. The trim steers part of Q2's collector
+current through Q5 into the input, with the base of Q5 set from VCAS by the DAC current through RT. Two replica
+halves on their own supply VCCR serve the calibration.
+
+| command | what it does |
+|---|---|
+| `python -m kimtrimbias.hand.sizing` | sizes the core from the specification (collector drops, RF, DAC range, trimmed figures per corner) |
+| `python -m kimtrimbias.hand.trim` | the trim study of three candidates, written to `doc/trim_study.md` |
+| `python -m kimtrimbias.hand.characterise` | runs `schematics/tia_core.spice` at every corner and writes `doc/hand_analysis.md` |
+
+The first two take 10 to 30 minutes on four cores and are not part of CI. `kimtrimbias.hand.core` holds the sizes
+(`SIZES`) and the bench, and `schematics/tia_core.spice` must hold exactly the devices that `SIZES` gives, which a
+test checks.
+
 ## Layout
 
 ```
 kimtrimbias/layout/   primitives, drawing helpers and the two checks
-kimtrimbias/hand/     hand analysis of the core half
+kimtrimbias/hand/     hand analysis, sizing, trim study and benches of the core
+schematics/           hand-written SPICE of the cells
 kimtrimbias/ngspice.py  corners from the limits file and the ngspice runner
 signoff/              tia.toml, the locked tia.limits.toml and pending
-doc/                  design review table
+doc/                  design review table, trim study and hand-analysis report
 tests/                pytest; cases/ (own inputs), faults/ (patches for signoff's faults)
 ```
