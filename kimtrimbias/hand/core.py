@@ -7,7 +7,7 @@ import numpy as np
 
 from .. import ngspice
 from ..layout.res_array import segment_length
-from .half import HandError, read_table
+from .half import HandError, read_table, size_numbers
 from . import figures
 
 # CORE SIZES
@@ -40,25 +40,11 @@ WIRING = 5e-15               # F on each input, gain and output node in benches 
 
 
 def check_sizes(sizes):
-    if not isinstance(sizes, dict):
-        raise HandError(f"sizes must be a dict, got {type(sizes).__name__}")
-    missing = sorted(set(SIZES) - set(sizes))
-    unknown = sorted(set(sizes) - set(SIZES))
-    if missing or unknown:
-        raise HandError(f"sizes: missing {missing}, unknown {unknown}")
-    checked = {}
-    for key, value in sizes.items():
-        try:
-            number = float(value)
-        except (TypeError, ValueError):
-            raise HandError(f"sizes: {key} = {value!r} is not a number") from None
-        if not math.isfinite(number) or number < 0:
-            raise HandError(f"sizes: {key} = {value!r} must be finite and not negative")
-        if key in WHOLE:
-            if number < 1 or number != int(number):
-                raise HandError(f"sizes: {key} = {value!r} must be a whole number of at least 1")
-            number = int(number)
-        checked[key] = number
+    checked = size_numbers(sizes, SIZES)
+    for key in WHOLE:
+        if checked[key] < 1 or checked[key] != int(checked[key]):
+            raise HandError(f"sizes: {key} = {sizes[key]!r} must be a whole number of at least 1")
+        checked[key] = int(checked[key])
     for key in ("n1", "n2", "n3", "n5", "n4", "sink_units", "inject_units"):
         if checked[key] % checked["replica_scale"]:
             raise HandError(f"sizes: {key} = {checked[key]} does not divide by the replica scale")

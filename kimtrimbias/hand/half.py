@@ -35,11 +35,12 @@ class HandError(Exception):
     pass
 
 
-def check_sizes(sizes):
+def size_numbers(sizes, keys):
+    """Every size as a finite number that is not negative, with exactly the given keys."""
     if not isinstance(sizes, dict):
         raise HandError(f"sizes must be a dict, got {type(sizes).__name__}")
-    missing = sorted(set(STATIC) - set(sizes))
-    unknown = sorted(set(sizes) - set(STATIC))
+    missing = sorted(set(keys) - set(sizes))
+    unknown = sorted(set(sizes) - set(keys))
     if missing or unknown:
         raise HandError(f"sizes: missing {missing}, unknown {unknown}")
     checked = {}
@@ -51,6 +52,11 @@ def check_sizes(sizes):
         if not math.isfinite(number) or number < 0:
             raise HandError(f"sizes: {key} = {value!r} must be finite and not negative")
         checked[key] = number
+    return checked
+
+
+def check_sizes(sizes):
+    checked = size_numbers(sizes, STATIC)
     for key in ("n1", "n2", "n3"):
         if checked[key] < 1 or checked[key] != int(checked[key]):
             raise HandError(f"sizes: {key} = {sizes[key]!r} must be a whole number of emitters")
