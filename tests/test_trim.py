@@ -177,7 +177,7 @@ def test_tee_netlist_splits_rf_and_adds_the_shunt():
 
 def test_split_netlist_is_the_core_bench():
     lines = lines_of("split", 7)
-    assert "\n".join(lines) in core.bench(SIZES, ngspice.corner("tt"), 7, "")
+    assert "\n".join(lines) in core.bench(SIZES, ngspice.corner("tt"), 7, "", start=None)
 
 
 @pytest.mark.parametrize("candidate, code", [("nokit", 0), ("tee", 32), ("injection", -1), ("split", "31")])

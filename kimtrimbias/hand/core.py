@@ -172,16 +172,23 @@ LEVEL = re.compile(r"^([\w.]+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$", 
 DRIVEN = {"vcc", "vccr", "vcasin", "vcas", "vst"}
 
 
-def seeded(arguments):
-    """Levels of the same bench with self-heating off. Started from zero, the self-heated op often ends in
-    NaN through an HBT's thermal node, and then every homotopy ngspice tries fails too."""
+def cold_levels(text, skip=()):
+    """A .nodeset of every node level of a bench (its lines without a control block), solved with the
+    self-heating of every npn13G2 off. Started from zero, the self-heated op often ends in NaN through
+    an HBT's thermal node, and then every homotopy ngspice tries fails too."""
+    lines = [line + " selft=0" if " npn13G2 " in line else line for line in text.split("\n")]
     with tempfile.TemporaryDirectory(prefix="core-seed-") as folder:
-        ngspice.run(bench(**dict(arguments, control="op\nprint all", start=None, cold=True)), folder=folder)
+        ngspice.run("\n".join(lines + [".control", "op", "print all", ".endc", ".end", ""]), folder=folder)
         found = LEVEL.findall((Path(folder) / "deck.out").read_text())
-    levels = [(node, level) for node, level in found if node not in DRIVEN]
+    levels = [(node, level) for node, level in found if node not in skip]
     if not levels:
         raise ngspice.SimulationError("the op without self-heating printed no node levels")
     return ".nodeset " + " ".join(f"v({node})={float(level):.7g}" for node, level in levels)
+
+
+def seeded(arguments):
+    text = bench(**dict(arguments, control="", start=None))
+    return cold_levels(text.partition("\n.control\n")[0], DRIVEN)
 
 
 # A leak of 1e8 Ohm from every node, about 25 nA at the supply, also helps the op at -40 C converge.
@@ -206,14 +213,12 @@ def solve(make, folder=None):
     raise ngspice.SimulationError(f"no starting strategy converged: {errors}")
 
 
-def schematic_text(path, wiring, cold):
+def schematic_text(path, wiring):
     """The tia_core subcircuit of the schematic, with the gain-node wiring of the bench added inside it."""
     path = Path(path)
     if not path.is_file():
         raise HandError(f"no schematic at {path}")
     lines = path.read_text().splitlines()
-    if cold:
-        lines = [line + " selft=0" if " npn13G2 " in line else line for line in lines]
     if wiring:
         ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
         if not ends:
@@ -226,7 +231,7 @@ SCHEMATIC_PORTS = "inp inn outp outn rinp rinn routp routn vcc vccr vcas vst vbp
 
 
 def bench(sizes, corner, code, control, wiring=WIRING, ical=0.0, replica=True, delta=None, start=0,
-          schematic=None, cold=False):
+          schematic=None):
     """Bench of the core at a trim code. With a schematic file, its tia_core stands in for the built halves."""
     if schematic is not None and not replica:
         raise HandError("a schematic bench always holds the replica halves")
@@ -241,10 +246,9 @@ def bench(sizes, corner, code, control, wiring=WIRING, ical=0.0, replica=True, d
     lines = ["* kimtrimbias core bench", corner.header(), start_line]
     lines += bias(sizes, corner, code, delta)
     if schematic is None:
-        built = core(sizes, replica)
-        lines += [line + " selft=0" if cold and " npn13G2 " in line else line for line in built]
+        lines += core(sizes, replica)
     else:
-        lines += schematic_text(schematic, wiring, cold) + [f"xcore {SCHEMATIC_PORTS} tia_core"]
+        lines += schematic_text(schematic, wiring) + [f"xcore {SCHEMATIC_PORTS} tia_core"]
     lines += [
         "iin inn inp dc 0 ac 1",
         "cpdp inp 0 {cpd}", "cpdn inn 0 {cpd}",

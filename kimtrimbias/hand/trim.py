@@ -1,7 +1,6 @@
 import argparse
 import math
 import multiprocessing
-import re
 import sys
 import tempfile
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -146,11 +145,11 @@ def tee(lines, sizes, trim, corner, code):
 VARIANTS = {"split": None, "injection": injection, "tee": tee}
 
 
-def netlist(candidate, sizes, trim, corner, code, ical=0.0, wiring=core.WIRING, start=0):
+def netlist(candidate, sizes, trim, corner, code, ical=0.0, wiring=core.WIRING):
     """Bench lines of one candidate up to its control block, built on the core bench."""
     if candidate not in VARIANTS:
         raise HandError(f"unknown trim candidate {candidate!r}")
-    text = core.bench(sizes, corner, code, "", wiring=wiring, ical=ical, start=start)
+    text = core.bench(sizes, corner, code, "", wiring=wiring, ical=ical, start=None)
     head, found, _ = text.partition("\n.control\n")
     if not found:
         raise HandError("core bench has no control block")
@@ -165,33 +164,17 @@ def deck(lines, control):
 
 
 # SOLVING
-# Started from zero, the op of these benches often ends in NaN through the HBT self-heating node, and
-# every homotopy ngspice tries after that fails too, at about 150 s a run. The op is therefore solved
-# first with self-heating off, and its node levels, thermal nodes included, seed the real run.
-
-LEVEL = re.compile(r"^([\w.]+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$", re.M)
-
-
-def cold(lines):
-    return [line + " selft=0" if " npn13G2 " in line else line for line in lines]
-
-
-def levels(lines):
-    with tempfile.TemporaryDirectory(prefix="trim-cold-") as folder:
-        ngspice.run(deck(cold(lines), "op\nprint all"), folder=folder)
-        found = LEVEL.findall((Path(folder) / "deck.out").read_text())
-    if not found:
-        raise ngspice.SimulationError("cold op printed no node levels")
-    return ".nodeset " + " ".join(f"v({node})={float(level):.7g}" for node, level in found)
-
+# Each variant is seeded by its own op with self-heating off (core.cold_levels), then tried with the leak
+# and without it.
 
 def solve(make, control, folder=None):
-    """Runs control on the bench that make(start) gives, seeded by its cold op, trying each core start."""
+    """Runs control on the bench lines that make() gives, trying each start in turn."""
+    lines = make()
+    seed = core.cold_levels("\n".join(lines))
     errors = []
-    for start in range(len(core.STARTS)):
-        lines = make(start)
+    for start, extra in enumerate((seed + "\n" + core.LEAK, core.LEAK, seed)):
         try:
-            result = ngspice.run(deck(lines + [levels(lines)], control), folder=folder)
+            result = ngspice.run(deck(lines + [extra], control), folder=folder)
         except ngspice.SimulationError as error:
             errors.append(str(error)[-160:])
             continue
@@ -203,7 +186,7 @@ def solve(make, control, folder=None):
 # MEASUREMENTS
 
 def builder(candidate, sizes, trim, corner, code, ical=0.0):
-    return lambda start: netlist(candidate, sizes, trim, corner, code, ical=ical, start=start)
+    return lambda: netlist(candidate, sizes, trim, corner, code, ical=ical)
 
 
 def spot(candidate, sizes, trim, corner, code):
