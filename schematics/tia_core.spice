@@ -10,9 +10,11 @@ XCB1P C1P VSS cap_cmim w=25.820u l=25.820u
 XQ1P C1P INP XP VSS npn13G2 Nx=2
 XREP XP VSS VSS rppd w=2u l=8.9900u
 
-* GAIN STAGE AND SPLIT, HALF P
-XQ2P YP XP VSS VSS npn13G2 Nx=4
-XQ3P GP VCAS YP VSS npn13G2 Nx=2
+* GAIN STAGE IN TWO EQUAL UNITS AND SPLIT, HALF P
+XQ2P_0 YP XP VSS VSS npn13G2 Nx=2
+XQ2P_1 YP XP VSS VSS npn13G2 Nx=2
+XQ3P_0 GP VCAS YP VSS npn13G2 Nx=1
+XQ3P_1 GP VCAS YP VSS npn13G2 Nx=1
 XQ5P INP VST YP VSS npn13G2 Nx=1
 XRCP VCC GP VSS rppd w=2u l=2.2350u
 XRFP GP INP VSS rppd w=2u l=4.7050u
@@ -53,9 +55,11 @@ XCB1N C1N VSS cap_cmim w=25.820u l=25.820u
 XQ1N C1N INN XN VSS npn13G2 Nx=2
 XREN XN VSS VSS rppd w=2u l=8.9900u
 
-* GAIN STAGE AND SPLIT, HALF N
-XQ2N YN XN VSS VSS npn13G2 Nx=4
-XQ3N GN VCAS YN VSS npn13G2 Nx=2
+* GAIN STAGE IN TWO EQUAL UNITS AND SPLIT, HALF N
+XQ2N_0 YN XN VSS VSS npn13G2 Nx=2
+XQ2N_1 YN XN VSS VSS npn13G2 Nx=2
+XQ3N_0 GN VCAS YN VSS npn13G2 Nx=1
+XQ3N_1 GN VCAS YN VSS npn13G2 Nx=1
 XQ5N INN VST YN VSS npn13G2 Nx=1
 XRCN VCC GN VSS rppd w=2u l=2.2350u
 XRFN GN INN VSS rppd w=2u l=4.7050u
@@ -96,9 +100,11 @@ XCB1RP C1RP VSS cap_cmim w=25.820u l=25.820u
 XQ1RP C1RP RINP XRP VSS npn13G2 Nx=2
 XRERP XRP VSS VSS rppd w=2u l=8.9900u
 
-* GAIN STAGE AND SPLIT, HALF RP
-XQ2RP YRP XRP VSS VSS npn13G2 Nx=4
-XQ3RP GRP VCAS YRP VSS npn13G2 Nx=2
+* GAIN STAGE IN TWO EQUAL UNITS AND SPLIT, HALF RP
+XQ2RP_0 YRP XRP VSS VSS npn13G2 Nx=2
+XQ2RP_1 YRP XRP VSS VSS npn13G2 Nx=2
+XQ3RP_0 GRP VCAS YRP VSS npn13G2 Nx=1
+XQ3RP_1 GRP VCAS YRP VSS npn13G2 Nx=1
 XQ5RP RINP VST YRP VSS npn13G2 Nx=1
 XRCRP VCCR GRP VSS rppd w=2u l=2.2350u
 XRFRP GRP RINP VSS rppd w=2u l=4.7050u
@@ -139,9 +145,11 @@ XCB1RN C1RN VSS cap_cmim w=25.820u l=25.820u
 XQ1RN C1RN RINN XRN VSS npn13G2 Nx=2
 XRERN XRN VSS VSS rppd w=2u l=8.9900u
 
-* GAIN STAGE AND SPLIT, HALF RN
-XQ2RN YRN XRN VSS VSS npn13G2 Nx=4
-XQ3RN GRN VCAS YRN VSS npn13G2 Nx=2
+* GAIN STAGE IN TWO EQUAL UNITS AND SPLIT, HALF RN
+XQ2RN_0 YRN XRN VSS VSS npn13G2 Nx=2
+XQ2RN_1 YRN XRN VSS VSS npn13G2 Nx=2
+XQ3RN_0 GRN VCAS YRN VSS npn13G2 Nx=1
+XQ3RN_1 GRN VCAS YRN VSS npn13G2 Nx=1
 XQ5RN RINN VST YRN VSS npn13G2 Nx=1
 XRCRN VCCR GRN VSS rppd w=2u l=2.2350u
 XRFRN GRN RINN VSS rppd w=2u l=4.7050u

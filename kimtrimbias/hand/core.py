@@ -19,13 +19,13 @@ from . import figures
 # the vst offset keeps its ratio to VT.
 SIZES = {
     "rf": 645.0, "rc": 325.0, "re1": 1200.0, "r1c": 623.0, "r4c": 762.0,
-    "n1": 2, "n2": 4, "n3": 2, "n5": 1, "n4": 2,
+    "n1": 2, "n2": 4, "n3": 2, "n5": 1, "n4": 2, "q2_units": 2, "q3_units": 2,
     "cf": 7.5e-15, "cb": 1e-12,
     "sink_units": 6, "inject_units": 14, "unit_current": 100e-6,
     "bias_exponent": 0.0, "vcas": 1.85, "rt": 2000.0, "dac_offset_units": 9, "dac_lsb": 3.24e-6,
     "replica_scale": 1, "width": 2.0,
 }
-WHOLE = ("n1", "n2", "n3", "n5", "n4", "sink_units", "inject_units", "dac_offset_units", "replica_scale")
+WHOLE = ("n1", "n2", "n3", "n5", "n4", "q2_units", "q3_units", "sink_units", "inject_units", "dac_offset_units", "replica_scale")
 RESISTORS = ("rf", "rc", "re1", "r1c", "r4c", "rt")
 CODES = 32
 MIM_DENSITY = 1.5e-15        # F per um2, kit cap_cmim
@@ -45,6 +45,9 @@ def check_sizes(sizes):
         if checked[key] < 1 or checked[key] != int(checked[key]):
             raise HandError(f"sizes: {key} = {sizes[key]!r} must be a whole number of at least 1")
         checked[key] = int(checked[key])
+    for key, count in (("n2", "q2_units"), ("n3", "q3_units")):
+        if checked[key] % (checked[count] * checked["replica_scale"]):
+            raise HandError(f"sizes: {key} = {checked[key]} does not divide into {checked[count]} equal units")
     for key in ("n1", "n2", "n3", "n5", "n4", "sink_units", "inject_units"):
         if checked[key] % checked["replica_scale"]:
             raise HandError(f"sizes: {key} = {checked[key]} does not divide by the replica scale")
@@ -77,8 +80,8 @@ def half(sizes, tag, inp, out, supply, scale=1):
         mim(f"cb1{tag}", f"c1{tag}", "0", sizes["cb"] / scale),
         f"xq1{tag} c1{tag} {inp} x{tag} 0 npn13G2 Nx={n['n1']}",
         rppd(f"re{tag}", f"x{tag}", "0", sizes["re1"] * scale, width),
-        f"xq2{tag} y{tag} x{tag} 0 0 npn13G2 Nx={n['n2']}",
-        f"xq3{tag} g{tag} vcas y{tag} 0 npn13G2 Nx={n['n3']}",
+        *units("xq2", tag, f"y{tag} x{tag} 0 0", n["n2"], sizes["q2_units"]),
+        *units("xq3", tag, f"g{tag} vcas y{tag} 0", n["n3"], sizes["q3_units"]),
         f"xq5{tag} {inp} vst y{tag} 0 npn13G2 Nx={n['n5']}",
         rppd(f"rc{tag}", supply, f"g{tag}", sizes["rc"] * scale, width),
         rppd(f"rf{tag}", f"g{tag}", inp, sizes["rf"] * scale, width),
@@ -91,6 +94,13 @@ def half(sizes, tag, inp, out, supply, scale=1):
               for unit in range(n["inject_units"])]
     lines += [f"xms{tag}_{unit} {out} vbn 0 0 sg13_hv_nmos {SINK}" for unit in range(n["sink_units"])]
     return lines
+
+
+def units(name, tag, nodes, nx, count):
+    """Q2 and Q3 as repeated equal units, so the layout can place them in common centroid."""
+    if count == 1:
+        return [f"{name}{tag} {nodes} npn13G2 Nx={nx}"]
+    return [f"{name}{tag}_{unit} {nodes} npn13G2 Nx={nx // count}" for unit in range(count)]
 
 
 HBT_NODES = {

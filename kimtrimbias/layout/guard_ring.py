@@ -1,11 +1,13 @@
 import klayout.db as db
 
-from .draw import cut_array, label, rect
+from .draw import cut_array, label, rect, snap, via_stack
 from .kit import box, layer
 
 RING_WIDTH = 0.5       # Activ and Metal1 width of the ring
 PSD_ENCLOSURE = 0.1    # pSD beyond Activ on both edges
 CORNER_KEEPOUT = 0.05  # keeps side contacts apart from corner contacts
+OVERHANG = 1.0         # ports stick out this far past the ring
+TIE_TRACK = 1.0
 
 
 def draw_ring(cell, x1, y1, x2, y2, width=RING_WIDTH, port="VSS"):
@@ -53,3 +55,15 @@ def build(layout, name="guard_ring", region=(20.0, 20.0), tie_ma=0.2):
     outer = draw_ring(cell, 0.0, 0.0, width, height)
     netlist = [f".subckt {name} VSS", f".ends {name}"]
     return cell, netlist, tie_straps(outer, (0.0, 0.0, width, height), tie_ma)
+
+
+def tie_track(cell, outer, left, right, port="VSS"):
+    """Metal3 tie from each side of the ring at mid-height out to the cell edges left and right."""
+    ox1, oy1, ox2, oy2 = outer
+    middle = snap((oy1 + oy2) / 2)
+    y1, y2 = middle - TIE_TRACK / 2, middle + TIE_TRACK / 2
+    for side_x1, side_x2, end in ((ox1, ox1 + RING_WIDTH, left), (ox2 - RING_WIDTH, ox2, right)):
+        via_stack(cell, "Metal1", "Metal3", side_x1, y1, side_x2, y2)
+        rect(cell, "Metal3", min(end, side_x1), y1, max(end, side_x2), y2)
+        pin = (end, end + 1.0) if end < side_x1 else (end - 1.0, end)
+        label(cell, "Metal3", port, pin[0], y1, pin[1], y2)

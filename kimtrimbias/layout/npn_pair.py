@@ -3,7 +3,7 @@ import math
 import klayout.db as db
 
 from .draw import cut_array, label, rect, snap
-from .guard_ring import draw_ring
+from .guard_ring import OVERHANG, draw_ring, tie_track
 from .kit import DBU, layer, pcell, um
 
 DEVICE_GAP = 0.6       # between the pSD outlines of neighbouring devices
@@ -76,8 +76,8 @@ def build(layout, name="npn_pair", nx=4, unit_nx=2, ic_ma=4.0, beta=100.0):
     track_c = _strap_width(ic_ma)
     track_b = _strap_width(ic_ma / beta)
     track_e = _strap_width(side_ie)
-    end_x = ring_x2 + 1.0
-    start_x = ring_x1
+    end_x = ring_x2 + OVERHANG
+    start_x = ring_x1 - OVERHANG
     y = ring_y2 + TRACK_SPACE
     tracks = {}
     for net, w in (("CA", track_c), ("CB", track_c)):
@@ -92,11 +92,14 @@ def build(layout, name="npn_pair", nx=4, unit_nx=2, ic_ma=4.0, beta=100.0):
         y -= w + TRACK_SPACE
     for net, (metal, y1, y2) in tracks.items():
         rect(cell, metal, start_x, y1, end_x, y2)
+        label(cell, metal, net, start_x, y1, start_x + 1.0, y2)
         label(cell, metal, net, end_x - 1.0, y1, end_x, y2)
         current = {"C": ic_ma, "B": ic_ma / beta, "E": side_ie}[net[0]]
         straps.append({"name": f"{net.lower()}_track", "kind": "metal", "layer": metal,
                        "cut": [[end_x - 0.5, y1 - 0.1], [end_x - 0.5, y2 + 0.1]],
                        "current_ma": round(current, 6)})
+
+    tie_track(cell, ring, start_x, end_x)
 
     # UNIT WIRING
     netlist = [f".subckt {name} CA BA EA CB BB EB VSS"]

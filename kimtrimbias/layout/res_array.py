@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from .draw import cut_array, label, rect, snap
-from .guard_ring import draw_ring
+from .guard_ring import OVERHANG, draw_ring, tie_track
 from .kit import DBU, pcell, um
 
 # SHEET MODELS
@@ -48,7 +48,8 @@ def build(layout, name, device="rppd", resistors=2, ohms=550.0, segments=2, widt
     """Each resistor is `segments` equal units in series; current_ma is per resistor."""
     if device not in SHEET:
         raise ValueError(f"no resistor array for {device}")
-    pattern = "D" + interdigitate(resistors, segments) + "D"
+    mirrored = resistors == 2 and segments == 1
+    pattern = "DABD" if mirrored else "D" + interdigitate(resistors, segments) + "D"
     length = segment_length(device, ohms / segments, width)
     params = {"w": f"{width}u", "l": f"{length}u"}
     if device == "rppd":
@@ -92,13 +93,19 @@ def build(layout, name, device="rppd", resistors=2, ohms=550.0, segments=2, widt
     for port, (index, where) in ends.items():
         (bottom_nets if where == "bottom" else top_nets).append((port, [index]))
 
+    # A mirrored pair runs A's ports to the left edge and B's to the right edge on
+    # shared levels, so the two resistors see the same wiring.
     track_width = 1.0
+    left_x, right_x = ring_x1 - OVERHANG, ring_x2 + OVERHANG
     net_of = {}
     tracks = {}
     for side, nets in (("top", top_nets), ("bottom", bottom_nets)):
         y = ring_y2 + TRACK_SPACE if side == "top" else ring_y1 - TRACK_SPACE
         for net, indices in nets:
-            if side == "top":
+            shared_level = mirrored and net.startswith("B")
+            if shared_level:
+                y1, y2 = tracks[f"A{net[1:]}"]
+            elif side == "top":
                 y1, y2 = y, y + track_width
                 y = y2 + TRACK_SPACE
             else:
@@ -106,8 +113,14 @@ def build(layout, name, device="rppd", resistors=2, ohms=550.0, segments=2, widt
                 y = y1 - TRACK_SPACE
             x1 = min(origins[i] for i in indices) + low_head[0]
             x2 = max(origins[i] for i in indices) + low_head[2]
+            ends = []
             if len(indices) == 1:
-                x2 = ring_x2 + 1.0
+                if not mirrored or net.startswith("A"):
+                    x1 = left_x
+                    ends.append((left_x, left_x + 1.0))
+                if not mirrored or net.startswith("B"):
+                    x2 = right_x
+                    ends.append((right_x - 1.0, right_x))
             rect(cell, "Metal3", x1, y1, x2, y2)
             tracks[net] = (y1, y2)
             for index in indices:
@@ -127,10 +140,14 @@ def build(layout, name, device="rppd", resistors=2, ohms=550.0, segments=2, widt
                 straps.append({"name": f"{tag}_metal1_head", "kind": "metal", "layer": "Metal1",
                                "cut": [[hx1 - 0.1, (head[1] + head[3]) / 2], [hx2 + 0.1, (head[1] + head[3]) / 2]],
                                "current_ma": current_ma})
-            if len(indices) == 1:
-                label(cell, "Metal3", net, x2 - 1.0, y1, x2, y2)
+            for pin_x1, pin_x2 in ends:
+                label(cell, "Metal3", net, pin_x1, y1, pin_x2, y2)
+            if ends:
+                strap_x = (ends[0][0] + ends[0][1]) / 2
                 straps.append({"name": f"{net.lower()}_track", "kind": "metal", "layer": "Metal3",
-                               "cut": [[x2 - 0.5, y1 - 0.1], [x2 - 0.5, y2 + 0.1]], "current_ma": current_ma})
+                               "cut": [[strap_x, y1 - 0.1], [strap_x, y2 + 0.1]], "current_ma": current_ma})
+
+    tie_track(cell, ring, left_x, right_x)
 
     # DUMMIES
     for index, role in enumerate(pattern):
