@@ -2,9 +2,10 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-CELLS := npn_pair res_array_rppd res_array_rsil guard_ring
+CELLS := npn_pair res_array_rppd res_array_rsil guard_ring tia_core
 CELL_GDS := $(CELLS:%=build/cells/%.gds)
 LAYOUT_SOURCES := $(filter-out %/current_density.py %/rules.py,$(wildcard kimtrimbias/layout/*.py))
+PLAN := build/cells/tia_core.plan.json
 
 .PHONY: all install cells checks signoff test clean
 
@@ -20,6 +21,12 @@ cells: $(CELL_GDS)
 build/cells/%.gds: $(LAYOUT_SOURCES)
 	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -r kimtrimbias/layout/build.py -rd out=build/cells -rd cells=$*; \
 	status=$$?; rm -rf $$scratch; exit $$status
+
+# The core is drawn from the plan that the generator reads out of the schematic.
+$(PLAN): schematics/tia_core.spice schematics/tia_core.currents.json kimtrimbias/generate.py
+	$(PYTHON) -m kimtrimbias.generate --out $@
+
+build/cells/tia_core.gds: $(PLAN)
 
 checks: cells
 	$(PYTHON) -m kimtrimbias.layout.current_density $(CELLS:%=build/cells/%)

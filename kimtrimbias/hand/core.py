@@ -362,11 +362,11 @@ def replica_zt(sizes, corner, code, ical, schematic=None):
     return 20 * math.log10(slope)
 
 
-def spot_zt(sizes, corner, code, replica=True, delta=None, schematic=None):
+def spot_zt(sizes, corner, code, replica=True, delta=None, schematic=None, wiring=WIRING):
     """Differential transimpedance at 1 GHz alone, in dBOhm."""
     control = f"ac lin 1 {figures.REFERENCE:g} {figures.REFERENCE:g}\nlet zt = vdb(outp, outn)\nprint zt"
-    return solve(lambda start: bench(sizes, corner, code, control, replica=replica, delta=delta, start=start,
-                                     schematic=schematic))["zt"]
+    return solve(lambda start: bench(sizes, corner, code, control, wiring=wiring, replica=replica, delta=delta,
+                                     start=start, schematic=schematic))["zt"]
 
 
 def characterise(sizes, corner, code, wiring=WIRING, with_noise=True, replica=True, delta=None, schematic=None):

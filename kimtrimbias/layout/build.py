@@ -5,7 +5,7 @@ import sys
 here = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.dirname(os.path.dirname(here)))
 
-from kimtrimbias.layout import guard_ring, npn_pair, res_array  # noqa: E402
+from kimtrimbias.layout import core, guard_ring, npn_pair, res_array  # noqa: E402
 from kimtrimbias.layout.kit import KitError, check_kit, new_layout  # noqa: E402
 
 
@@ -26,7 +26,11 @@ CELLS = {
     "res_array_rppd": _rppd,
     "res_array_rsil": _rsil,
     "guard_ring": lambda layout: guard_ring.build(layout, "guard_ring", region=(20.0, 20.0)),
+    "tia_core": lambda layout: core.build(layout, PLAN),
 }
+
+
+PLAN = "build/cells/tia_core.plan.json"
 
 
 def write(name, out):
@@ -34,9 +38,10 @@ def write(name, out):
     cell, netlist, straps = CELLS[name](layout)
     os.makedirs(out, exist_ok=True)
     layout.write(os.path.join(out, f"{name}.gds"))
-    with open(os.path.join(out, f"{name}.spice"), "w") as handle:
-        handle.write(f"* {name}, written by kimtrimbias.layout.build from what it drew\n")
-        handle.write("\n".join(netlist) + "\n")
+    if netlist is not None:
+        with open(os.path.join(out, f"{name}.spice"), "w") as handle:
+            handle.write(f"* {name}, written by kimtrimbias.layout.build from what it drew\n")
+            handle.write("\n".join(netlist) + "\n")
     with open(os.path.join(out, f"{name}.straps.json"), "w") as handle:
         json.dump({"cell": name, "straps": straps}, handle, indent=1)
         handle.write("\n")
@@ -46,7 +51,7 @@ def main():
     settings = globals()
     kit = settings.get("kit", "ihp-sg13g2")
     out = settings.get("out", "build/cells")
-    wanted = settings.get("cells", ",".join(CELLS)).split(",")
+    wanted = settings.get("cells", ",".join(name for name in CELLS if name != "tia_core")).split(",")
     try:
         check_kit(kit)
         for name in wanted:

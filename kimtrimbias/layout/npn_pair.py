@@ -114,7 +114,7 @@ def build(layout, name="npn_pair", nx=4, unit_nx=2, ic_ma=4.0, beta=100.0):
         if role == "D":
             # dummy: collector, base and emitter on one Metal2 plate tied to the ring
             rect(cell, "Metal2", ex1, ring_y1, ex2, ring_y2)
-            cut_array(cell, "Via1", cx1, cy1, cx2, cy2, enclosure=0.05)
+            cut_array(cell, "Via1", cx1, cy1, cx2, cy2, enclosure=_enclosure(cy2 - cy1))
             cut_array(cell, "Via1", bx1, by1, bx2, by2, enclosure=0.025)
             cut_array(cell, "Via1", ex1, ring_y2 - 0.5, ex2, ring_y2)
             cut_array(cell, "Via1", ex1, ring_y1, ex2, ring_y1 + 0.5)
@@ -126,7 +126,7 @@ def build(layout, name="npn_pair", nx=4, unit_nx=2, ic_ma=4.0, beta=100.0):
         netlist.append(f"XQ{tag.upper()} {c_net} {b_net} {e_net} VSS npn13G2 Nx={unit_nx}")
 
         # collector up to its track
-        n = cut_array(cell, "Via1", cx1, cy1, cx2, cy2, enclosure=0.05)
+        n = cut_array(cell, "Via1", cx1, cy1, cx2, cy2, enclosure=_enclosure(cy2 - cy1))
         straps.append(_via(f"{tag}_c_via1", "Via1", (cx1, cy1, cx2, cy2), unit_ic, n))
         track_y1, track_y2 = tracks[c_net][1:]
         rect(cell, "Metal2", cx1, cy1, cx2, track_y2)
@@ -167,3 +167,9 @@ def build(layout, name="npn_pair", nx=4, unit_nx=2, ic_ma=4.0, beta=100.0):
 def _via(name, cut, area, current, count):
     return {"name": name, "kind": "via", "layer": cut, "box": [round(v, 4) for v in area],
             "current_ma": round(current, 6)}
+
+
+def _enclosure(height):
+    # The collector bar of an Nx=1 unit is too low for the usual end enclosure above and below the cut,
+    # so the cut keeps the least enclosure there and the wide end enclosure on its left and right.
+    return 0.05 if height >= 0.29 else 0.025

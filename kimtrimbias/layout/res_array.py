@@ -44,13 +44,15 @@ def interdigitate(resistors, segments):
 
 
 def build(layout, name, device="rppd", resistors=2, ohms=550.0, segments=2, width=2.0,
-          current_ma=0.5):
-    """Each resistor is `segments` equal units in series; current_ma is per resistor."""
+          current_ma=0.5, length=None):
+    """Each resistor is `segments` equal units in series; current_ma is per resistor. A drawn length,
+    where given, stands in for the one the sheet model gives for ohms."""
     if device not in SHEET:
         raise ValueError(f"no resistor array for {device}")
     mirrored = resistors == 2 and segments == 1
     pattern = "DABD" if mirrored else "D" + interdigitate(resistors, segments) + "D"
-    length = segment_length(device, ohms / segments, width)
+    if length is None:
+        length = segment_length(device, ohms / segments, width)
     params = {"w": f"{width}u", "l": f"{length}u"}
     if device == "rppd":
         params.update({"b": "0", "ps": "0.18u"})

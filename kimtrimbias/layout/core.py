@@ -1,0 +1,358 @@
+import json
+import math
+import re
+
+import klayout.db as db
+
+from . import npn_pair, res_array
+from .current_density import LIMITS
+from .draw import cut_array, label, rect, snap
+from .kit import DBU, LABEL_PURPOSE, LAYERS, METALS, PIN_PURPOSE, KitError, um
+
+CELL_GAP = 2.0        # between stacked cells
+CHANNEL_GAP = 1.5     # from the widest cell to the nearest trunk
+TRUNK_SPACE = 0.6     # between trunks side by side
+TRUNK_END_SPACE = 1.0 # between trunks one above the other
+TRUNK_WIDTH = 1.0
+USE = 0.8             # wires are sized to this share of their limit
+PORT_CUTS = {"Metal3": "Via3", "Metal5": "Via4"}
+RAIL_WIDTH = 8.0      # least width of a supply trunk, which also carries the other half's current
+
+
+class CoreError(KitError):
+    pass
+
+
+# PRIMITIVES
+
+def _hv_mirror(layout, name, params):
+    from . import hv_mirror
+    legs = [tuple(leg) for leg in params["legs"]]
+    return hv_mirror.build(layout, name, **dict(params, legs=legs))
+
+
+def _cmim_array(layout, name, params):
+    from . import cmim_array
+    units = [tuple(unit) for unit in params["units"]]
+    return cmim_array.build(layout, name, **dict(params, units=units))
+
+
+BUILDERS = {
+    "npn_pair": lambda layout, name, params: npn_pair.build(layout, name, **params),
+    "res_array": lambda layout, name, params: res_array.build(layout, name, **params)[:3],
+    "hv_mirror": _hv_mirror,
+    "cmim_array": _cmim_array,
+}
+
+
+def take_pins(layout, cell):
+    """Edge pins of a primitive as (text, metal, box in um); every pin and text shape of the cell is removed."""
+    bbox = cell.bbox()
+    found = []
+    for metal in METALS:
+        number = LAYERS[metal][0]
+        pin_index = layout.find_layer(number, PIN_PURPOSE)
+        text_index = layout.find_layer(number, LABEL_PURPOSE)
+        boxes = [] if pin_index is None else [shape.box for shape in cell.shapes(pin_index).each() if shape.is_box()]
+        texts = [] if text_index is None else [shape.text for shape in cell.shapes(text_index).each()
+                                                if shape.is_text()]
+        for text in texts:
+            owners = [box for box in boxes if box.contains(text.trans.disp)]
+            if len(owners) != 1:
+                raise CoreError(f"{cell.name}: text {text.string} on {metal} sits on {len(owners)} pin boxes")
+            box = owners[0]
+            at_edge = box.left == bbox.left or box.right == bbox.right
+            if metal in PORT_CUTS and at_edge:
+                found.append((text.string, metal, tuple(v * DBU for v in (box.left, box.bottom, box.right, box.top))))
+        for index in (pin_index, text_index):
+            if index is not None:
+                cell.shapes(index).clear()
+    return found
+
+
+def drawn_devices(netlist, ports):
+    """Devices of a primitive's netlist on the core's nets, without the dummies that sit wholly on one rail."""
+    header = netlist[0].split()
+    names = header[2:]
+    devices = []
+    for line in netlist[1:]:
+        words = line.split()
+        if not words or words[0].startswith(".") or words[0].startswith("*"):
+            continue
+        split = next(index for index, word in enumerate(words) if "=" in word) - 1
+        nodes = words[1:split]
+        model = words[split].lower()
+        nets = []
+        for node in nodes:
+            if node not in names:
+                raise CoreError(f"{header[1]}: {words[0]} is on {node}, which is no port of the cell")
+            if node not in ports:
+                raise CoreError(f"{header[1]}: port {node} has no net in the plan")
+            nets.append(ports[node])
+        if len(set(nets)) == 1:
+            continue
+        params = {}
+        for word in words[split + 1:]:
+            key, value = word.split("=", 1)
+            params[key.lower()] = value
+        devices.append(signature(model, nets, params))
+    return devices
+
+
+def signature(model, nets, params):
+    sizes = []
+    for key in ("nx", "w", "l", "ng"):
+        if key in params:
+            sizes.append((key, round(_value(params[key]), 12)))
+    return model.lower(), tuple(nets), tuple(sizes)
+
+
+def _value(text):
+    text = str(text).strip().lower()
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    if text[-1:] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text)
+
+
+# WIRE WIDTHS
+
+def width_for(current_ma, least=TRUNK_WIDTH):
+    rating = LIMITS["Metal4"]["ma_per_um"] * USE
+    return max(least, snap(math.ceil(current_ma / rating / 0.1) * 0.1))
+
+
+# DRAWING
+
+def draw(layout, plan):
+    top = layout.create_cell(plan["name"])
+    owner = plan["nets"]
+    mirror = plan["mirror"]
+    inverse = {b: a for a, b in mirror.items()}
+    net_ma = plan["net_ma"]
+    rails = {net for net in plan["ports"] if net_ma.get(net, 0.0) > 2.0}
+
+    # PRIMITIVE CELLS
+    placed = []
+    schematic = sorted(signature(d["model"], d["nodes"], {k: str(v) for k, v in d["params"].items()})
+                       for d in plan["devices"])
+    drawn = []
+    for entry in plan["cells"]:
+        cell, netlist, straps = BUILDERS[entry["builder"]](layout, entry["name"], entry["params"])
+        pins = take_pins(layout, cell)
+        drawn += drawn_devices(netlist, entry["ports"])
+        for text, _, _ in pins:
+            if text not in entry["ports"]:
+                raise CoreError(f"{entry['name']}: pin {text} has no net in the plan")
+        placed.append({"entry": entry, "cell": cell, "pins": pins, "straps": straps, "bbox": cell.bbox()})
+    if sorted(drawn) != schematic:
+        missing = [d for d in schematic if d not in drawn]
+        extra = [d for d in drawn if d not in schematic]
+        raise CoreError(f"drawn devices differ from the schematic: missing {missing[:3]}, extra {extra[:3]}")
+
+    # CENTRE COLUMN
+    y = 0.0
+    centre = [p for p in placed if p["entry"]["column"] == "centre"]
+    for item in centre:
+        box = item["bbox"]
+        item["dx"] = snap(-(box.left + box.right) / 2 * DBU)
+        item["dy"] = snap(y - box.top * DBU)
+        y = item["dy"] + box.bottom * DBU - CELL_GAP
+    stack_top = 0.0
+    stack_bottom = y + CELL_GAP
+    half_width = max(max(-(p["bbox"].left * DBU + p["dx"]), p["bbox"].right * DBU + p["dx"]) for p in centre)
+
+    # CONNECTIONS
+    connections = []   # (net, channel, metal, pin box in top um, edge x)
+    for item in centre:
+        for text, metal, (x1, y1, x2, y2) in item["pins"]:
+            net = item["entry"]["ports"][text]
+            side = "L" if x1 == item["bbox"].left * DBU else "R"
+            if owner.get(net, "shared") == "A" and side == "R":
+                continue
+            if owner.get(net, "shared") == "B" and side == "L":
+                continue
+            box = (x1 + item["dx"], y1 + item["dy"], x2 + item["dx"], y2 + item["dy"])
+            connections.append([net, side, metal, box, box[0] if side == "L" else box[2], item])
+
+    # OUTER COLUMNS
+    outer = [p for p in placed if p["entry"]["column"] != "centre"]
+    pin_y = {}
+    for net, side, metal, box, edge, _ in connections:
+        pin_y.setdefault(net, []).append((box[1] + box[3]) / 2)
+    for column in ("left", "right"):
+        items = [p for p in outer if p["entry"]["column"] == column]
+        for item in items:
+            nets = [n for n in item["entry"]["ports"].values() if n != "VSS" and n in pin_y]
+            ys = [v for n in nets for v in pin_y[n]]
+            item["target"] = sum(ys) / len(ys) if ys else stack_top
+        limit = stack_top
+        for item in sorted(items, key=lambda p: -p["target"]):
+            box = item["bbox"]
+            height = box.height() * DBU
+            top_y = min(limit, item["target"] + height / 2)
+            if top_y - height < stack_bottom:
+                raise CoreError(f"{item['entry']['name']}: the outer column overflows the centre column")
+            item["dy"] = snap(top_y - box.top * DBU)
+            limit = top_y - height - CELL_GAP
+    for item in outer:
+        facing = "R" if item["entry"]["column"] == "left" else "L"
+        for text, metal, (x1, y1, x2, y2) in item["pins"]:
+            side = "L" if x1 == item["bbox"].left * DBU else "R"
+            if side != facing:
+                continue
+            net = item["entry"]["ports"][text]
+            channel = "L" if facing == "R" else "R"
+            wrong = "B" if channel == "L" else "A"
+            if owner.get(net, "shared") == wrong:
+                raise CoreError(f"{item['entry']['name']}: net {net} of the other half in the {channel} channel")
+            connections.append([net, channel, metal, (x1, y1, x2, y2), None, item])
+
+    for item in placed:
+        used = {c[0] for c in connections if c[5] is item}
+        for net in set(item["entry"]["ports"].values()):
+            if net not in used and any(item["entry"]["ports"][t] == net for t, _, _ in item["pins"]):
+                raise CoreError(f"{item['entry']['name']}: net {net} has no pin on the side of its channel")
+
+    # TRUNK SPANS AND STRAPS
+    spans = {}
+    for net, channel, metal, box, edge, item in connections:
+        y1, y2 = box[1] + (item.get("dy", 0.0) if edge is None else 0.0), box[3] + (
+            item.get("dy", 0.0) if edge is None else 0.0)
+        low, high = spans.get((channel, net), (y1, y2))
+        spans[(channel, net)] = (min(low, y1), max(high, y2))
+    both = sorted({net for channel, net in spans if ("L", net) in spans and ("R", net) in spans})
+    straps_at = {}
+    above = stack_top + CELL_GAP
+    below = stack_bottom - CELL_GAP
+    middle = (stack_top + stack_bottom) / 2
+    for net in both:
+        width = width_for(net_ma.get(net, 0.0), RAIL_WIDTH if net in rails else TRUNK_WIDTH)
+        centre_y = sum(pin_y.get(net, [middle])) / max(1, len(pin_y.get(net, [])))
+        if centre_y >= middle:
+            straps_at[net] = (snap(above), snap(above + width))
+            above += width + TRUNK_END_SPACE
+        else:
+            straps_at[net] = (snap(below - width), snap(below))
+            below -= width + TRUNK_END_SPACE
+        for channel in "LR":
+            low, high = spans[(channel, net)]
+            spans[(channel, net)] = (min(low, straps_at[net][0]), max(high, straps_at[net][1]))
+
+    # TRACKS
+    def key(channel, net):
+        return inverse.get(net, net) if channel == "R" else net
+
+    keyed = {}
+    widths = {}
+    for (channel, net), (low, high) in spans.items():
+        k = key(channel, net)
+        old = keyed.get(k, (low, high))
+        keyed[k] = (min(old[0], low), max(old[1], high))
+        least = RAIL_WIDTH if net in rails else TRUNK_WIDTH
+        widths[k] = max(widths.get(k, 0.0), width_for(net_ma.get(net, 0.0), least))
+    # The nets that set the bandwidth take the innermost tracks, then the rest by rising current.
+    inner = set(plan.get("inner", []))
+    tracks = []        # spans and width per track
+    track_of = {}
+    for k in sorted(keyed, key=lambda k: (k not in inner, widths[k], net_ma.get(k, 0.0), k)):
+        low, high = keyed[k]
+        for index, (taken, width) in enumerate(tracks):
+            if all(high + TRUNK_END_SPACE <= other_low or low - TRUNK_END_SPACE >= other_high
+                   for other_low, other_high in taken):
+                taken.append((low, high))
+                tracks[index] = (taken, max(width, widths[k]))
+                track_of[k] = index
+                break
+        else:
+            tracks.append(([(low, high)], widths[k]))
+            track_of[k] = len(tracks) - 1
+    offsets = []
+    x = snap(half_width + CHANNEL_GAP)
+    for _, width in tracks:
+        offsets.append((x, snap(x + width)))
+        x = snap(x + width + TRUNK_SPACE)
+    channel_outer = x
+
+    def trunk_x(channel, net):
+        inner, outer_x = offsets[track_of[key(channel, net)]]
+        return (-outer_x, -inner) if channel == "L" else (inner, outer_x)
+
+    # OUTER COLUMN X
+    for item in outer:
+        box = item["bbox"]
+        if item["entry"]["column"] == "left":
+            item["dx"] = snap(-channel_outer - CHANNEL_GAP - box.right * DBU)
+        else:
+            item["dx"] = snap(channel_outer + CHANNEL_GAP - box.left * DBU)
+
+    # INSTANCES
+    for item in placed:
+        top.insert(db.CellInstArray(item["cell"].cell_index(), db.Trans(db.Vector(um(item["dx"]), um(item["dy"])))))
+
+    # TRUNKS
+    straps = []
+    for (channel, net), (low, high) in sorted(spans.items()):
+        x1, x2 = trunk_x(channel, net)
+        rect(top, "Metal4", x1, low, x2, high)
+        straps.append({"name": f"trunk_{channel}_{net}", "kind": "metal", "layer": "Metal4",
+                       "cut": [[x1 - 0.1, (low + high) / 2], [x2 + 0.1, (low + high) / 2]],
+                       "current_ma": net_ma.get(net, 0.0)})
+
+    # PIN TO TRUNK
+    for net, channel, metal, box, edge, item in connections:
+        x1, y1, x2, y2 = box
+        if edge is None:
+            x1, x2 = x1 + item["dx"], x2 + item["dx"]
+            y1, y2 = y1 + item["dy"], y2 + item["dy"]
+            edge = x2 if channel == "L" else x1
+        tx1, tx2 = trunk_x(channel, net)
+        rect(top, metal, min(edge, tx1), y1, max(edge, tx2), y2)
+        cut = PORT_CUTS[metal]
+        cut_array(top, cut, tx1, y1, tx2, y2)
+        capacity = (y2 - y1) * LIMITS[metal]["ma_per_um"] * USE
+        straps.append({"name": f"{item['entry']['name']}_{net}_{channel}_{cut.lower()}", "kind": "via",
+                       "layer": cut, "box": [round(v, 4) for v in (tx1, y1, tx2, y2)],
+                       "current_ma": round(min(net_ma.get(net, 0.0), capacity), 5)})
+
+    # CROSS STRAPS
+    for net, (y1, y2) in straps_at.items():
+        lx1, _ = trunk_x("L", net)
+        _, rx2 = trunk_x("R", net)
+        rect(top, "Metal3", lx1, y1, rx2, y2)
+        for channel in "LR":
+            tx1, tx2 = trunk_x(channel, net)
+            cut_array(top, "Via3", tx1, y1, tx2, y2)
+            straps.append({"name": f"strap_{net}_{channel}_via3", "kind": "via", "layer": "Via3",
+                           "box": [tx1, y1, tx2, y2], "current_ma": net_ma.get(net, 0.0)})
+        straps.append({"name": f"strap_{net}", "kind": "metal", "layer": "Metal3",
+                       "cut": [[0.0, y1 - 0.1], [0.0, y2 + 0.1]], "current_ma": net_ma.get(net, 0.0)})
+
+    # PORT LABELS
+    for port in plan["ports"]:
+        channel = "L" if ("L", port) in spans else "R"
+        if (channel, port) not in spans:
+            raise CoreError(f"port {port} has no trunk")
+        x1, x2 = trunk_x(channel, port)
+        high = spans[(channel, port)][1]
+        label(top, "Metal4", port, x1, high - 1.0, x2, high)
+
+    # PRIMITIVE STRAPS
+    for item in placed:
+        dx, dy = item["dx"], item["dy"]
+        for strap in item["straps"]:
+            moved = dict(strap, name=f"{item['entry']['name']}/{strap['name']}")
+            if "box" in strap:
+                x1, y1, x2, y2 = strap["box"]
+                moved["box"] = [round(x1 + dx, 4), round(y1 + dy, 4), round(x2 + dx, 4), round(y2 + dy, 4)]
+            if "cut" in strap:
+                moved["cut"] = [[round(x + dx, 4), round(y + dy, 4)] for x, y in strap["cut"]]
+            straps.append(moved)
+    return top, straps
+
+
+def build(layout, plan_path):
+    with open(plan_path) as handle:
+        plan = json.load(handle)
+    top, straps = draw(layout, plan)
+    return top, None, straps

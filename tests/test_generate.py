@@ -1,0 +1,136 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from kimtrimbias import generate
+from kimtrimbias.generate import GenerateError
+from kimtrimbias.layout import core
+
+ROOT = Path(__file__).resolve().parents[1]
+SCHEMATIC = ROOT / "schematics" / "tia_core.spice"
+CURRENTS = ROOT / "schematics" / "tia_core.currents.json"
+
+
+@pytest.fixture(scope="module")
+def plan():
+    return generate.plan(SCHEMATIC, CURRENTS)
+
+
+def edited(tmp_path, old, new):
+    text = SCHEMATIC.read_text()
+    assert old in text
+    path = tmp_path / "tia_core.spice"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def cell(plan, name):
+    return next(entry for entry in plan["cells"] if entry["name"] == name)
+
+
+# PLAN
+
+def test_every_device_drawn_once(plan):
+    drawn = [name for entry in plan["cells"] for name in entry["devices"]]
+    assert sorted(drawn) == sorted(device["name"] for device in plan["devices"])
+    assert len(drawn) == len(set(drawn)) == 140
+
+
+def test_pairs_put_half_p_left(plan):
+    q2 = cell(plan, "core_q2")
+    assert q2["builder"] == "npn_pair"
+    assert q2["params"]["nx"] == 4 and q2["params"]["unit_nx"] == 2
+    assert (q2["ports"]["CA"], q2["ports"]["BA"], q2["ports"]["CB"]) == ("YP", "XP", "YN")
+    assert plan["mirror"]["INP"] == "INN" and plan["mirror"]["GRP"] == "GRN"
+    assert plan["nets"]["INP"] == "A" and plan["nets"]["INN"] == "B" and plan["nets"]["VCAS"] == "shared"
+
+
+def test_resistor_pair_keeps_drawn_length(plan):
+    rf = cell(plan, "core_rf")
+    assert rf["params"]["length"] == 4.705 and rf["params"]["width"] == 2.0
+    assert (rf["ports"]["A1"], rf["ports"]["A2"]) == ("GP", "INP")
+
+
+def test_size_change_reaches_the_plan(tmp_path):
+    path = edited(tmp_path, "XRFP GP INP VSS rppd w=2u l=4.7050u", "XRFP GP INP VSS rppd w=2u l=4.9050u")
+    path.write_text(path.read_text().replace("XRFN GN INN VSS rppd w=2u l=4.7050u",
+                                             "XRFN GN INN VSS rppd w=2u l=4.9050u"))
+    currents = json.loads(CURRENTS.read_text())
+    out = tmp_path / "currents.json"
+    out.write_text(json.dumps(currents))
+    assert cell(generate.plan(path, out), "core_rf")["params"]["length"] == 4.905
+
+
+def test_unequal_halves_fail(tmp_path):
+    path = edited(tmp_path, "XRFN GN INN VSS rppd w=2u l=4.7050u", "XRFN GN INN VSS rppd w=2u l=4.9050u")
+    with pytest.raises(GenerateError, match="unequal size"):
+        generate.plan(path, CURRENTS)
+
+
+def test_missing_unit_fails(tmp_path):
+    path = edited(tmp_path, "XMSN_5 OUTN VBN VSS VSS sg13_hv_nmos w=10u l=1u ng=2\n", "")
+    with pytest.raises(GenerateError, match="devices in one half"):
+        generate.plan(path, CURRENTS)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XRFP GP INP VSS rppd w=2u l=4.7050u", "XRFP GP INP 645", "not a kit device"),
+    ("XQ5P INP VST YP VSS npn13G2 Nx=1", "XQ5P INP VST YP VSS npn13G2 Nx=1 m=2", "m="),
+    ("XQ5P INP VST YP VSS npn13G2 Nx=1", "XSPLITX INP VST YP VSS npn13G2 Nx=1", "role and half"),
+])
+def test_bad_schematic_fails(tmp_path, old, new, message):
+    with pytest.raises(GenerateError, match=message):
+        generate.plan(edited(tmp_path, old, new), CURRENTS)
+
+
+def test_missing_or_garbled_currents_fail(tmp_path):
+    with pytest.raises(GenerateError, match="no currents file"):
+        generate.plan(SCHEMATIC, tmp_path / "none.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"devices": [1, 2]}')
+    with pytest.raises(GenerateError, match="not a currents file"):
+        generate.plan(SCHEMATIC, garbled)
+    partial = json.loads(CURRENTS.read_text())
+    del partial["devices"]["xrfn"]
+    del partial["devices"]["xrfp"]
+    short = tmp_path / "short.json"
+    short.write_text(json.dumps(partial))
+    with pytest.raises(GenerateError, match="XRF"):
+        generate.plan(SCHEMATIC, short)
+
+
+# NET CURRENTS
+
+def test_port_net_carries_whole_sum_and_inner_net_half():
+    devices = [{"name": "XR1P", "model": "rppd", "nodes": ["VCC", "MID", "VSS"], "params": {}},
+               {"name": "XR2P", "model": "rppd", "nodes": ["MID", "VSS", "VSS"], "params": {}}]
+    currents = {("rppd", ("VCC", "MID", "VSS")): {"i_ma": 2.0}, ("rppd", ("MID", "VSS", "VSS")): {"i_ma": 3.0}}
+    totals = generate.net_currents(devices, currents, ["VCC", "VSS"])
+    assert totals["VCC"] == 2.0
+    assert totals["MID"] == 2.5
+    assert totals["VSS"] == 3.0
+
+
+def test_largest_current_of_shared_nets_in_both_orders():
+    for first, second in ((1.0, 3.0), (3.0, 1.0)):
+        table = {"a": {"model": "rppd", "nets": ["x", "y", "vss"], "i_ma": first},
+                 "b": {"model": "rppd", "nets": ["x", "y", "vss"], "i_ma": second}}
+        assert generate.by_nets(table)[("rppd", ("X", "Y", "VSS"))]["i_ma"] == 3.0
+
+
+# DRAWN AGAINST SCHEMATIC
+
+def test_dummies_dropped_and_ports_mapped():
+    netlist = [".subckt npn_pair CA BA EA CB BB EB VSS",
+               "XQD1 VSS VSS VSS VSS npn13G2 Nx=2",
+               "XQA1 CA BA EA VSS npn13G2 Nx=2",
+               ".ends npn_pair"]
+    ports = {"CA": "YP", "BA": "XP", "EA": "VSS", "CB": "YN", "BB": "XN", "EB": "VSS", "VSS": "VSS"}
+    assert core.drawn_devices(netlist, ports) == [("npn13g2", ("YP", "XP", "VSS", "VSS"), (("nx", 2.0),))]
+
+
+def test_unknown_port_fails():
+    netlist = [".subckt pair A1 A2 VSS", "XR0 A1 A3 VSS rppd w=2u l=4u", ".ends pair"]
+    with pytest.raises(core.CoreError, match="no port"):
+        core.drawn_devices(netlist, {"A1": "GP", "A2": "INP", "VSS": "VSS"})
