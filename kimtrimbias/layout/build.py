@@ -5,7 +5,7 @@ import sys
 here = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.dirname(os.path.dirname(here)))
 
-from kimtrimbias.layout import guard_ring, npn_pair, res_array  # noqa: E402
+from kimtrimbias.layout import cmim_array, guard_ring, npn_pair, res_array  # noqa: E402
 from kimtrimbias.layout.kit import KitError, check_kit, new_layout  # noqa: E402
 
 
@@ -26,6 +26,8 @@ CELLS = {
     "res_array_rppd": _rppd,
     "res_array_rsil": _rsil,
     "guard_ring": lambda layout: guard_ring.build(layout, "guard_ring", region=(20.0, 20.0)),
+    "cmim_array": lambda layout: cmim_array.build(layout, "cmim_array", units=[("VCC", "VSS")] * 4, w=12.91, l=12.91,
+                                                  columns=2, ripple_ma=1.0),
 }
 
 
