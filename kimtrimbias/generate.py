@@ -211,7 +211,10 @@ def plan_group(entry, currents):
                                   params=dict(common, units=units), ports={net: net for net in nets}))
             return cells
         nets = sorted({net for pair in units_a + units_b for net in pair} | {"VSS"})
-        cell.update(builder="cmim_array", params=dict(common, units=units_a + units_b),
+        nets_a = {net for pair in units_a for net in pair}
+        nets_b = {net for pair in units_b for net in pair}
+        own = sorted((nets_a ^ nets_b) - {"VSS"})
+        cell.update(builder="cmim_array", params=dict(common, units=units_a + units_b, short_nets=own),
                     ports={net: net for net in nets})
         return cell
 

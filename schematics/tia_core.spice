@@ -1,12 +1,13 @@
 * tia_core: differential Darlington TIA core with follower outputs and two replica halves
 * Sizes from python -m kimtrimbias.hand.sizing (kimtrimbias.hand.core.SIZES). Resistors are rppd of
-* 2 um width, drawn lengths from the resistor array's sheet model. MIM from cap_cmim.
+* 2 um width, RC of 5 um for its 3.5 mA, drawn lengths from the resistor array's sheet model. MIM from
+* cap_cmim, sized with its area and edge terms on the 5 nm grid.
 
 .subckt tia_core INP INN OUTP OUTN RINP RINN ROUTP ROUTN VCC VCCR VCAS VST VBP VBN VSS
 
 * Q1 FOLLOWER, HALF P
 XR1CP VCC C1P VSS rppd w=2u l=4.5350u
-XCB1P C1P VSS cap_cmim w=25.820u l=25.820u
+XCB1P C1P VSS cap_cmim w=25.765u l=25.765u
 XQ1P C1P INP XP VSS npn13G2 Nx=2
 XREP XP VSS VSS rppd w=2u l=8.9900u
 
@@ -16,13 +17,13 @@ XQ2P_1 YP XP VSS VSS npn13G2 Nx=2
 XQ3P_0 GP VCAS YP VSS npn13G2 Nx=1
 XQ3P_1 GP VCAS YP VSS npn13G2 Nx=1
 XQ5P INP VST YP VSS npn13G2 Nx=1
-XRCP VCC GP VSS rppd w=2u l=2.2350u
+XRCP VCC GP VSS rppd w=5u l=5.9900u
 XRFP GP INP VSS rppd w=2u l=4.7050u
-XCFP GP INP cap_cmim w=2.236u l=2.236u
+XCFP GP INP cap_cmim w=2.185u l=2.185u
 
 * OUTPUT FOLLOWER, HALF P
 XR4CP VCC C4P VSS rppd w=2u l=5.6100u
-XCB4P C4P VSS cap_cmim w=25.820u l=25.820u
+XCB4P C4P VSS cap_cmim w=25.765u l=25.765u
 XQ4P C4P GP OUTP VSS npn13G2 Nx=2
 
 * CASCODE-EMITTER BIAS, 14 UNITS, HALF P
@@ -51,7 +52,7 @@ XMSP_5 OUTP VBN VSS VSS sg13_hv_nmos w=10u l=1u ng=2
 
 * Q1 FOLLOWER, HALF N
 XR1CN VCC C1N VSS rppd w=2u l=4.5350u
-XCB1N C1N VSS cap_cmim w=25.820u l=25.820u
+XCB1N C1N VSS cap_cmim w=25.765u l=25.765u
 XQ1N C1N INN XN VSS npn13G2 Nx=2
 XREN XN VSS VSS rppd w=2u l=8.9900u
 
@@ -61,13 +62,13 @@ XQ2N_1 YN XN VSS VSS npn13G2 Nx=2
 XQ3N_0 GN VCAS YN VSS npn13G2 Nx=1
 XQ3N_1 GN VCAS YN VSS npn13G2 Nx=1
 XQ5N INN VST YN VSS npn13G2 Nx=1
-XRCN VCC GN VSS rppd w=2u l=2.2350u
+XRCN VCC GN VSS rppd w=5u l=5.9900u
 XRFN GN INN VSS rppd w=2u l=4.7050u
-XCFN GN INN cap_cmim w=2.236u l=2.236u
+XCFN GN INN cap_cmim w=2.185u l=2.185u
 
 * OUTPUT FOLLOWER, HALF N
 XR4CN VCC C4N VSS rppd w=2u l=5.6100u
-XCB4N C4N VSS cap_cmim w=25.820u l=25.820u
+XCB4N C4N VSS cap_cmim w=25.765u l=25.765u
 XQ4N C4N GN OUTN VSS npn13G2 Nx=2
 
 * CASCODE-EMITTER BIAS, 14 UNITS, HALF N
@@ -96,7 +97,7 @@ XMSN_5 OUTN VBN VSS VSS sg13_hv_nmos w=10u l=1u ng=2
 
 * Q1 FOLLOWER, HALF RP
 XR1CRP VCCR C1RP VSS rppd w=2u l=4.5350u
-XCB1RP C1RP VSS cap_cmim w=25.820u l=25.820u
+XCB1RP C1RP VSS cap_cmim w=25.765u l=25.765u
 XQ1RP C1RP RINP XRP VSS npn13G2 Nx=2
 XRERP XRP VSS VSS rppd w=2u l=8.9900u
 
@@ -106,13 +107,13 @@ XQ2RP_1 YRP XRP VSS VSS npn13G2 Nx=2
 XQ3RP_0 GRP VCAS YRP VSS npn13G2 Nx=1
 XQ3RP_1 GRP VCAS YRP VSS npn13G2 Nx=1
 XQ5RP RINP VST YRP VSS npn13G2 Nx=1
-XRCRP VCCR GRP VSS rppd w=2u l=2.2350u
+XRCRP VCCR GRP VSS rppd w=5u l=5.9900u
 XRFRP GRP RINP VSS rppd w=2u l=4.7050u
-XCFRP GRP RINP cap_cmim w=2.236u l=2.236u
+XCFRP GRP RINP cap_cmim w=2.185u l=2.185u
 
 * OUTPUT FOLLOWER, HALF RP
 XR4CRP VCCR C4RP VSS rppd w=2u l=5.6100u
-XCB4RP C4RP VSS cap_cmim w=25.820u l=25.820u
+XCB4RP C4RP VSS cap_cmim w=25.765u l=25.765u
 XQ4RP C4RP GRP ROUTP VSS npn13G2 Nx=2
 
 * CASCODE-EMITTER BIAS, 14 UNITS, HALF RP
@@ -141,7 +142,7 @@ XMSRP_5 ROUTP VBN VSS VSS sg13_hv_nmos w=10u l=1u ng=2
 
 * Q1 FOLLOWER, HALF RN
 XR1CRN VCCR C1RN VSS rppd w=2u l=4.5350u
-XCB1RN C1RN VSS cap_cmim w=25.820u l=25.820u
+XCB1RN C1RN VSS cap_cmim w=25.765u l=25.765u
 XQ1RN C1RN RINN XRN VSS npn13G2 Nx=2
 XRERN XRN VSS VSS rppd w=2u l=8.9900u
 
@@ -151,13 +152,13 @@ XQ2RN_1 YRN XRN VSS VSS npn13G2 Nx=2
 XQ3RN_0 GRN VCAS YRN VSS npn13G2 Nx=1
 XQ3RN_1 GRN VCAS YRN VSS npn13G2 Nx=1
 XQ5RN RINN VST YRN VSS npn13G2 Nx=1
-XRCRN VCCR GRN VSS rppd w=2u l=2.2350u
+XRCRN VCCR GRN VSS rppd w=5u l=5.9900u
 XRFRN GRN RINN VSS rppd w=2u l=4.7050u
-XCFRN GRN RINN cap_cmim w=2.236u l=2.236u
+XCFRN GRN RINN cap_cmim w=2.185u l=2.185u
 
 * OUTPUT FOLLOWER, HALF RN
 XR4CRN VCCR C4RN VSS rppd w=2u l=5.6100u
-XCB4RN C4RN VSS cap_cmim w=25.820u l=25.820u
+XCB4RN C4RN VSS cap_cmim w=25.765u l=25.765u
 XQ4RN C4RN GRN ROUTN VSS npn13G2 Nx=2
 
 * CASCODE-EMITTER BIAS, 14 UNITS, HALF RN

@@ -23,12 +23,13 @@ SIZES = {
     "cf": 7.5e-15, "cb": 1e-12,
     "sink_units": 6, "inject_units": 14, "unit_current": 100e-6,
     "bias_exponent": 0.0, "vcas": 1.85, "rt": 2000.0, "dac_offset_units": 9, "dac_lsb": 3.24e-6,
-    "replica_scale": 1, "width": 2.0,
+    "replica_scale": 1, "width": 2.0, "rc_width": 5.0,
 }
 WHOLE = ("n1", "n2", "n3", "n5", "n4", "q2_units", "q3_units", "sink_units", "inject_units", "dac_offset_units", "replica_scale")
 RESISTORS = ("rf", "rc", "re1", "r1c", "r4c", "rt")
 CODES = 32
 MIM_DENSITY = 1.5e-15        # F per um2, kit cap_cmim
+MIM_EDGE = 40e-18            # F per um of edge
 MIM_MIN_SIDE = 1.14          # um
 SINK = "w=10u l=1u ng=2"     # HV NMOS unit of the follower sinks and their reference
 INJECT = "w=10u l=1u ng=2"   # HV PMOS unit of the cascode-emitter bias and its reference
@@ -63,7 +64,10 @@ def rppd(name, plus, minus, ohms, width):
 
 
 def mim(name, plus, minus, farads):
-    side = math.sqrt(farads / MIM_DENSITY)
+    """Square cap_cmim whose area and perimeter terms give the value, on the 5 nm grid."""
+    perimeter = 4 * MIM_EDGE
+    side = (-perimeter + math.sqrt(perimeter ** 2 + 4 * MIM_DENSITY * farads)) / (2 * MIM_DENSITY)
+    side = round(side / 0.005) * 0.005
     if side < MIM_MIN_SIDE:
         raise HandError(f"sizes: {farads:g} F needs a cap_cmim side under {MIM_MIN_SIDE} um")
     return f"x{name} {plus} {minus} cap_cmim w={side:.3f}u l={side:.3f}u"
@@ -83,7 +87,7 @@ def half(sizes, tag, inp, out, supply, scale=1):
         *units("xq2", tag, f"y{tag} x{tag} 0 0", n["n2"], sizes["q2_units"]),
         *units("xq3", tag, f"g{tag} vcas y{tag} 0", n["n3"], sizes["q3_units"]),
         f"xq5{tag} {inp} vst y{tag} 0 npn13G2 Nx={n['n5']}",
-        rppd(f"rc{tag}", supply, f"g{tag}", sizes["rc"] * scale, width),
+        rppd(f"rc{tag}", supply, f"g{tag}", sizes["rc"] * scale, sizes["rc_width"]),
         rppd(f"rf{tag}", f"g{tag}", inp, sizes["rf"] * scale, width),
         mim(f"cf{tag}", f"g{tag}", inp, sizes["cf"] / scale),
         rppd(f"r4c{tag}", supply, f"c4{tag}", sizes["r4c"] * scale, width),

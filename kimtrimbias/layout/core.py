@@ -14,6 +14,7 @@ CHANNEL_GAP = 1.5     # from the widest cell to the nearest trunk
 TRUNK_SPACE = 0.6     # between trunks side by side
 TRUNK_END_SPACE = 1.0 # between trunks one above the other
 TRUNK_WIDTH = 1.0
+JUNCTION_SPACE = 0.3  # least gap between two separate junctions on one trunk
 USE = 0.8             # wires are sized to this share of their limit
 PORT_CUTS = {"Metal3": "Via3", "Metal5": "Via4"}
 RAIL_WIDTH = 8.0      # least width of a supply trunk, which also carries the other half's current
@@ -163,28 +164,45 @@ def draw(layout, plan):
     half_width = max(max(-(p["bbox"].left * DBU + p["dx"]), p["bbox"].right * DBU + p["dx"]) for p in centre)
 
     # CONNECTIONS
-    connections = []   # (net, channel, metal, pin box in top um, edge x)
-    for item in centre:
+    # A pin reaches a vertical Metal4 trunk of its net: centre cells in the main channel beside them,
+    # outer cells in an outer channel of their own. An outer trunk runs to a strap above or below the
+    # stack, which joins it to the main trunk of its net, so no outer wire crosses a centre cell's wires.
+    pins = []          # net, trunk channel, metal, box in top um, edge x
+    for item in placed:
+        column = item["entry"]["column"]
         for text, metal, (x1, y1, x2, y2) in item["pins"]:
             net = item["entry"]["ports"][text]
             side = "L" if x1 == item["bbox"].left * DBU else "R"
-            if owner.get(net, "shared") == "A" and side == "R":
-                continue
-            if owner.get(net, "shared") == "B" and side == "L":
-                continue
-            box = (x1 + item["dx"], y1 + item["dy"], x2 + item["dx"], y2 + item["dy"])
-            connections.append([net, side, metal, box, box[0] if side == "L" else box[2], item])
+            if column == "centre":
+                if owner.get(net, "shared") == {"L": "B", "R": "A"}[side]:
+                    continue
+                channel = side
+            else:
+                facing = "R" if column == "left" else "L"
+                if side != facing:
+                    continue
+                channel = "OL" if column == "left" else "OR"
+                if owner.get(net, "shared") == ("B" if column == "left" else "A"):
+                    raise CoreError(f"{item['entry']['name']}: net {net} of the other half in the {column} column")
+            pins.append({"net": net, "channel": channel, "metal": metal, "local": (x1, y1, x2, y2),
+                         "side": side, "item": item})
+    for item in placed:
+        used = {pin["net"] for pin in pins if pin["item"] is item}
+        for text, _, _ in item["pins"]:
+            if item["entry"]["ports"][text] not in used:
+                raise CoreError(f"{item['entry']['name']}: net {item['entry']['ports'][text]} has no pin "
+                                "on the side of its channel")
 
-    # OUTER COLUMNS
-    outer = [p for p in placed if p["entry"]["column"] != "centre"]
+    # OUTER COLUMN Y
     pin_y = {}
-    for net, side, metal, box, edge, _ in connections:
-        pin_y.setdefault(net, []).append((box[1] + box[3]) / 2)
+    for pin in pins:
+        if pin["item"]["entry"]["column"] == "centre":
+            pin_y.setdefault(pin["net"], []).append(pin["local"][1] + pin["item"]["dy"])
+    outer = [p for p in placed if p["entry"]["column"] != "centre"]
     for column in ("left", "right"):
         items = [p for p in outer if p["entry"]["column"] == column]
         for item in items:
-            nets = [n for n in item["entry"]["ports"].values() if n != "VSS" and n in pin_y]
-            ys = [v for n in nets for v in pin_y[n]]
+            ys = [v for n in set(item["entry"]["ports"].values()) if n != "VSS" for v in pin_y.get(n, [])]
             item["target"] = sum(ys) / len(ys) if ys else stack_top
         limit = stack_top
         for item in sorted(items, key=lambda p: -p["target"]):
@@ -195,96 +213,105 @@ def draw(layout, plan):
                 raise CoreError(f"{item['entry']['name']}: the outer column overflows the centre column")
             item["dy"] = snap(top_y - box.top * DBU)
             limit = top_y - height - CELL_GAP
-    for item in outer:
-        facing = "R" if item["entry"]["column"] == "left" else "L"
-        for text, metal, (x1, y1, x2, y2) in item["pins"]:
-            side = "L" if x1 == item["bbox"].left * DBU else "R"
-            if side != facing:
-                continue
-            net = item["entry"]["ports"][text]
-            channel = "L" if facing == "R" else "R"
-            wrong = "B" if channel == "L" else "A"
-            if owner.get(net, "shared") == wrong:
-                raise CoreError(f"{item['entry']['name']}: net {net} of the other half in the {channel} channel")
-            connections.append([net, channel, metal, (x1, y1, x2, y2), None, item])
+    for pin in pins:
+        x1, y1, x2, y2 = pin["local"]
+        pin["y"] = (y1 + pin["item"]["dy"], y2 + pin["item"]["dy"])
 
-    for item in placed:
-        used = {c[0] for c in connections if c[5] is item}
-        for net in set(item["entry"]["ports"].values()):
-            if net not in used and any(item["entry"]["ports"][t] == net for t, _, _ in item["pins"]):
-                raise CoreError(f"{item['entry']['name']}: net {net} has no pin on the side of its channel")
+    def trunk_ma(channel, net):
+        # an outer trunk carries the ripple of its own cells alone
+        if channel in ("L", "R"):
+            return net_ma.get(net, 0.0)
+        cells = {id(pin["item"]): pin["item"] for pin in pins if pin["channel"] == channel and pin["net"] == net}
+        return sum(item["entry"]["params"].get("ripple_ma", 0.0) for item in cells.values())
 
-    # TRUNK SPANS AND STRAPS
+    # SPANS AND STRAP LEVELS
     spans = {}
-    for net, channel, metal, box, edge, item in connections:
-        y1, y2 = box[1] + (item.get("dy", 0.0) if edge is None else 0.0), box[3] + (
-            item.get("dy", 0.0) if edge is None else 0.0)
-        low, high = spans.get((channel, net), (y1, y2))
-        spans[(channel, net)] = (min(low, y1), max(high, y2))
-    both = sorted({net for channel, net in spans if ("L", net) in spans and ("R", net) in spans})
-    straps_at = {}
-    above = stack_top + CELL_GAP
-    below = stack_bottom - CELL_GAP
+    for pin in pins:
+        low, high = spans.get((pin["channel"], pin["net"]), pin["y"])
+        spans[(pin["channel"], pin["net"])] = (min(low, pin["y"][0]), max(high, pin["y"][1]))
+    levels = {"above": stack_top + CELL_GAP, "below": stack_bottom - CELL_GAP}
     middle = (stack_top + stack_bottom) / 2
-    for net in both:
-        width = width_for(net_ma.get(net, 0.0), RAIL_WIDTH if net in rails else TRUNK_WIDTH)
-        centre_y = sum(pin_y.get(net, [middle])) / max(1, len(pin_y.get(net, [])))
+    joins = []         # net, channels joined, strap box y
+
+    def level(net, centre_y, current):
+        width = width_for(current, RAIL_WIDTH if net in rails and current > 2.0 else TRUNK_WIDTH)
         if centre_y >= middle:
-            straps_at[net] = (snap(above), snap(above + width))
-            above += width + TRUNK_END_SPACE
+            y1, y2 = snap(levels["above"]), snap(levels["above"] + width)
+            levels["above"] = y2 + TRUNK_END_SPACE
         else:
-            straps_at[net] = (snap(below - width), snap(below))
-            below -= width + TRUNK_END_SPACE
-        for channel in "LR":
-            low, high = spans[(channel, net)]
-            spans[(channel, net)] = (min(low, straps_at[net][0]), max(high, straps_at[net][1]))
+            y1, y2 = snap(levels["below"] - width), snap(levels["below"])
+            levels["below"] = y1 - TRUNK_END_SPACE
+        return y1, y2
+
+    for net in sorted({net for channel, net in spans if channel == "L" and ("R", net) in spans}):
+        ys = pin_y.get(net, [middle])
+        joins.append((net, ("L", "R"), level(net, sum(ys) / len(ys), net_ma.get(net, 0.0))))
+    for outer_channel, main in (("OL", "L"), ("OR", "R")):
+        for net in sorted(net for channel, net in spans if channel == outer_channel):
+            low, high = spans[(outer_channel, net)]
+            joins.append((net, (outer_channel, main), level(net, (low + high) / 2, trunk_ma(outer_channel, net))))
+    for net, channels, (y1, y2) in joins:
+        for channel in channels:
+            low, high = spans.get((channel, net), (y1, y2))
+            spans[(channel, net)] = (min(low, y1), max(high, y2))
 
     # TRACKS
-    def key(channel, net):
-        return inverse.get(net, net) if channel == "R" else net
-
-    keyed = {}
-    widths = {}
-    for (channel, net), (low, high) in spans.items():
-        k = key(channel, net)
-        old = keyed.get(k, (low, high))
-        keyed[k] = (min(old[0], low), max(old[1], high))
-        least = RAIL_WIDTH if net in rails else TRUNK_WIDTH
-        widths[k] = max(widths.get(k, 0.0), width_for(net_ma.get(net, 0.0), least))
-    # The nets that set the bandwidth take the innermost tracks, then the rest by rising current.
+    # The nets that set the bandwidth take the innermost tracks, then the rest by width and current.
+    # Mirror nets share a track index, so the right channel is the left one mirrored.
     inner = set(plan.get("inner", []))
-    tracks = []        # spans and width per track
-    track_of = {}
-    for k in sorted(keyed, key=lambda k: (k not in inner, widths[k], net_ma.get(k, 0.0), k)):
-        low, high = keyed[k]
-        for index, (taken, width) in enumerate(tracks):
-            if all(high + TRUNK_END_SPACE <= other_low or low - TRUNK_END_SPACE >= other_high
-                   for other_low, other_high in taken):
-                taken.append((low, high))
-                tracks[index] = (taken, max(width, widths[k]))
-                track_of[k] = index
-                break
-        else:
-            tracks.append(([(low, high)], widths[k]))
-            track_of[k] = len(tracks) - 1
-    offsets = []
-    x = snap(half_width + CHANNEL_GAP)
-    for _, width in tracks:
-        offsets.append((x, snap(x + width)))
-        x = snap(x + width + TRUNK_SPACE)
-    channel_outer = x
+
+    def key(channel, net):
+        return inverse.get(net, net) if channel in ("R", "OR") else net
+
+    positions = {}
+    start = snap(half_width + CHANNEL_GAP)
+    for group in (("L", "R"), ("OL", "OR")):
+        keyed, widths = {}, {}
+        for (channel, net), (low, high) in spans.items():
+            if channel not in group:
+                continue
+            k = key(channel, net)
+            old = keyed.get(k, (low, high))
+            keyed[k] = (min(old[0], low), max(old[1], high))
+            least = RAIL_WIDTH if net in rails else TRUNK_WIDTH
+            widths[k] = max(widths.get(k, 0.0), width_for(trunk_ma(channel, net), least if channel in "LR" else
+                                                          TRUNK_WIDTH))
+        tracks = []
+        track_of = {}
+        for k in sorted(keyed, key=lambda k: (k not in inner, widths[k], net_ma.get(k, 0.0), k)):
+            low, high = keyed[k]
+            for index, (taken, width) in enumerate(tracks):
+                if all(high + TRUNK_END_SPACE <= other_low or low - TRUNK_END_SPACE >= other_high
+                       for other_low, other_high in taken):
+                    taken.append((low, high))
+                    tracks[index] = (taken, max(width, widths[k]))
+                    track_of[k] = index
+                    break
+            else:
+                tracks.append(([(low, high)], widths[k]))
+                track_of[k] = len(tracks) - 1
+        x = start
+        offsets = []
+        for _, width in tracks:
+            offsets.append((x, snap(x + width)))
+            x = snap(x + width + TRUNK_SPACE)
+        for k, index in track_of.items():
+            positions[(group[0], k)] = offsets[index]
+        start = snap(x - TRUNK_SPACE + CHANNEL_GAP) if tracks else start
+    column_edge = start
 
     def trunk_x(channel, net):
-        inner, outer_x = offsets[track_of[key(channel, net)]]
-        return (-outer_x, -inner) if channel == "L" else (inner, outer_x)
+        group = "L" if channel in ("L", "R") else "OL"
+        inner_x, outer_x = positions[(group, key(channel, net))]
+        return (-outer_x, -inner_x) if channel in ("L", "OL") else (inner_x, outer_x)
 
     # OUTER COLUMN X
     for item in outer:
         box = item["bbox"]
         if item["entry"]["column"] == "left":
-            item["dx"] = snap(-channel_outer - CHANNEL_GAP - box.right * DBU)
+            item["dx"] = snap(-column_edge - box.right * DBU)
         else:
-            item["dx"] = snap(channel_outer + CHANNEL_GAP - box.left * DBU)
+            item["dx"] = snap(column_edge - box.left * DBU)
 
     # INSTANCES
     for item in placed:
@@ -297,36 +324,49 @@ def draw(layout, plan):
         rect(top, "Metal4", x1, low, x2, high)
         straps.append({"name": f"trunk_{channel}_{net}", "kind": "metal", "layer": "Metal4",
                        "cut": [[x1 - 0.1, (low + high) / 2], [x2 + 0.1, (low + high) / 2]],
-                       "current_ma": net_ma.get(net, 0.0)})
+                       "current_ma": trunk_ma(channel, net)})
 
     # PIN TO TRUNK
-    for net, channel, metal, box, edge, item in connections:
-        x1, y1, x2, y2 = box
-        if edge is None:
-            x1, x2 = x1 + item["dx"], x2 + item["dx"]
-            y1, y2 = y1 + item["dy"], y2 + item["dy"]
-            edge = x2 if channel == "L" else x1
+    junctions = {}     # trunk and cut: y spans and current
+    for pin in pins:
+        item, metal, net, channel = pin["item"], pin["metal"], pin["net"], pin["channel"]
+        x1, _, x2, _ = pin["local"]
+        y1, y2 = pin["y"]
+        edge = (x1 if pin["side"] == "L" else x2) + item["dx"]
         tx1, tx2 = trunk_x(channel, net)
         rect(top, metal, min(edge, tx1), y1, max(edge, tx2), y2)
-        cut = PORT_CUTS[metal]
-        cut_array(top, cut, tx1, y1, tx2, y2)
         capacity = (y2 - y1) * LIMITS[metal]["ma_per_um"] * USE
-        straps.append({"name": f"{item['entry']['name']}_{net}_{channel}_{cut.lower()}", "kind": "via",
-                       "layer": cut, "box": [round(v, 4) for v in (tx1, y1, tx2, y2)],
-                       "current_ma": round(min(net_ma.get(net, 0.0), capacity), 5)})
+        junctions.setdefault((channel, net, PORT_CUTS[metal]), []).append(
+            (y1, y2, min(trunk_ma(channel, net), capacity)))
 
-    # CROSS STRAPS
-    for net, (y1, y2) in straps_at.items():
-        lx1, _ = trunk_x("L", net)
-        _, rx2 = trunk_x("R", net)
-        rect(top, "Metal3", lx1, y1, rx2, y2)
-        for channel in "LR":
-            tx1, tx2 = trunk_x(channel, net)
-            cut_array(top, "Via3", tx1, y1, tx2, y2)
-            straps.append({"name": f"strap_{net}_{channel}_via3", "kind": "via", "layer": "Via3",
-                           "box": [tx1, y1, tx2, y2], "current_ma": net_ma.get(net, 0.0)})
-        straps.append({"name": f"strap_{net}", "kind": "metal", "layer": "Metal3",
-                       "cut": [[0.0, y1 - 0.1], [0.0, y2 + 0.1]], "current_ma": net_ma.get(net, 0.0)})
+    # STRAPS
+    for net, channels, (y1, y2) in joins:
+        xs = [x for channel in channels for x in trunk_x(channel, net)]
+        rect(top, "Metal3", min(xs), y1, max(xs), y2)
+        strap_ma = min(trunk_ma(channel, net) for channel in channels)
+        for channel in channels:
+            junctions.setdefault((channel, net, "Via3"), []).append((y1, y2, strap_ma))
+        straps.append({"name": f"strap_{net}_{'_'.join(channels)}", "kind": "metal", "layer": "Metal3",
+                       "cut": [[(min(xs) + max(xs)) / 2, y1 - 0.1], [(min(xs) + max(xs)) / 2, y2 + 0.1]],
+                       "current_ma": strap_ma})
+
+    # JUNCTION CUTS
+    # Overlapping junctions of one trunk merge first, so that their cut arrays never overlap.
+    for (channel, net, cut), spans_y in sorted(junctions.items()):
+        tx1, tx2 = trunk_x(channel, net)
+        merged = []
+        for y1, y2, ma in sorted(spans_y):
+            if merged and y1 <= merged[-1][1]:
+                merged[-1] = [merged[-1][0], max(merged[-1][1], y2), min(merged[-1][2] + ma, trunk_ma(channel, net))]
+            elif merged and y1 < merged[-1][1] + JUNCTION_SPACE:
+                raise CoreError(f"junctions of {net} on the {channel} trunk are {y1 - merged[-1][1]:.3f} um apart")
+            else:
+                merged.append([y1, y2, ma])
+        for index, (y1, y2, ma) in enumerate(merged):
+            cut_array(top, cut, tx1, y1, tx2, y2)
+            straps.append({"name": f"junction_{channel}_{net}_{cut.lower()}_{index}", "kind": "via",
+                           "layer": cut, "box": [round(v, 4) for v in (tx1, y1, tx2, y2)],
+                           "current_ma": round(ma, 5)})
 
     # PORT LABELS
     for port in plan["ports"]:

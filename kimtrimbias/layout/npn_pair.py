@@ -13,6 +13,7 @@ USE = 0.8              # straps are sized to this share of their limit
 METAL_LIMIT = 2.0      # mA/um, Metal2 to Metal5 wider than 0.3 um
 VIA_LIMIT = 0.4        # mA per via
 EMITTER_LIMIT = 3.5    # mA per emitter of 0.07 x 0.9 um
+COLLECTOR_GROWTH = 0.6
 
 
 def centroid_pattern(nx, unit_nx):
@@ -46,6 +47,9 @@ def build(layout, name="npn_pair", nx=4, unit_nx=2, ic_ma=4.0, beta=100.0):
     outline = device.bbox()
     width = outline.width() * DBU
     collector, base, emitter = _bars(layout, device)
+    # The collector bar of an Nx=1 unit holds one row of Via1, too few for the cascode's current, so
+    # Metal1 grows over the free area above it to hold a second row.
+    collector = (collector[0], collector[1], collector[2], collector[3] + COLLECTOR_GROWTH)
     left0 = -outline.left * DBU
     bottom = outline.bottom * DBU
     top = outline.top * DBU
@@ -114,7 +118,8 @@ def build(layout, name="npn_pair", nx=4, unit_nx=2, ic_ma=4.0, beta=100.0):
         if role == "D":
             # dummy: collector, base and emitter on one Metal2 plate tied to the ring
             rect(cell, "Metal2", ex1, ring_y1, ex2, ring_y2)
-            cut_array(cell, "Via1", cx1, cy1, cx2, cy2, enclosure=_enclosure(cy2 - cy1))
+            rect(cell, "Metal1", cx1, cy1, cx2, cy2)
+            cut_array(cell, "Via1", cx1, cy1, cx2, cy2, enclosure=0.05)
             cut_array(cell, "Via1", bx1, by1, bx2, by2, enclosure=0.025)
             cut_array(cell, "Via1", ex1, ring_y2 - 0.5, ex2, ring_y2)
             cut_array(cell, "Via1", ex1, ring_y1, ex2, ring_y1 + 0.5)
@@ -126,7 +131,8 @@ def build(layout, name="npn_pair", nx=4, unit_nx=2, ic_ma=4.0, beta=100.0):
         netlist.append(f"XQ{tag.upper()} {c_net} {b_net} {e_net} VSS npn13G2 Nx={unit_nx}")
 
         # collector up to its track
-        n = cut_array(cell, "Via1", cx1, cy1, cx2, cy2, enclosure=_enclosure(cy2 - cy1))
+        rect(cell, "Metal1", cx1, cy1, cx2, cy2)
+        n = cut_array(cell, "Via1", cx1, cy1, cx2, cy2, enclosure=0.05)
         straps.append(_via(f"{tag}_c_via1", "Via1", (cx1, cy1, cx2, cy2), unit_ic, n))
         track_y1, track_y2 = tracks[c_net][1:]
         rect(cell, "Metal2", cx1, cy1, cx2, track_y2)
@@ -168,8 +174,3 @@ def _via(name, cut, area, current, count):
     return {"name": name, "kind": "via", "layer": cut, "box": [round(v, 4) for v in area],
             "current_ma": round(current, 6)}
 
-
-def _enclosure(height):
-    # The collector bar of an Nx=1 unit is too low for the usual end enclosure above and below the cut,
-    # so the cut keeps the least enclosure there and the wide end enclosure on its left and right.
-    return 0.05 if height >= 0.29 else 0.025

@@ -1,7 +1,10 @@
+import math
+
 import klayout.db as db
 
 from .draw import cut_array, label, rect, snap
 from .guard_ring import OVERHANG, draw_ring, tie_track
+from .current_density import LIMITS
 from .kit import DBU, pcell, um
 
 # SHEET MODELS
@@ -15,7 +18,7 @@ SHEET = {
 SEGMENT_GAP = {"rppd": 1.0, "rsil": 1.0}
 RING_CLEARANCE = {"rppd": 0.6, "rsil": 0.8}  # rsil keeps 0.18 um off the ring's pSD
 TRACK_SPACE = 0.6
-STUB = 0.6
+USE = 0.8              # tracks are sized to this share of their limit
 
 
 def segment_length(device, ohms, width):
@@ -97,7 +100,7 @@ def build(layout, name, device="rppd", resistors=2, ohms=550.0, segments=2, widt
 
     # A mirrored pair runs A's ports to the left edge and B's to the right edge on
     # shared levels, so the two resistors see the same wiring.
-    track_width = 1.0
+    track_width = max(1.0, snap(math.ceil(current_ma / (LIMITS["Metal3"]["ma_per_um"] * USE) / 0.1) * 0.1))
     left_x, right_x = ring_x1 - OVERHANG, ring_x2 + OVERHANG
     net_of = {}
     tracks = {}
