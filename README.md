@@ -31,6 +31,8 @@ The kit is `ihp-sg13g2` under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` fro
 | `res_array_rppd` | two 550 Ohm rppd resistors of two 2 um wide segments each, ABBA, one dummy at each end, guard ring |
 | `res_array_rsil` | two 100 Ohm rsil resistors of two 1 um wide segments each, ABBA, one dummy at each end, guard ring |
 | `guard_ring` | closed ptap ring on VSS around an empty 20 x 20 um region |
+| `cmim_array` | four cap_cmim units of 12.91 um between VCC and VSS, 1.008 pF, ptap guard ring |
+| `tia_core` | the core and its two replica halves, drawn from `schematics/tia_core.spice` by the generator |
 
 `make cells` writes `build/cells/CELL.gds`, `CELL.spice` (the LVS reference of a primitive) and `CELL.straps.json`. `make checks` runs the two own checks on them:
 
@@ -59,10 +61,28 @@ The first two take 10 to 30 minutes on four cores and are not part of CI. `kimtr
 (`SIZES`) and the bench, and `schematics/tia_core.spice` must hold exactly the devices that `SIZES` gives, which a
 test checks.
 
+## Core layout
+
+`tia_core` is drawn from its schematic, never by hand. `python -m kimtrimbias.generate` reads
+`schematics/tia_core.spice` with spicelib and writes a plan (`build/cells/tia_core.plan.json`): each role of
+the two halves becomes one primitive cell, with half P (and RP) on its left and half N (and RN) on its right.
+Q1 to Q5 are `npn_pair` rows (Q2 and Q3 in common centroid), the resistors mirrored `res_array` pairs, the HV MOS
+units `hv_mirror` rows, Cf a `cmim_array` pair and the bypass capacitors single `cmim_array` units. The build
+(`make build/cells/tia_core.gds`) stacks the cells in one centre column, core over replica, and routes every
+net on Metal4 trunks in a channel on each side. The right channel is the left one mirrored, and the input,
+gain and output nodes take the innermost tracks. The bypass capacitors sit in outer columns whose trunks join
+the main ones through straps above or below the stack. The build fails when the drawn devices, dummies left
+out, differ from the schematic's.
+
+Wires are sized from `schematics/tia_core.currents.json`, the largest DC current of every device over the
+corners, both supply ends, codes 0 and 31 and the replica on. `python -m kimtrimbias.hand.currents --netlist
+build/extracted/tia_core.spice` writes it from the extracted core.
+
 ## Layout
 
 ```
-kimtrimbias/layout/   primitives, drawing helpers and the two checks
+kimtrimbias/layout/   primitives, drawing helpers, the core's drawing and the two checks
+kimtrimbias/generate.py  the core's plan from its schematic
 kimtrimbias/hand/     hand analysis, sizing, trim study and benches of the core
 schematics/           hand-written SPICE of the cells
 kimtrimbias/ngspice.py  corners from the limits file and the ngspice runner
