@@ -5,7 +5,7 @@ import sys
 here = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.dirname(os.path.dirname(here)))
 
-from kimtrimbias.layout import cmim_array, core, guard_ring, npn_pair, res_array  # noqa: E402
+from kimtrimbias.layout import cmim_array, core, guard_ring, hv_mirror, npn_pair, res_array  # noqa: E402
 from kimtrimbias.layout.kit import KitError, check_kit, new_layout  # noqa: E402
 
 
@@ -21,6 +21,13 @@ def _rsil(layout):
     return cell, netlist, straps
 
 
+def _mirror(device, gate, source):
+    # reference 1 with legs 4, 4 and 1, at 100 uA a unit
+    legs = [("YA", 4, 0.4), ("YB", 4, 0.4), ("YC", 1, 0.1)]
+    return lambda layout: hv_mirror.build(layout, f"hv_mirror_{device}", device=device, legs=legs,
+                                          reference=(1, 0.1), gate=gate, source=source, columns=5)
+
+
 CELLS = {
     "npn_pair": lambda layout: npn_pair.build(layout, "npn_pair", nx=4, unit_nx=2, ic_ma=4.0),
     "res_array_rppd": _rppd,
@@ -28,6 +35,8 @@ CELLS = {
     "guard_ring": lambda layout: guard_ring.build(layout, "guard_ring", region=(20.0, 20.0)),
     "cmim_array": lambda layout: cmim_array.build(layout, "cmim_array", units=[("VCC", "VSS")] * 4, w=12.91, l=12.91,
                                                   columns=2, ripple_ma=1.0),
+    "hv_mirror_nmos": _mirror("nmos", "VBN", "VSS"),
+    "hv_mirror_pmos": _mirror("pmos", "VBP", "VCC"),
     "tia_core": lambda layout: core.build(layout, PLAN),
 }
 

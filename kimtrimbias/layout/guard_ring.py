@@ -8,6 +8,8 @@ PSD_ENCLOSURE = 0.1    # pSD beyond Activ on both edges
 CORNER_KEEPOUT = 0.05  # keeps side contacts apart from corner contacts
 OVERHANG = 1.0         # ports stick out this far past the ring
 TIE_TRACK = 1.0
+NTAP_WIDTH = 1.0       # a narrower ntap breaks NBL.a in the kit deck
+WELL_ENCLOSURE = 0.5   # NWell beyond the ntap Activ
 
 
 def draw_ring(cell, x1, y1, x2, y2, width=RING_WIDTH, port="VSS"):
@@ -67,3 +69,24 @@ def tie_track(cell, outer, left, right, port="VSS"):
         rect(cell, "Metal3", min(end, side_x1), y1, max(end, side_x2), y2)
         pin = (end, end + 1.0) if end < side_x1 else (end - 1.0, end)
         label(cell, "Metal3", port, pin[0], y1, pin[1], y2)
+
+
+def draw_ntap_ring(cell, x1, y1, x2, y2, width=NTAP_WIDTH):
+    """Closed ntap ring whose inner edge is the box, in an NWell over the ring and all inside it;
+    returns the outer box of its Activ."""
+    layout = cell.layout()
+    outer = (x1 - width, y1 - width, x2 + width, y2 + width)
+
+    # ACTIV, METAL1 AND NWELL
+    ring = db.Region(box(*outer)) - db.Region(box(x1, y1, x2, y2))
+    cell.shapes(layer(layout, "Activ")).insert(ring)
+    cell.shapes(layer(layout, "Metal1")).insert(ring)
+    cell.shapes(layer(layout, "NWell")).insert(db.Region(box(*outer)).sized(int(WELL_ENCLOSURE * 1000)))
+
+    # CONTACTS
+    ox1, oy1, ox2, oy2 = outer
+    cut_array(cell, "Cont", ox1, oy1, ox2, y1)
+    cut_array(cell, "Cont", ox1, y2, ox2, oy2)
+    cut_array(cell, "Cont", ox1, y1 + CORNER_KEEPOUT, x1, y2 - CORNER_KEEPOUT)
+    cut_array(cell, "Cont", x2, y1 + CORNER_KEEPOUT, ox2, y2 - CORNER_KEEPOUT)
+    return outer
