@@ -93,8 +93,7 @@ def arrange(legs, reference=None, columns=None, pitch=(1.0, 1.0)):
     unit_current(legs, reference)
     units = counts(legs, reference)
     total = sum(units.values())
-    if columns is not None and (not isinstance(columns, int) or isinstance(columns, bool) or columns < 1):
-        raise ValueError(f"columns must be a positive whole number, got {columns!r}")
+    check_columns(columns)
     width = total if columns is None else min(columns, total)
     rows = math.ceil(total / width)
     width = math.ceil(total / rows)
@@ -147,6 +146,11 @@ def arrange(legs, reference=None, columns=None, pitch=(1.0, 1.0)):
         grid[first] = grid[second] = letter
         given[letter] += 1
     return ["D" + "".join(grid[(row, column)] for column in range(width)) + "D" for row in range(rows)]
+
+
+def check_columns(columns):
+    if columns is not None and (not isinstance(columns, int) or isinstance(columns, bool) or columns < 1):
+        raise ValueError(f"columns must be a positive whole number, got {columns!r}")
 
 
 def centroids(rows, pitch=(1.0, 1.0)):
@@ -258,6 +262,7 @@ def build(layout, name, device="nmos", w=10.0, l=1.0, ng=2, legs=(), reference=N
         raise ValueError(f"ng must be a positive whole number, got {ng!r}")
     if w <= 0 or l <= 0:
         raise ValueError(f"w and l must be positive, got w={w} l={l}")
+    check_columns(columns)
     if bulk is None:
         bulk = source if device == "pmos" else "VSS"
     current = unit_current(legs, reference)
