@@ -237,9 +237,12 @@ def test_wrong_ratio_raises(legs, reference):
 
 
 def test_ratio_tolerance_edge():
-    unit_current([("YA", 1, 0.1), ("YB", 1, 0.1 * (1 + 0.5e-6))])
+    unit_current([("YA", 10, 1.0), ("YB", 10, 1.0009)])
     with pytest.raises(ValueError, match="ratio"):
-        unit_current([("YA", 1, 0.1), ("YB", 1, 0.1 * (1 + 2e-6))])
+        unit_current([("YA", 10, 1.0), ("YB", 10, 1.0011)])
+    unit_current([("YA", 1, 0.01), ("YB", 1, 0.01009)])  # 0.1 uA of rounding
+    with pytest.raises(ValueError, match="ratio"):
+        unit_current([("YA", 1, 0.01), ("YB", 1, 0.01011)])
 
 
 @pytest.mark.parametrize("legs, reference", [

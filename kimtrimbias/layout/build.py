@@ -25,7 +25,7 @@ def _mirror(device, gate, source):
     # reference 1 with legs 4, 4 and 1, at 100 uA a unit
     legs = [("YA", 4, 0.4), ("YB", 4, 0.4), ("YC", 1, 0.1)]
     return lambda layout: hv_mirror.build(layout, f"hv_mirror_{device}", device=device, legs=legs,
-                                          reference=(1, 0.1), gate=gate, source=source, columns=5)
+                                          reference=(1, 0.1), gate=gate, source=source)
 
 
 CELLS = {

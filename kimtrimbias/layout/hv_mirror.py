@@ -4,7 +4,7 @@ import klayout.db as db
 
 from .current_density import LIMITS
 from .draw import CUT_ENCLOSURE, CUT_SIZE, CUT_SPACE, cut_array, label, rect, snap
-from .guard_ring import PSD_ENCLOSURE, RING_WIDTH, NTAP_WIDTH, draw_ntap_ring, draw_ring
+from .guard_ring import NTAP_WIDTH, OVERHANG, PSD_ENCLOSURE, RING_WIDTH, draw_ntap_ring, draw_ring
 from .kit import DBU, box, pcell, um
 
 DEVICES = {"nmos": ("nmosHV", "sg13_hv_nmos"), "pmos": ("pmosHV", "sg13_hv_pmos")}
@@ -20,14 +20,15 @@ VERTICAL_SPACE = 0.6
 VERTICAL_MIN = 0.6
 TRACK_SPACE = 0.6
 TRACK_MIN = 1.0
-OVERHANG = 1.0         # tracks past the ring
 PIN = 1.0
 STRIP_PAD = 0.15       # half width of the Metal1 pad under a Via1 on a PCell strip
 STACK_REACH = 0.5      # side via stacks of the bridge reach this far out of the ring
 USE = 0.8              # straps are sized to this share of their limit
 LATCH_UP = 20.0        # LU.a, tap to any Activ of a MOS device
 LATCH_UP_MARGIN = 1.0
-UNIT_TOLERANCE = 1e-6  # relative, unit current of legs and reference
+UNIT_TOLERANCE = 1e-3  # leg currents rounded to 0.1 uA must still match
+ROUNDING_MA = 1e-4
+WIDTH_TARGET = 40.0    # cell width that sets the columns when none are given
 
 # GATE BAR (um above the Activ top)
 BAR = (0.15, 0.62)
@@ -70,7 +71,7 @@ def unit_current(legs, reference=None):
     where, units, current = entries[0]
     unit = current / units
     for other, units, current in entries[1:]:
-        if abs(current / units - unit) > UNIT_TOLERANCE * unit:
+        if abs(current - units * unit) > max(UNIT_TOLERANCE * current, ROUNDING_MA):
             raise ValueError(f"{other}: {current:g} mA over {units} units is {current / units:g} mA a unit, "
                              f"but {where} gives {unit:g} mA a unit, so the unit counts do not state the ratio")
     return unit
@@ -255,7 +256,8 @@ class Unit:
 
 def build(layout, name, device="nmos", w=10.0, l=1.0, ng=2, legs=(), reference=None,
           gate="VBN", source="VSS", bulk=None, columns=None, tie_ma=0.2):
-    """Mirror of repeated kit units; legs are (drain_net, units, current_ma), reference (units, current_ma)."""
+    """Mirror of repeated kit units; legs are (drain_net, units, current_ma), reference (units, current_ma).
+    Without columns, rows take as many units as keep the cell within WIDTH_TARGET."""
     if device not in DEVICES:
         raise ValueError(f"device must be nmos or pmos, got {device!r}")
     if not isinstance(ng, int) or isinstance(ng, bool) or ng < 1:
@@ -278,6 +280,10 @@ def build(layout, name, device="nmos", w=10.0, l=1.0, ng=2, legs=(), reference=N
 
     unit = Unit(layout, device, w, l, ng)
     pitch = (unit.pitch, unit.row_pitch)
+    if columns is None:
+        ring_width = RING_WIDTH if device == "nmos" else NTAP_WIDTH
+        margin = (unit.outline[2] - unit.outline[0]) - unit.width + 2 * (RING_CLEARANCE + ring_width + OVERHANG)
+        columns = max(1, int((WIDTH_TARGET - margin + UNIT_GAP) // unit.pitch) - 2)
     rows = arrange(legs, reference, columns, pitch)
     check_centroids([row[1:-1] for row in rows], pitch)
     units = counts(legs, reference)
@@ -366,8 +372,10 @@ def build(layout, name, device="nmos", w=10.0, l=1.0, ng=2, legs=(), reference=N
 
     junction = {}
     for key in net_current:
-        buses = ["R"] if key == "G" and "R" in units else []
-        buses = {"S": ["S"], "G": buses}.get(key, [key])
+        if key == "G":
+            buses = ["R"] if "R" in units else []
+        else:
+            buses = [key]
         need = [cuts_needed("Via2", share[bus]) for bus in buses]
         floor = max([VERTICAL_MIN] + [box_width("Via2", n, bus_height[bus], 0.0) for n, bus in zip(need, buses)])
         floor = max(floor, box_width("Via3", cuts_needed("Via3", net_current[key] or 0.01), track_height[key], 0.0))
@@ -448,8 +456,6 @@ def build(layout, name, device="nmos", w=10.0, l=1.0, ng=2, legs=(), reference=N
                              net_current["S"]))
 
     # UNIT WIRING
-    nets = {"S": source, "G": gate}
-    nets.update(drains)
     bus_net = {"S": source}
     bus_net.update(drains)
     model = DEVICES[device][1]
@@ -479,7 +485,7 @@ def build(layout, name, device="nmos", w=10.0, l=1.0, ng=2, legs=(), reference=N
         for index, (strip_x1, strip_x2) in enumerate(unit.strips):
             is_source = index % 2 == 0
             key = "S" if is_source else letter
-            strip_current = current / math.ceil((ng + 1) / 2) if is_source else current / (ng // 2 + ng % 2)
+            strip_current = current / (ng // 2 + 1 if is_source else (ng + 1) // 2)
             y1, y2 = y + bus_y[key][0], y + bus_y[key][1]
             centre = x + (strip_x1 + strip_x2) / 2
             pad = (centre - STRIP_PAD, y1, centre + STRIP_PAD, y2)
