@@ -187,14 +187,20 @@ def plan_group(entry, currents):
         (da, ga, sa, ba_), (db, gb, sb, bb_) = _nets(a, what), _nets(b, what)
         if (ga, sa, ba_) != (gb, sb, bb_):
             raise GenerateError(f"{what}: halves differ in gate, source or bulk")
+        # Each half's units are a row of their own, so that no drain bus of one half runs beside the
+        # other's; the two cells sit side by side, half A on the left.
         unit_ma = max(current(currents, device) for device in a + b)
-        legs = [[da, len(a), round(unit_ma * len(a), 4)], [db, len(b), round(unit_ma * len(b), 4)]]
-        cell.update(builder="hv_mirror", params={"device": model[-4:], "w": round(params["w"] * 1e6, 4),
-                                                 "l": round(params["l"] * 1e6, 4), "ng": int(params.get("ng", 1)),
-                                                 "legs": legs, "gate": ga, "source": sa, "bulk": ba_},
-                    ports={net: net for net in {da, db, ga, sa, ba_, "VSS"}},
-                    sides={da: "left", db: "right"})
-        return cell
+        cells = []
+        for side, devices_, drain in (("a", a, da), ("b", b, db)):
+            columns = math.ceil(math.sqrt(len(devices_)))
+            cells.append(dict(cell, name=f"{cell['name']}_{side}", builder="hv_mirror", half=side.upper(),
+                              devices=[device["name"] for device in devices_],
+                              params={"device": model[-4:], "w": round(params["w"] * 1e6, 4),
+                                      "l": round(params["l"] * 1e6, 4), "ng": int(params.get("ng", 1)),
+                                      "legs": [[drain, len(devices_), round(unit_ma * len(devices_), 4)]],
+                                      "gate": ga, "source": sa, "bulk": ba_, "columns": columns},
+                              ports={net: net for net in {drain, ga, sa, ba_, "VSS"}}))
+        return cells
 
     if model == "cap_cmim":
         params = _same(a + b, what)

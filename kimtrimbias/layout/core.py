@@ -10,6 +10,7 @@ from .draw import cut_array, label, rect, snap
 from .kit import DBU, LABEL_PURPOSE, LAYERS, METALS, PIN_PURPOSE, KitError, um
 
 CELL_GAP = 2.0        # between stacked cells
+ROW_GAP = 3.0         # between the two cells of a row
 CHANNEL_GAP = 1.5     # from the widest cell to the nearest trunk
 TRUNK_SPACE = 0.6     # between trunks side by side
 TRUNK_END_SPACE = 1.0 # between trunks one above the other
@@ -152,13 +153,30 @@ def draw(layout, plan):
         raise CoreError(f"drawn devices differ from the schematic: missing {missing[:3]}, extra {extra[:3]}")
 
     # CENTRE COLUMN
+    # A cell of one half (half A or B) shares its row with its partner, A on the left.
     y = 0.0
     centre = [p for p in placed if p["entry"]["column"] == "centre"]
-    for item in centre:
+    index = 0
+    while index < len(centre):
+        item = centre[index]
+        if item["entry"].get("half") == "A":
+            partner = centre[index + 1]
+            if partner["entry"].get("half") != "B":
+                raise CoreError(f"{item['entry']['name']}: half A has no half B beside it")
+            height = max(item["bbox"].top - item["bbox"].bottom, partner["bbox"].top - partner["bbox"].bottom) * DBU
+            for member, x in ((item, -ROW_GAP / 2 - item["bbox"].right * DBU),
+                              (partner, ROW_GAP / 2 - partner["bbox"].left * DBU)):
+                box = member["bbox"]
+                member["dx"] = snap(x)
+                member["dy"] = snap(y - height / 2 - (box.top + box.bottom) / 2 * DBU)
+            y = y - height - CELL_GAP
+            index += 2
+            continue
         box = item["bbox"]
         item["dx"] = snap(-(box.left + box.right) / 2 * DBU)
         item["dy"] = snap(y - box.top * DBU)
         y = item["dy"] + box.bottom * DBU - CELL_GAP
+        index += 1
     stack_top = 0.0
     stack_bottom = y + CELL_GAP
     half_width = max(max(-(p["bbox"].left * DBU + p["dx"]), p["bbox"].right * DBU + p["dx"]) for p in centre)
@@ -175,6 +193,8 @@ def draw(layout, plan):
             side = "L" if x1 == item["bbox"].left * DBU else "R"
             if column == "centre":
                 if owner.get(net, "shared") == {"L": "B", "R": "A"}[side]:
+                    continue
+                if item["entry"].get("half") == {"L": "B", "R": "A"}[side]:
                     continue
                 channel = side
             else:

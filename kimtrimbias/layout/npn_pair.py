@@ -82,25 +82,37 @@ def build(layout, name="npn_pair", nx=4, unit_nx=2, ic_ma=4.0, beta=100.0):
     track_e = _strap_width(side_ie)
     end_x = ring_x2 + OVERHANG
     start_x = ring_x1 - OVERHANG
+    # A single unit a side runs A's tracks to the left edge and B's to the right edge on shared levels,
+    # so that the two halves see the same wiring and no track of one runs beside the other's.
+    mirrored = pattern == "DABD"
+    bars = {"C": collector, "B": base, "E": emitter}
     y = ring_y2 + TRACK_SPACE
     tracks = {}
     for net, w in (("CA", track_c), ("CB", track_c)):
         tracks[net] = ("Metal3", y, y + w)
-        y += w + TRACK_SPACE
+        y += 0 if mirrored and net == "CA" else w + TRACK_SPACE
     y = ring_y1 - TRACK_SPACE
     for net, w in (("BA", track_b), ("BB", track_b)):
         tracks[net] = ("Metal3", y - w, y)
-        y -= w + TRACK_SPACE
+        y -= 0 if mirrored and net == "BA" else w + TRACK_SPACE
     for net, w in (("EA", track_e), ("EB", track_e)):
         tracks[net] = ("Metal5", y - w, y)
-        y -= w + TRACK_SPACE
+        y -= 0 if mirrored and net == "EA" else w + TRACK_SPACE
     for net, (metal, y1, y2) in tracks.items():
-        rect(cell, metal, start_x, y1, end_x, y2)
-        label(cell, metal, net, start_x, y1, start_x + 1.0, y2)
-        label(cell, metal, net, end_x - 1.0, y1, end_x, y2)
+        x1, x2 = start_x, end_x
+        if mirrored and net[1] == "A":
+            x2 = origins[1] + bars[net[0]][2]
+        if mirrored and net[1] == "B":
+            x1 = origins[2] + bars[net[0]][0]
+        rect(cell, metal, x1, y1, x2, y2)
+        if x1 == start_x:
+            label(cell, metal, net, start_x, y1, start_x + 1.0, y2)
+        if x2 == end_x:
+            label(cell, metal, net, end_x - 1.0, y1, end_x, y2)
         current = {"C": ic_ma, "B": ic_ma / beta, "E": side_ie}[net[0]]
+        cut_x = start_x + 0.5 if x1 == start_x else end_x - 0.5
         straps.append({"name": f"{net.lower()}_track", "kind": "metal", "layer": metal,
-                       "cut": [[end_x - 0.5, y1 - 0.1], [end_x - 0.5, y2 + 0.1]],
+                       "cut": [[cut_x, y1 - 0.1], [cut_x, y2 + 0.1]],
                        "current_ma": round(current, 6)})
 
     tie_track(cell, ring, start_x, end_x)
