@@ -117,6 +117,26 @@ def _value(text):
     return float(text)
 
 
+def port_current(entry, text):
+    """Most DC current a port of a primitive carries, from the currents the plan gave it."""
+    params = entry["params"]
+    builder = entry["builder"]
+    if builder == "npn_pair":
+        collector = params["ic_ma"]
+        base = collector / params.get("beta", 100.0)
+        return {"C": collector, "B": base, "E": collector + base}.get(text[0], 0.0) if text != "VSS" else 0.0
+    if builder == "res_array":
+        return params["current_ma"] if text != "VSS" else 0.0
+    if builder == "hv_mirror":
+        legs = {leg[0]: leg[2] for leg in params["legs"]}
+        if text in legs:
+            return legs[text]
+        return sum(legs.values()) if text in (params["source"], params.get("bulk")) else 0.0
+    if builder == "cmim_array":
+        return params.get("ripple_ma", 0.0) * sum(1 for unit in params["units"] if text in unit)
+    raise CoreError(f"{entry['name']}: no currents known for a {builder}")
+
+
 # WIRE WIDTHS
 
 def width_for(current_ma, least=TRUNK_WIDTH):
@@ -205,7 +225,7 @@ def draw(layout, plan):
                 if owner.get(net, "shared") == ("B" if column == "left" else "A"):
                     raise CoreError(f"{item['entry']['name']}: net {net} of the other half in the {column} column")
             pins.append({"net": net, "channel": channel, "metal": metal, "local": (x1, y1, x2, y2),
-                         "side": side, "item": item})
+                         "side": side, "item": item, "text": text})
     for item in placed:
         used = {pin["net"] for pin in pins if pin["item"] is item}
         for text, _, _ in item["pins"]:
@@ -285,6 +305,8 @@ def draw(layout, plan):
 
     positions = {}
     start = snap(half_width + CHANNEL_GAP)
+    cell_reach = [(p["bbox"].top * DBU + p["dy"], p["bbox"].bottom * DBU + p["dy"],
+                   max(-(p["bbox"].left * DBU + p["dx"]), p["bbox"].right * DBU + p["dx"])) for p in centre]
     for group in (("L", "R"), ("OL", "OR")):
         keyed, widths = {}, {}
         for (channel, net), (low, high) in spans.items():
@@ -296,28 +318,28 @@ def draw(layout, plan):
             least = RAIL_WIDTH if net in rails else TRUNK_WIDTH
             widths[k] = max(widths.get(k, 0.0), width_for(trunk_ma(channel, net), least if channel in "LR" else
                                                           TRUNK_WIDTH))
-        tracks = []
-        track_of = {}
+        # Each trunk goes as close to the centre as the cells beside its span and the trunks already
+        # placed allow, so a trunk beside narrow cells stays short of the widest cell's edge.
+        placed_trunks = []
         for k in sorted(keyed, key=lambda k: (k not in inner, widths[k], net_ma.get(k, 0.0), k)):
             low, high = keyed[k]
-            for index, (taken, width) in enumerate(tracks):
-                if all(high + TRUNK_END_SPACE <= other_low or low - TRUNK_END_SPACE >= other_high
-                       for other_low, other_high in taken):
-                    taken.append((low, high))
-                    tracks[index] = (taken, max(width, widths[k]))
-                    track_of[k] = index
-                    break
-            else:
-                tracks.append(([(low, high)], widths[k]))
-                track_of[k] = len(tracks) - 1
-        x = start
-        offsets = []
-        for _, width in tracks:
-            offsets.append((x, snap(x + width)))
-            x = snap(x + width + TRUNK_SPACE)
-        for k, index in track_of.items():
-            positions[(group[0], k)] = offsets[index]
-        start = snap(x - TRUNK_SPACE + CHANNEL_GAP) if tracks else start
+            x = start
+            if group == ("L", "R"):
+                beside = [reach for top_y, bottom_y, reach in cell_reach
+                          if bottom_y < high + TRUNK_END_SPACE and top_y > low - TRUNK_END_SPACE]
+                x = snap(max(beside) + CHANNEL_GAP) if beside else start
+            moved = True
+            while moved:
+                moved = False
+                for other_low, other_high, x1, x2 in placed_trunks:
+                    overlap = other_low < high + TRUNK_END_SPACE and other_high > low - TRUNK_END_SPACE
+                    if overlap and x < x2 + TRUNK_SPACE - 1e-6 and x + widths[k] > x1 - TRUNK_SPACE + 1e-6:
+                        x = snap(x2 + TRUNK_SPACE)
+                        moved = True
+            placed_trunks.append((low, high, x, snap(x + widths[k])))
+            positions[(group[0], k)] = (x, snap(x + widths[k]))
+        if placed_trunks:
+            start = snap(max(x2 for _, _, _, x2 in placed_trunks) + CHANNEL_GAP)
     column_edge = start
 
     def trunk_x(channel, net):
@@ -338,13 +360,38 @@ def draw(layout, plan):
         top.insert(db.CellInstArray(item["cell"].cell_index(), db.Trans(db.Vector(um(item["dx"]), um(item["dy"])))))
 
     # TRUNKS
+    # A trunk of an inner net is as wide, piece by piece, as the current that can cross it: the least of
+    # what the pins above and below it carry. Port and outer trunks keep one width.
     straps = []
+    taps = {}
+    for pin in pins:
+        taps.setdefault((pin["channel"], pin["net"]), []).append(
+            ((pin["y"][0] + pin["y"][1]) / 2, port_current(pin["item"]["entry"], pin["text"])))
+    for net, channels, (y1, y2) in joins:
+        for channel in channels:
+            taps.setdefault((channel, net), []).append(((y1 + y2) / 2, trunk_ma(channel, net)))
     for (channel, net), (low, high) in sorted(spans.items()):
         x1, x2 = trunk_x(channel, net)
-        rect(top, "Metal4", x1, low, x2, high)
-        straps.append({"name": f"trunk_{channel}_{net}", "kind": "metal", "layer": "Metal4",
-                       "cut": [[x1 - 0.1, (low + high) / 2], [x2 + 0.1, (low + high) / 2]],
-                       "current_ma": trunk_ma(channel, net)})
+        whole = trunk_ma(channel, net)
+        if channel not in ("L", "R") or net in plan["ports"]:
+            pieces = [(low, high, whole)]
+        else:
+            points = sorted(taps[(channel, net)])
+            pieces = []
+            edges = [low] + [(a[0] + b[0]) / 2 for a, b in zip(points, points[1:])] + [high]
+            for index in range(len(points)):
+                below = sum(current for _, current in points[:index + 1])
+                above = sum(current for _, current in points[index:])
+                pieces.append((edges[index], edges[index + 1], min(whole, max(
+                    min(below, sum(c for _, c in points[index + 1:])) if index + 1 < len(points) else 0.0,
+                    min(above, sum(c for _, c in points[:index])) if index > 0 else 0.0))))
+        for index, (y1, y2, current) in enumerate(pieces):
+            width = min(x2 - x1, width_for(current))
+            px1, px2 = (x2 - width, x2) if channel in ("L", "OL") else (x1, x1 + width)
+            rect(top, "Metal4", px1, snap(y1), px2, snap(y2))
+            straps.append({"name": f"trunk_{channel}_{net}_{index}", "kind": "metal", "layer": "Metal4",
+                           "cut": [[px1 - 0.1, (y1 + y2) / 2], [px2 + 0.1, (y1 + y2) / 2]],
+                           "current_ma": round(current, 5)})
 
     # PIN TO TRUNK
     junctions = {}     # trunk and cut: y spans and current
@@ -383,6 +430,7 @@ def draw(layout, plan):
             else:
                 merged.append([y1, y2, ma])
         for index, (y1, y2, ma) in enumerate(merged):
+            rect(top, "Metal4", tx1, y1, tx2, y2)
             cut_array(top, cut, tx1, y1, tx2, y2)
             straps.append({"name": f"junction_{channel}_{net}_{cut.lower()}_{index}", "kind": "via",
                            "layer": cut, "box": [round(v, 4) for v in (tx1, y1, tx2, y2)],
@@ -408,7 +456,8 @@ def draw(layout, plan):
             if "cut" in strap:
                 moved["cut"] = [[round(x + dx, 4), round(y + dy, 4)] for x, y in strap["cut"]]
             straps.append(moved)
-    return top, straps
+    # gate and bias trunks carry no DC current, so they have nothing for the check
+    return top, [strap for strap in straps if strap["current_ma"] > 0]
 
 
 def build(layout, plan_path):

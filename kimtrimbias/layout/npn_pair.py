@@ -98,12 +98,14 @@ def build(layout, name="npn_pair", nx=4, unit_nx=2, ic_ma=4.0, beta=100.0):
     for net, w in (("EA", track_e), ("EB", track_e)):
         tracks[net] = ("Metal5", y - w, y)
         y -= 0 if mirrored and net == "EA" else w + TRACK_SPACE
+    # A's tracks reach the left edge and end at the last A unit, B's the other way round.
     for net, (metal, y1, y2) in tracks.items():
         x1, x2 = start_x, end_x
-        if mirrored and net[1] == "A":
-            x2 = origins[1] + bars[net[0]][2]
-        if mirrored and net[1] == "B":
-            x1 = origins[2] + bars[net[0]][0]
+        units_of_side = [x for x, role in zip(origins, pattern) if role == net[1]]
+        if net[1] == "A":
+            x2 = max(units_of_side) + bars[net[0]][2]
+        else:
+            x1 = min(units_of_side) + bars[net[0]][0]
         rect(cell, metal, x1, y1, x2, y2)
         if x1 == start_x:
             label(cell, metal, net, start_x, y1, start_x + 1.0, y2)
