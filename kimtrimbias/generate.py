@@ -20,7 +20,7 @@ SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 # PLACEMENT
 # Cells stack in one centre column, core over replica, in this order of roles, so that the input,
 # gain and emitter nodes of a half touch neighbouring cells. Large MIM units go to the outer columns.
-ORDER = ["MI", "MS", "Q4", "RC", "Q3", "RF", "CF", "Q5", "Q1", "Q2", "RE", "R1C", "R4C"]
+ORDER = ["MS", "Q4", "RC", "CF", "RF", "Q3", "MI", "Q5", "Q2", "Q1", "RE", "R1C", "R4C"]
 SECTIONS = {"P": ("core", "A"), "N": ("core", "B"), "RP": ("replica", "A"), "RN": ("replica", "B")}
 INNER = ("INP", "INN", "GP", "GN", "OUTP", "OUTN", "RINP", "RINN", "GRP", "GRN", "ROUTP", "ROUTN")  # innermost tracks
 OUTER_SIDE = 10.0     # um, a MIM unit this wide or wider sits in an outer column
@@ -128,20 +128,40 @@ def _nets(devices, what):
     return devices[0]["nodes"]
 
 
-def by_nets(table):
-    """Currents file entries by model and nets, each the largest over the devices that share them."""
-    merged = {}
+def kind(model, nets):
+    """Model and nets of a device, with the ends that an extraction may swap (MOS drain and source, the
+    two heads of a resistor) in a fixed order."""
+    model = model.lower()
+    nets = tuple(net.upper() for net in nets)
+    if model.startswith("sg13_hv") and len(nets) == 4:
+        drain, gate, source, bulk = nets
+        nets = (min(drain, source), gate, max(drain, source), bulk)
+    elif model == "rppd" and len(nets) == 3:
+        nets = (min(nets[0], nets[1]), max(nets[0], nets[1]), nets[2])
+    return model, nets
+
+
+def by_nets(table, devices):
+    """Current of each schematic device: the sum over the file's devices of the same model and nets, shared
+    out over the schematic's devices of that kind. An extraction splits a MOS unit into its fingers, and the
+    sum keeps the unit's current whole."""
+    sums = {}
     for entry in table.values():
-        key = (entry["model"].lower(), tuple(net.upper() for net in entry["nets"]))
-        slot = merged.setdefault(key, {})
+        key = kind(entry["model"], entry["nets"])
+        slot = sums.setdefault(key, {})
         for name, value in entry.items():
             if name.endswith("_ma"):
-                slot[name] = max(slot.get(name, 0.0), value)
-    return merged
+                slot[name] = slot.get(name, 0.0) + value
+    counts = {}
+    for device in devices:
+        key = kind(device["model"], device["nodes"])
+        counts[key] = counts.get(key, 0) + 1
+    return {key: {name: value / counts[key] for name, value in slot.items()}
+            for key, slot in sums.items() if key in counts}
 
 
 def current(currents, device, key="i_ma"):
-    entry = currents.get((device["model"], tuple(device["nodes"])))
+    entry = currents.get(kind(device["model"], device["nodes"]))
     if entry is None or key not in entry:
         raise GenerateError(f"no {key} for {device['name']} ({' '.join(device['nodes'])}) in the currents file")
     return entry[key]
@@ -233,7 +253,7 @@ def plan(schematic=SCHEMATIC, currents_path=CURRENTS):
     if not currents_path.is_file():
         raise GenerateError(f"no currents file at {currents_path}")
     try:
-        currents = by_nets(json.loads(currents_path.read_text())["devices"])
+        currents = by_nets(json.loads(currents_path.read_text())["devices"], devices)
     except (ValueError, KeyError, TypeError, AttributeError) as error:
         raise GenerateError(f"{currents_path.name}: not a currents file ({error})") from None
     grouped = groups(devices)
@@ -258,7 +278,7 @@ def net_currents(devices, currents, ports):
     or the whole sum where a port feeds it from outside."""
     totals = {}
     for device in devices:
-        entry = currents.get((device["model"], tuple(device["nodes"])), {})
+        entry = currents.get(kind(device["model"], device["nodes"]), {})
         if device["model"] == "npn13g2":
             ic, ib = entry.get("ic_ma"), entry.get("ib_ma")
             if ic is None or ib is None:

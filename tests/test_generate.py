@@ -105,18 +105,22 @@ def test_missing_or_garbled_currents_fail(tmp_path):
 def test_port_net_carries_whole_sum_and_inner_net_half():
     devices = [{"name": "XR1P", "model": "rppd", "nodes": ["VCC", "MID", "VSS"], "params": {}},
                {"name": "XR2P", "model": "rppd", "nodes": ["MID", "VSS", "VSS"], "params": {}}]
-    currents = {("rppd", ("VCC", "MID", "VSS")): {"i_ma": 2.0}, ("rppd", ("MID", "VSS", "VSS")): {"i_ma": 3.0}}
+    currents = {("rppd", ("MID", "VCC", "VSS")): {"i_ma": 2.0}, ("rppd", ("MID", "VSS", "VSS")): {"i_ma": 3.0}}
     totals = generate.net_currents(devices, currents, ["VCC", "VSS"])
     assert totals["VCC"] == 2.0
     assert totals["MID"] == 2.5
     assert totals["VSS"] == 3.0
 
 
-def test_largest_current_of_shared_nets_in_both_orders():
-    for first, second in ((1.0, 3.0), (3.0, 1.0)):
-        table = {"a": {"model": "rppd", "nets": ["x", "y", "vss"], "i_ma": first},
-                 "b": {"model": "rppd", "nets": ["x", "y", "vss"], "i_ma": second}}
-        assert generate.by_nets(table)[("rppd", ("X", "Y", "VSS"))]["i_ma"] == 3.0
+def test_fingers_of_one_unit_add_up():
+    unit = {"name": "XMIP_0", "model": "sg13_hv_pmos", "nodes": ["YP", "VBP", "VCC", "VCC"], "params": {}}
+    for first, second in ((0.04, 0.06), (0.06, 0.04)):
+        table = {"x0": {"model": "sg13_hv_pmos", "nets": ["vcc", "vbp", "yp", "vcc"], "i_ma": first},
+                 "x1": {"model": "sg13_hv_pmos", "nets": ["yp", "vbp", "vcc", "vcc"], "i_ma": second}}
+        assert generate.by_nets(table, [unit])[("sg13_hv_pmos", ("VCC", "VBP", "YP", "VCC"))]["i_ma"] == \
+            pytest.approx(0.1)
+        assert generate.by_nets(table, [unit, dict(unit, name="XMIP_1")])[
+            ("sg13_hv_pmos", ("VCC", "VBP", "YP", "VCC"))]["i_ma"] == pytest.approx(0.05)
 
 
 # DRAWN AGAINST SCHEMATIC

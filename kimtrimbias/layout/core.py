@@ -12,7 +12,7 @@ from .kit import DBU, LABEL_PURPOSE, LAYERS, METALS, PIN_PURPOSE, KitError, um
 CELL_GAP = 2.0        # between stacked cells
 ROW_GAP = 3.0         # between the two cells of a row
 CHANNEL_GAP = 1.5     # from the widest cell to the nearest trunk
-TRUNK_SPACE = 0.6     # between trunks side by side
+TRUNK_SPACE = 1.2     # between trunks side by side, wide to keep their coupling down
 TRUNK_END_SPACE = 1.0 # between trunks one above the other
 TRUNK_WIDTH = 1.0
 JUNCTION_SPACE = 0.3  # least gap between two separate junctions on one trunk
@@ -135,6 +135,18 @@ def port_current(entry, text):
     if builder == "cmim_array":
         return params.get("ripple_ma", 0.0) * sum(1 for unit in params["units"] if text in unit)
     raise CoreError(f"{entry['name']}: no currents known for a {builder}")
+
+
+def piece_currents(points, whole):
+    """Current of the trunk piece around each tap, taps in order along the trunk as (y, current): the
+    larger of the two cuts beside the tap, each the least of the sums on its two sides."""
+    currents = [current for _, current in points]
+    pieces = []
+    for index in range(len(currents)):
+        cuts = [min(sum(currents[:cut]), sum(currents[cut:])) for cut in (index, index + 1)
+                if 0 < cut < len(currents)]
+        pieces.append(min(whole, max(cuts, default=0.0)))
+    return pieces
 
 
 # WIRE WIDTHS
@@ -377,14 +389,9 @@ def draw(layout, plan):
             pieces = [(low, high, whole)]
         else:
             points = sorted(taps[(channel, net)])
-            pieces = []
             edges = [low] + [(a[0] + b[0]) / 2 for a, b in zip(points, points[1:])] + [high]
-            for index in range(len(points)):
-                below = sum(current for _, current in points[:index + 1])
-                above = sum(current for _, current in points[index:])
-                pieces.append((edges[index], edges[index + 1], min(whole, max(
-                    min(below, sum(c for _, c in points[index + 1:])) if index + 1 < len(points) else 0.0,
-                    min(above, sum(c for _, c in points[:index])) if index > 0 else 0.0))))
+            pieces = [(edges[index], edges[index + 1], current)
+                      for index, current in enumerate(piece_currents(points, whole))]
         for index, (y1, y2, current) in enumerate(pieces):
             width = min(x2 - x1, width_for(current))
             px1, px2 = (x2 - width, x2) if channel in ("L", "OL") else (x1, x1 + width)
