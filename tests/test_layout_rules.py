@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 
 from kimtrimbias.layout import rules
-from kimtrimbias.layout.kit import DBU, KitError, box, layer, pdk_klayout_path, um
+from kimtrimbias.layout.kit import DBU, LAYERS, KitError, box, layer, pdk_klayout_path, um
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "layout_rules"
@@ -308,7 +308,7 @@ def test_vss_label_missing():
     sketch = Sketch("guard_ring")
     sketch.ring(0.0, 0.0, 4.0, 4.0, label=False)
     messages = [str(finding) for finding in rules.check_layout(sketch.layout)]
-    assert messages[0] == "guard_ring: no VSS text on Metal1 label (8/25) or pin (8/2) in the top cell"
+    assert messages[0] == "guard_ring: no VSS text on a metal label or pin in the top cell"
     assert messages[1].startswith("guard_ring: guard ring not tied to VSS")
 
 
@@ -328,6 +328,25 @@ def test_vss_label_off_metal():
     messages = [finding.message for finding in rules.check_layout(sketch.layout)]
     assert "VSS label at (2.000, -2.000) is not on Metal1" in messages
     assert sketch.codes() == ["ring_vss", "vss_label"]
+
+
+def test_vss_label_on_upper_metal_through_vias_passes():
+    sketch = Sketch()
+    sketch.ring(0.0, 0.0, 4.0, 4.0, label=False)
+    for metal in ("Metal2", "Metal3", "Metal4"):
+        sketch.rect(metal, 1.5, -0.5, 2.5, 0.0)
+    for cut in ("Via1", "Via2", "Via3"):
+        sketch.rect(cut, 1.9, -0.35, 2.09, -0.16)
+    sketch.text("Metal4", 25, "VSS", 2.0, -0.25)
+    assert sketch.codes() == []
+
+
+def test_vss_label_on_upper_metal_without_vias_fails():
+    sketch = Sketch()
+    sketch.ring(0.0, 0.0, 4.0, 4.0, label=False)
+    sketch.rect("Metal4", 1.5, -0.5, 2.5, 0.0)
+    sketch.text("Metal4", 25, "VSS", 2.0, -0.25)
+    assert sketch.codes() == ["ring_vss"]
 
 
 def test_vss_on_an_island():
@@ -620,10 +639,11 @@ def edit_ring_delete(layout, top, case):
 
 def vss_texts(layout, top):
     found = []
-    for purpose in (25, 2):
-        index = layout.find_layer(8, purpose)
-        if index is not None:
-            found += [shape for shape in top.shapes(index).each(db.Shapes.STexts) if shape.text_string == "VSS"]
+    for metal in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"):
+        for purpose in (25, 2):
+            index = layout.find_layer(LAYERS[metal][0], purpose)
+            if index is not None:
+                found += [shape for shape in top.shapes(index).each(db.Shapes.STexts) if shape.text_string == "VSS"]
     assert found, "the clean cell has no VSS label to edit"
     return found
 

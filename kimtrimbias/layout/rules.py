@@ -22,7 +22,7 @@ CODES = {
     "ring_missing": "no closed guard ring in the cell, or a device outside every closed ring",
     "ring_open": "contacted Activ and pSD ring with a gap",
     "ring_vss": "guard ring Metal1 not on the net of the VSS label",
-    "vss_label": "no VSS label in the top cell, or a VSS label off Metal1",
+    "vss_label": "no VSS label in the top cell, or a VSS label off its metal",
     "dummy": "row of matched devices without a shorted dummy at one end",
     "device": "device that cannot be read (terminal label or head metal missing)",
 }
@@ -66,8 +66,12 @@ class Geometry:
 
     def __init__(self, layout, top):
         self.dbu = layout.dbu
-        metal1 = LAYERS["Metal1"][0]
-        self.top_labels = labels(layout, top, [(metal1, LABEL_PURPOSE), (metal1, PIN_PURPOSE)], top_only=True)
+        # a VSS port may be labelled on any metal, as a block labels it on its upper wiring
+        self.top_labels = []
+        for metal in NET_STACK[0::2]:
+            number = LAYERS[metal][0]
+            self.top_labels += [(text, point, metal) for text, point in
+                                labels(layout, top, [(number, LABEL_PURPOSE), (number, PIN_PURPOSE)], top_only=True)]
         self.layout = layout.dup()
         self.top = self.layout.cell(top.name)
         self.top.flatten(True)
@@ -283,13 +287,14 @@ def check(layout, top):
 
     # VSS TIE
     vss_nets = set()
-    labels = [point for text, point in geometry.top_labels if text.strip() == VSS]
+    labels = [(point, label_metal) for text, point, label_metal in geometry.top_labels if text.strip() == VSS]
     if not labels:
-        findings.append(Finding(cell, "vss_label", "no VSS text on Metal1 label (8/25) or pin (8/2) in the top cell"))
-    for point in labels:
-        net = geometry.net_at("Metal1", point)
+        findings.append(Finding(cell, "vss_label", "no VSS text on a metal label or pin in the top cell"))
+    for point, label_metal in labels:
+        net = geometry.net_at(label_metal, point)
         if net is None:
-            findings.append(Finding(cell, "vss_label", f"VSS label at {geometry.where(point)} is not on Metal1"))
+            findings.append(Finding(cell, "vss_label", f"VSS label at {geometry.where(point)} is not on "
+                                                       f"{label_metal}"))
         else:
             vss_nets.add(net)
     for polygon in closed + open_rings:

@@ -66,13 +66,23 @@ test checks.
 `tia_core` is drawn from its schematic, never by hand. `python -m kimtrimbias.generate` reads
 `schematics/tia_core.spice` with spicelib and writes a plan (`build/cells/tia_core.plan.json`): each role of
 the two halves becomes one primitive cell, with half P (and RP) on its left and half N (and RN) on its right.
-Q1 to Q5 are `npn_pair` rows (Q2 and Q3 in common centroid), the resistors mirrored `res_array` pairs, the HV MOS
-units `hv_mirror` rows, Cf a `cmim_array` pair and the bypass capacitors single `cmim_array` units. The build
-(`make build/cells/tia_core.gds`) stacks the cells in one centre column, core over replica, and routes every
-net on Metal4 trunks in a channel on each side. The right channel is the left one mirrored, and the input,
-gain and output nodes take the innermost tracks. The bypass capacitors sit in outer columns whose trunks join
-the main ones through straps above or below the stack. The build fails when the drawn devices, dummies left
-out, differ from the schematic's.
+
+| role | cell | arrangement |
+|---|---|---|
+| Q2, Q3 | `npn_pair` | two units a side in common centroid (DABBAD) |
+| Q1, Q4, Q5 | `npn_pair` | one unit a side (DABD), each side wired to its own edge |
+| RF, RC, RE, R1C, R4C | `res_array` | one segment a side (DABD), mirrored |
+| injection and sink units | `hv_mirror` | one cell a half, the two side by side |
+| Cf | `cmim_array` | one unit a side |
+| bypass capacitors | `cmim_array` | one unit a cell, in the outer columns |
+
+The build (`make build/cells/tia_core.gds`) stacks the cells in one centre column, core over replica, and
+routes every net on Metal4 trunks in a channel on each side. The right channel is the left one mirrored. The
+input, gain and output nodes take the trunks nearest the cells, and each trunk sits as close to the cells
+beside it as the other trunks allow. A trunk of an inner net is only as wide, piece by piece, as the current
+that can cross it. The bypass capacitors sit in outer columns whose trunks join the main ones through straps
+above or below the stack. The build fails when the drawn devices, dummies left out, differ from the
+schematic's.
 
 Wires are sized from `schematics/tia_core.currents.json`, the largest DC current of every device over the
 corners, both supply ends, codes 0 and 31 and the replica on. `python -m kimtrimbias.hand.currents --netlist
