@@ -49,7 +49,7 @@ def test_ideal_element_fails(tmp_path):
 
 
 def test_multiplier_fails(tmp_path):
-    path = planted(tmp_path, "XQ2P YP XP VSS VSS npn13G2 Nx=4", "XQ2P YP XP VSS VSS npn13G2 Nx=2 m=2")
+    path = planted(tmp_path, "XQ2P_0 YP XP VSS VSS npn13G2 Nx=2", "XQ2P_0 YP XP VSS VSS npn13G2 Nx=2 m=2")
     with pytest.raises(HandError, match="m="):
         characterise.schematic_devices(path)
 
@@ -101,3 +101,14 @@ def test_trim_code_outside_five_bits_fails(code):
 def test_capacitor_below_the_least_mim_fails():
     with pytest.raises(HandError, match="cap_cmim"):
         core.mim("c", "a", "b", 1e-15)
+
+
+def test_unequal_units_fail():
+    with pytest.raises(HandError, match="equal units"):
+        core.check_sizes(dict(core.SIZES, n3=3))
+    assert core.check_sizes(dict(core.SIZES, n3=4))["n3"] == 4
+
+
+def test_units_repeat_the_instance():
+    lines = [line for line in core.half(core.SIZES, "p", "inp", "outp", "vcc") if line.startswith("xq2p")]
+    assert lines == ["xq2p_0 yp xp 0 0 npn13G2 Nx=2", "xq2p_1 yp xp 0 0 npn13G2 Nx=2"]

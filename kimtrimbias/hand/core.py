@@ -46,12 +46,12 @@ def check_sizes(sizes):
         if checked[key] < 1 or checked[key] != int(checked[key]):
             raise HandError(f"sizes: {key} = {sizes[key]!r} must be a whole number of at least 1")
         checked[key] = int(checked[key])
-    for key, count in (("n2", "q2_units"), ("n3", "q3_units")):
-        if checked[key] % (checked[count] * checked["replica_scale"]):
-            raise HandError(f"sizes: {key} = {checked[key]} does not divide into {checked[count]} equal units")
     for key in ("n1", "n2", "n3", "n5", "n4", "sink_units", "inject_units"):
         if checked[key] % checked["replica_scale"]:
             raise HandError(f"sizes: {key} = {checked[key]} does not divide by the replica scale")
+    for key, count in (("n2", "q2_units"), ("n3", "q3_units")):
+        if checked[key] % (checked[count] * checked["replica_scale"]):
+            raise HandError(f"sizes: {key} = {checked[key]} does not divide into {checked[count]} equal units")
     return checked
 
 
