@@ -186,11 +186,14 @@ LEVEL = re.compile(r"^([\w.]+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$", 
 DRIVEN = {"vcc", "vccr", "vcasin", "vcas", "vst"}
 
 
+HBT_LINE = re.compile(r"\snpn13g2\s", re.IGNORECASE)  # an extraction writes the model in lower case
+
+
 def cold_levels(text, skip=()):
     """A .nodeset of every node level of a bench (its lines without a control block), solved with the
     self-heating of every npn13G2 off. Started from zero, the self-heated op often ends in NaN through
     an HBT's thermal node, and then every homotopy ngspice tries fails too."""
-    lines = [line + " selft=0" if " npn13G2 " in line else line for line in text.split("\n")]
+    lines = [line + " selft=0" if HBT_LINE.search(line) else line for line in text.split("\n")]
     with tempfile.TemporaryDirectory(prefix="core-seed-") as folder:
         ngspice.run("\n".join(lines + [".control", "op", "print all", ".endc", ".end", ""]), folder=folder)
         found = LEVEL.findall((Path(folder) / "deck.out").read_text())
