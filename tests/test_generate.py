@@ -92,11 +92,11 @@ def test_missing_or_garbled_currents_fail(tmp_path):
     with pytest.raises(GenerateError, match="not a currents file"):
         generate.plan(SCHEMATIC, garbled)
     partial = json.loads(CURRENTS.read_text())
-    del partial["devices"]["xrfn"]
-    del partial["devices"]["xrfp"]
+    partial["devices"] = {name: entry for name, entry in partial["devices"].items()
+                          if sorted(entry["nets"]) != ["gp", "inp", "vss"]}
     short = tmp_path / "short.json"
     short.write_text(json.dumps(partial))
-    with pytest.raises(GenerateError, match="XRF"):
+    with pytest.raises(GenerateError, match="XRFP"):
         generate.plan(SCHEMATIC, short)
 
 

@@ -27,10 +27,32 @@ SIG_FREQUENCY = 1e3  # Hz, PSP reports the induced gate noise at this frequency
 
 # OPERATING POINT
 
+UNITS = {"q2": "q2_units", "q3": "q3_units"}  # HBTs drawn as repeated equal units
+SCALED_UP = ("ic", "ib", "gm", "go", "gpi", "gmu", "gx", "cbe", "cbex", "cbc", "cbcx", "cbep", "cbcp", "cbeo",
+             "cbco", "csub", "cbe_total", "cbc_total")
+SCALED_DOWN = ("rbx", "re", "rcx", "rci", "rbp", "rs", "rsub", "rbi", "rb", "rpi")
+
+
+def first_unit(device, sizes):
+    return f"x{device}p_0" if sizes.get(UNITS.get(device), 1) > 1 else f"x{device}p"
+
+
+def parallel(values, count):
+    """One HBT standing for count equal units in parallel."""
+    merged = dict(values)
+    for name in SCALED_UP:
+        merged[name] = values[name] * count
+    for name in SCALED_DOWN:
+        merged[name] = values[name] / count
+    # flicker noise power adds over the units, each at 1/count of the current
+    merged["kfn"] = values["kfn"] * count ** (1 - values["afn"])
+    return merged
+
+
 def op_control(sizes, replica=True):
     lines = []
     for device in HBTS:
-        lines += hbt_lets(device, f"x{device}p")
+        lines += hbt_lets(device, first_unit(device, sizes))
     for label, instance in RESISTORS.items():
         lines += rppd_lets(label, instance)
     for label, instance in CAPACITORS.items():
@@ -104,7 +126,8 @@ def parse_op(printed, sizes, corner, code, wiring=None, replica=True):
     vce = {device: take(f"vce_{device}p") for device in HBTS}
     return {
         "topology": "follower",
-        "devices": {device: hbt_values(take, device, temperature) for device in HBTS},
+        "devices": {device: parallel(hbt_values(take, device, temperature), sizes.get(UNITS.get(device), 1))
+                    for device in HBTS},
         "resistors": {label: rppd_values(take, label) for label in RESISTORS},
         "capacitors": {label: take(f"{label}_capacitance") for label in CAPACITORS},
         "mosfets": {label: mosfet_values(take, label, sizes[count]) for label, (*_, count) in MOSFETS.items()},

@@ -384,8 +384,10 @@ def draw(layout, plan):
             taps.setdefault((channel, net), []).append(((y1 + y2) / 2, trunk_ma(channel, net)))
     for (channel, net), (low, high) in sorted(spans.items()):
         x1, x2 = trunk_x(channel, net)
-        whole = trunk_ma(channel, net)
+        # a trunk takes the larger current of itself and its mirror, so the two stay mirror images
+        whole = max(net_ma.get(net, 0.0), net_ma.get(mirror.get(net, inverse.get(net, net)), 0.0))
         if channel not in ("L", "R") or net in plan["ports"]:
+            whole = trunk_ma(channel, net)
             pieces = [(low, high, whole)]
         else:
             points = sorted(taps[(channel, net)])

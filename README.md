@@ -55,9 +55,12 @@ halves on their own supply VCCR serve the calibration.
 |---|---|
 | `python -m kimtrimbias.hand.sizing` | sizes the core from the specification (collector drops, RF, DAC range, trimmed figures per corner) |
 | `python -m kimtrimbias.hand.trim` | the trim study of three candidates, written to `doc/trim_study.md` |
-| `python -m kimtrimbias.hand.characterise` | runs `schematics/tia_core.spice` at every corner and writes `doc/hand_analysis.md` |
+| `python -m kimtrimbias.hand.characterise --extracted build/extracted/tia_core.spice` | runs `schematics/tia_core.spice` and the extracted core at every corner and writes `doc/hand_analysis.md` |
+| `python -m kimtrimbias.hand.currents --netlist build/extracted/tia_core.spice` | the largest DC current of every device, for the core's straps |
 
-The first two take 10 to 30 minutes on four cores and are not part of CI. `kimtrimbias.hand.core` holds the sizes
+None of them is part of CI. The sizing routine and the trim study take 10 to 30 minutes on four cores, the
+characterisation with the extracted core about 20 minutes on five and the currents bench about 6 minutes on
+seven. The extracted netlist is the one `signoff extract signoff/tia.toml tia_core` writes. `kimtrimbias.hand.core` holds the sizes
 (`SIZES`) and the bench, and `schematics/tia_core.spice` must hold exactly the devices that `SIZES` gives, which a
 test checks.
 
