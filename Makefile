@@ -29,7 +29,7 @@ $(PLAN): schematics/tia_core.spice schematics/tia_core.currents.json kimtrimbias
 build/cells/tia_core.gds: $(PLAN)
 
 checks: cells
-	$(PYTHON) -m kimtrimbias.layout.current_density $(CELLS:%=build/cells/%)
+	$(PYTHON) -m kimtrimbias.layout.current_density $(foreach cell,$(CELLS),build/cells/$(cell).gds build/cells/$(cell).straps.json)
 	$(PYTHON) -m kimtrimbias.layout.rules $(CELL_GDS)
 
 signoff: cells

@@ -7,10 +7,10 @@ Each tried to break it by working concrete failing cases through it, one looking
 and mode changes and one at budgets. Where a number was needed they reran the exploratory half circuit, so the figures
 in rows R1 to R9 belong to that circuit and not to a sized core. The plan was changed for each of those findings, as
 recorded in the design review of the plan. Rows S1 and S2 come from a second reading of the plan with nothing
-simulated. Both hold for the plan as written, and their fixes are not yet in the architecture plan. Each row keeps the
-failing case, its severity, the fix or the reason for none, and the test or run that covers it. Step 1 builds only the
-primitive cells and the current-density and layout checks, so every covering test below belongs to a later step and is
-not built yet, except the CI time of R9.
+simulated. Both hold for the plan as written, and their fixes are not yet in the architecture plan. Row R10 comes
+from a review of the first landing, and rows T1 to T3 and L1 from the design steps that found them. Each row keeps
+the failing case, its severity, the fix or the reason for none, and the test or run that covers it, and says which
+of those is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -118,6 +118,16 @@ not built yet, except the CI time of R9.
        extracted block is timed before the trimmed rows are written.
      - The CI time is printed by ``.ci/run`` on every run and must stay under 60 minutes on a 2-core machine. The
        co-simulation timing is step 5, calibration, and is not built yet.
+   * - R10
+     - The README's first command failed on a fresh machine. ``make`` stopped in ``make checks``, because the
+       Makefile handed the current-density check bare cell names where it wants pairs of GDS and straps files. CI
+       ran only ``make test`` and ``signoff run``, so neither own check ran on a built cell.
+     - medium
+     - The Makefile hands the check its pairs. ``.ci/run`` runs ``make test`` and then the targets of ``make``
+       (install, cells, checks, signoff), and fails when ``make checks`` fails. The strap sizing of every primitive
+       reads the check's own limit table, and one sizing share (80 % of the limit) is kept in the kit module.
+     - ``tests/test_checks.py`` runs ``make checks`` on the built cells and wants exit 0 and one ``worst`` line per
+       cell. CI prints the current-density table of every cell.
    * - S1
      - Replica and comparator offset is trimmed into the gain. With VCAL = 100 mV the +/-0.5 dB window is about
        +/-6 mV, and the stretch offset row allows 10 mV of output offset. With 10 mV of offset in the replica halves

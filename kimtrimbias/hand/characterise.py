@@ -188,7 +188,9 @@ def report(results, extracted=None):
             f"The extracted column runs `{extracted}`, the RC extraction of the drawn `tia_core` that",
             "`signoff extract` writes, in the same bench with the same ideal bias sources. The extraction",
             "holds the wiring, so this bench adds no wiring allowance. Its code is the one the same criterion",
-            "picks on the extracted core.",
+            "picks on the extracted core. The extraction splits each HV MOS unit into its two fingers, which",
+            "the kit model then simulates with their drawn junctions, so against the bench's reference diodes",
+            "the sink and injection units carry a few percent less current than the schematic's.",
             "",
         ]
     lines += [table(results[:3]) if not extracted else table(results[:2]), "",

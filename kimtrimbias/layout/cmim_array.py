@@ -6,7 +6,7 @@ import klayout.db as db
 from .current_density import LIMITS
 from .draw import CUT_SIZE, CUT_SPACE, cut_array, label, rect, snap, via_stack
 from .guard_ring import draw_ring, tie_straps
-from .kit import DBU, layer, pcell, um
+from .kit import DBU, USE, layer, pcell, um
 
 # MODEL
 # cap_cmim in the kit's ngspice models: capacitors_mod.lib has the cmim_core model with
@@ -22,7 +22,6 @@ LINE = re.compile(r"^XC\S*\s+(\S+)\s+(\S+)\s+cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]
 
 TIE = "VSS"
 SHORT_NETS = ("INP", "INN")
-USE = 0.8              # straps are sized to this share of their limit
 TRACK = 1.0
 TRACK_SPACE = 0.6
 BLOCK_GAP = 1.0        # from the plates to the first track of a block

@@ -7,7 +7,7 @@ import klayout.db as db
 from . import npn_pair, res_array
 from .current_density import LIMITS
 from .draw import cut_array, label, rect, snap
-from .kit import DBU, LABEL_PURPOSE, LAYERS, METALS, PIN_PURPOSE, KitError, um
+from .kit import DBU, LABEL_PURPOSE, LAYERS, METALS, PIN_PURPOSE, USE, KitError, um
 
 CELL_GAP = 2.0        # between stacked cells
 ROW_GAP = 3.0         # between the two cells of a row
@@ -16,7 +16,6 @@ TRUNK_SPACE = 1.2     # between trunks side by side, wide to keep their coupling
 TRUNK_END_SPACE = 1.0 # between trunks one above the other
 TRUNK_WIDTH = 1.0
 JUNCTION_SPACE = 0.3  # least gap between two separate junctions on one trunk
-USE = 0.8             # wires are sized to this share of their limit
 PORT_CUTS = {"Metal3": "Via3", "Metal5": "Via4"}
 RAIL_WIDTH = 8.0      # least width of a supply trunk, which also carries the other half's current
 

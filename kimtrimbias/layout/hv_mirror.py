@@ -5,7 +5,7 @@ import klayout.db as db
 from .current_density import LIMITS
 from .draw import CUT_ENCLOSURE, CUT_SIZE, CUT_SPACE, cut_array, label, rect, snap
 from .guard_ring import NTAP_WIDTH, OVERHANG, PSD_ENCLOSURE, RING_WIDTH, draw_ntap_ring, draw_ring
-from .kit import DBU, box, pcell, um
+from .kit import DBU, USE, box, pcell, um
 
 DEVICES = {"nmos": ("nmosHV", "sg13_hv_nmos"), "pmos": ("pmosHV", "sg13_hv_pmos")}
 LETTERS = "ABCEFGHIJKLMNOPQSTUVWXYZ"  # legs; R is the reference and D a dummy
@@ -23,7 +23,6 @@ TRACK_MIN = 1.0
 PIN = 1.0
 STRIP_PAD = 0.15       # half width of the Metal1 pad under a Via1 on a PCell strip
 STACK_REACH = 0.5      # side via stacks of the bridge reach this far out of the ring
-USE = 0.8              # straps are sized to this share of their limit
 LATCH_UP = 20.0        # LU.a, tap to any Activ of a MOS device
 LATCH_UP_MARGIN = 1.0
 UNIT_TOLERANCE = 1e-3  # leg currents rounded to 0.1 uA must still match

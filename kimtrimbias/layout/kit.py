@@ -5,6 +5,7 @@ import klayout.db as db
 KIT = "ihp-sg13g2"
 TECHNOLOGY = "sg13g2"
 DBU = 0.001
+USE = 0.8  # every wire and cut array is sized to this share of its current-density limit
 
 # GDS LAYERS
 LAYERS = {

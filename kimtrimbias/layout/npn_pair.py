@@ -2,17 +2,14 @@ import math
 
 import klayout.db as db
 
+from .current_density import LIMITS
 from .draw import cut_array, label, rect, snap
 from .guard_ring import OVERHANG, draw_ring, tie_track
-from .kit import DBU, layer, pcell, um
+from .kit import DBU, USE, layer, pcell, um
 
 DEVICE_GAP = 0.6       # between the pSD outlines of neighbouring devices
 RING_CLEARANCE = 0.5   # from a device outline to the inner edge of the guard ring
 TRACK_SPACE = 0.6
-USE = 0.8              # straps are sized to this share of their limit
-METAL_LIMIT = 2.0      # mA/um, Metal2 to Metal5 wider than 0.3 um
-VIA_LIMIT = 0.4        # mA per via
-EMITTER_LIMIT = 3.5    # mA per emitter of 0.07 x 0.9 um
 COLLECTOR_GROWTH = 0.6
 
 
@@ -36,7 +33,7 @@ def _bars(layout, device):
 
 
 def _strap_width(current_ma):
-    return max(1.0, snap(math.ceil(current_ma / (METAL_LIMIT * USE) / 0.1) * 0.1))
+    return max(1.0, snap(math.ceil(current_ma / (LIMITS["Metal3"]["ma_per_um"] * USE) / 0.1) * 0.1))
 
 
 def build(layout, name="npn_pair", nx=4, unit_nx=2, ic_ma=4.0, beta=100.0):

@@ -5,7 +5,7 @@ import klayout.db as db
 from .draw import cut_array, label, rect, snap
 from .guard_ring import OVERHANG, draw_ring, tie_track
 from .current_density import LIMITS
-from .kit import DBU, pcell, um
+from .kit import DBU, USE, pcell, um
 
 # SHEET MODELS
 # Resistance of one PCell segment as the kit model computes it: sheet over the
@@ -18,7 +18,6 @@ SHEET = {
 SEGMENT_GAP = {"rppd": 1.0, "rsil": 1.0}
 RING_CLEARANCE = {"rppd": 0.6, "rsil": 0.8}  # rsil keeps 0.18 um off the ring's pSD
 TRACK_SPACE = 0.6
-USE = 0.8              # tracks are sized to this share of their limit
 
 
 def segment_length(device, ohms, width):
