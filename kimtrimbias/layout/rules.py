@@ -11,6 +11,9 @@ ROW_TOLERANCE = 0.05  # um, spread of device centres in y within one row
 RING_FILL = 0.5       # a contacted tap shape filling less of its box is taken as an open ring
 RING_CORNERS = 8      # and has at least this many corners (a U or C shape)
 VSS = "VSS"
+THICK_OXIDE = (44, 0)  # ThickGateOx, not in the kit module's layer table
+PMOS = "sg13_hv_pmos"
+NMOS = "sg13_hv_nmos"
 
 NET_STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
              "Metal5", "TopVia1", "TopMetal1"]
@@ -19,12 +22,13 @@ TERMINAL_METAL = {"C": "Metal1", "B": "Metal1", "E": "Metal2"}  # npn13G2 text l
 # FINDING CODES
 CODES = {
     "input": "GDS missing, unreadable or without exactly one top cell",
-    "ring_missing": "no closed guard ring in the cell, or a device outside every closed ring",
-    "ring_open": "contacted Activ and pSD ring with a gap",
-    "ring_vss": "guard ring Metal1 not on the net of the VSS label",
+    "ring_missing": "no closed guard ring in the cell, or a device outside every closed ring of its kind",
+    "ring_open": "contacted ptap (Activ and pSD) or ntap (Activ in NWell) ring with a gap",
+    "ring_vss": "ptap ring Metal1 not on the net of the VSS label",
+    "ring_bulk": "ntap ring Metal1 not on a labelled net other than VSS that reaches the pmos sources in it",
     "vss_label": "no VSS label in the top cell, or a VSS label off its metal",
     "dummy": "row of matched devices without a shorted dummy at one end",
-    "device": "device that cannot be read (terminal label or head metal missing)",
+    "device": "device that cannot be read (terminal label, head metal, gate oxide or contact missing)",
 }
 
 
@@ -46,6 +50,7 @@ class Device:
     anchor: db.Box       # TRANS or PolyRes, gives the centre
     extent: db.Box       # must lie in a ring hole
     nets: list           # one per terminal, None where it has no metal
+    diffusions: tuple = ()  # nets of a MOS source and drain
 
     @property
     def dummy(self):
@@ -80,7 +85,7 @@ class Geometry:
 
     def region(self, name):
         if name not in self.regions:
-            number, datatype = LAYERS[name]
+            number, datatype = THICK_OXIDE if name == "ThickGateOx" else LAYERS[name]
             index = self.layout.layer(number, datatype)
             self.regions[name] = db.Region(self.top.begin_shapes_rec(index)).merged()
         return self.regions[name]
@@ -237,6 +242,74 @@ def resistor_devices(geometry, findings, cell):
     return devices
 
 
+def mos_devices(geometry, findings, cell):
+    """Thick-oxide MOS, one for each Activ crossed by GatPoly; terminals are the gates and the diffusions."""
+    devices = []
+    active = geometry.region("Activ")
+    gates = geometry.region("GatPoly")
+    contacts = geometry.region("Cont")
+    metal = geometry.region("Metal1")
+    implant = geometry.region("pSD")
+    channels = active & gates
+    for polygon in active.interacting(channels).each():
+        body = db.Region(polygon)
+        anchor = polygon.bbox()
+        x, y = centre(anchor, geometry.dbu)
+        where = f"({x:.3f}, {y:.3f})"
+        inner = channels & body
+        if not (inner - geometry.region("ThickGateOx")).is_empty():
+            findings.append(Finding(cell, "device", f"MOS at {where} has a gate outside ThickGateOx, only "
+                                    "sg13_hv devices are read"))
+            continue
+        if (inner - implant).is_empty():
+            kind = PMOS
+        elif (inner & implant).is_empty():
+            kind = NMOS
+        else:
+            findings.append(Finding(cell, "device", f"MOS at {where} has its gates partly under pSD"))
+            continue
+
+        widths, lengths = 0, set()
+        for channel in inner.each():
+            extent = channel.bbox()
+            if extent.bottom == anchor.bottom and extent.top == anchor.top:
+                widths += extent.height()
+                lengths.add(extent.width())
+            elif extent.left == anchor.left and extent.right == anchor.right:
+                widths += extent.width()
+                lengths.add(extent.height())
+            else:
+                lengths = None
+                break
+        if not lengths or len(lengths) > 1:
+            findings.append(Finding(cell, "device", f"{kind} at {where} has gates that do not cross its Activ "
+                                    "or differ in length"))
+            continue
+        length = lengths.pop()
+        fingers = inner.count()
+
+        nets, diffusions = [], []
+        for gate in gates.interacting(inner).each():
+            ties = contacts.inside(db.Region(gate)).not_interacting(active)
+            pieces = list(metal.interacting(ties).each())
+            if not pieces:
+                findings.append(Finding(cell, "device", f"{kind} at {where} has no contacted Metal1 on its gate "
+                                        f"at {geometry.span(gate.bbox())}"))
+                nets.append(None)
+            nets += [geometry.net_of_polygon("Metal1", piece) for piece in pieces]
+        for piece in (body - gates).each():
+            pieces = list(metal.interacting(contacts.inside(db.Region(piece))).each())
+            if not pieces:
+                findings.append(Finding(cell, "device", f"{kind} at {where} has no contacted Metal1 on its "
+                                        f"diffusion at {geometry.span(piece.bbox())}"))
+                nets.append(None)
+            diffusions += [geometry.net_of_polygon("Metal1", metal_piece) for metal_piece in pieces]
+        label = f"w={geometry.um(widths):g}, l={geometry.um(length):g}, ng={fingers}"
+        devices.append(Device(kind, (widths, length, fingers), label, anchor, anchor, nets + diffusions,
+                              tuple(diffusions)))
+    return devices
+
+
 # RINGS
 
 def ring_holes(polygon):
@@ -254,41 +327,62 @@ def ring_like(polygon, devices):
     return polygon.num_points() >= RING_CORNERS and polygon.area() < RING_FILL * polygon.bbox().area()
 
 
+def taps(geometry, kind, devices):
+    """Closed and open contacted tap shapes of one kind; a ptap in NWell is a pmos diffusion, not a tap."""
+    active = geometry.region("Activ")
+    if kind == "ptap":
+        tap = (active & geometry.region("pSD")) - geometry.region("NWell")
+    else:
+        tap = (active & geometry.region("NWell")) - geometry.region("pSD")
+    closed, open_rings = [], []
+    for polygon in tap.interacting(geometry.region("Cont")).each():
+        if polygon.holes():
+            closed.append(polygon)
+        elif ring_like(polygon, devices):
+            open_rings.append(polygon)
+    return closed, open_rings
+
+
+def ring_nets(geometry, polygon):
+    contacts = geometry.region("Cont").interacting(db.Region(polygon))
+    return {geometry.net_of_polygon("Metal1", piece) for piece in geometry.region("Metal1").interacting(contacts).each()}
+
+
 def check(layout, top):
     cell = top.name
     result = Result(cell)
     findings = result.findings
     geometry = Geometry(layout, top)
-    devices = npn_devices(geometry, findings, cell) + resistor_devices(geometry, findings, cell)
+    devices = (npn_devices(geometry, findings, cell) + resistor_devices(geometry, findings, cell)
+               + mos_devices(geometry, findings, cell))
     result.devices = len(devices)
 
     # GUARD RINGS
-    contacts = geometry.region("Cont")
-    metal = geometry.region("Metal1")
-    tap = geometry.region("Activ") & geometry.region("pSD")
-    closed, open_rings = [], []
-    for polygon in tap.interacting(contacts).each():
-        if polygon.holes():
-            closed.append(polygon)
-        elif ring_like(polygon, devices):
-            open_rings.append(polygon)
-    result.rings = len(closed)
-    if not closed:
+    # A pmos sits in an ntap ring, every other device in a ptap ring.
+    rings = {kind: taps(geometry, kind, devices) for kind in ("ptap", "ntap")}
+    closed = {kind: found[0] for kind, found in rings.items()}
+    result.rings = len(closed["ptap"]) + len(closed["ntap"])
+    if not result.rings:
         findings.append(Finding(cell, "ring_missing", "no closed guard ring (contacted Activ and pSD with a hole)"))
-    for polygon in open_rings:
-        findings.append(Finding(cell, "ring_open", f"guard ring not closed, the open ring spans "
-                                f"{geometry.span(polygon.bbox())}"))
-    holes = [hole for polygon in closed for hole in ring_holes(polygon)]
+    for kind, (_, open_rings) in rings.items():
+        for polygon in open_rings:
+            findings.append(Finding(cell, "ring_open", f"guard ring not closed, the open ring spans "
+                                    f"{geometry.span(polygon.bbox())}"))
+    holes = {kind: [hole for polygon in found for hole in ring_holes(polygon)] for kind, found in closed.items()}
     for device in devices:
-        if not in_hole(device.extent, holes):
+        kind = "ntap" if device.kind == PMOS else "ptap"
+        if not in_hole(device.extent, holes[kind]):
             x, y = centre(device.anchor, geometry.dbu)
             findings.append(Finding(cell, "ring_missing", f"guard ring missing around {device.kind} at "
                                     f"({x:.3f}, {y:.3f})"))
 
     # VSS TIE
+    # A cell of pmos in ntap rings alone has no VSS to tie.
+    ptap_rings = rings["ptap"][0] + rings["ptap"][1]
+    needs_vss = ptap_rings or not result.rings or any(device.kind != PMOS for device in devices)
     vss_nets = set()
     labels = [(point, label_metal) for text, point, label_metal in geometry.top_labels if text.strip() == VSS]
-    if not labels:
+    if needs_vss and not labels:
         findings.append(Finding(cell, "vss_label", "no VSS text on a metal label or pin in the top cell"))
     for point, label_metal in labels:
         net = geometry.net_at(label_metal, point)
@@ -297,11 +391,10 @@ def check(layout, top):
                                                        f"{label_metal}"))
         else:
             vss_nets.add(net)
-    for polygon in closed + open_rings:
-        pieces = list(metal.interacting(contacts.interacting(db.Region(polygon))).each())
-        nets = {geometry.net_of_polygon("Metal1", piece) for piece in pieces}
+    for polygon in ptap_rings:
+        nets = ring_nets(geometry, polygon)
         where = geometry.span(polygon.bbox())
-        if not pieces:
+        if not nets:
             findings.append(Finding(cell, "ring_vss", f"guard ring not tied to VSS, no Metal1 on the contacts "
                                     f"of the ring at {where}"))
         elif not vss_nets:
@@ -310,6 +403,39 @@ def check(layout, top):
         elif not nets <= vss_nets:
             findings.append(Finding(cell, "ring_vss", f"guard ring not tied to VSS, Metal1 of the ring at "
                                     f"{where} is not on the net of the VSS label"))
+
+    # BULK TIE
+    # The bulk of a pmos row is its source rail. So an ntap ring must be on the
+    # net of a top-cell label other than VSS, and that net must reach a source or
+    # drain of every pmos in the ring. A ring on a drain or gate net, which reaches
+    # only some of them, fails, and so does a cascode sharing the ring of its mirror.
+    labelled = set()
+    for text, point, label_metal in geometry.top_labels:
+        net = geometry.net_at(label_metal, point)
+        if net is not None and text.strip() != VSS:
+            labelled.add(net)
+    labelled -= vss_nets
+    for polygon in rings["ntap"][0] + rings["ntap"][1]:
+        nets = ring_nets(geometry, polygon)
+        where = geometry.span(polygon.bbox())
+        holes = ring_holes(polygon)
+        inside = [device for device in devices if device.kind == PMOS and in_hole(device.extent, holes)]
+        if not nets:
+            message = f"no Metal1 on the contacts of the ring at {where}"
+        elif len(nets) > 1:
+            message = f"Metal1 of the ring at {where} is on {len(nets)} nets"
+        elif nets <= vss_nets:
+            message = f"Metal1 of the ring at {where} is on the net of the VSS label"
+        elif not nets <= labelled:
+            message = f"Metal1 of the ring at {where} is on no labelled net"
+        else:
+            apart = [device for device in inside if not nets <= set(device.diffusions)]
+            if not apart:
+                continue
+            x, y = centre(apart[0].anchor, geometry.dbu)
+            message = (f"Metal1 of the ring at {where} reaches no source or drain of {len(apart)} of the "
+                       f"{len(inside)} {PMOS} in it, the first at ({x:.3f}, {y:.3f})")
+        findings.append(Finding(cell, "ring_bulk", f"ntap ring not tied to the bulk net, {message}"))
 
     # DUMMIES
     result.rows = check_rows(geometry, devices, findings, cell)
