@@ -37,15 +37,19 @@ class Sketch:
         target = (cell or self.top).shapes(layer(self.layout, name, purpose))
         target.insert(db.Text(string, db.Trans(db.Vector(um(x), um(y)))))
 
-    def ring(self, x1, y1, x2, y2, width=0.5, gap=0.0, metal=True, label=True):
-        """Contacted ptap ring with its inner edge on the box; a gap cuts the left side above mid-height."""
+    def ring(self, x1, y1, x2, y2, width=0.5, gap=0.0, metal=True, label=True, kind="ptap", net=None):
+        """Contacted ptap ring, or ntap ring in NWell, with its inner edge on the box; a gap cuts the left side
+        above mid-height."""
         outer = db.Region(box(x1 - width, y1 - width, x2 + width, y2 + width))
         inner = db.Region(box(x1, y1, x2, y2))
         middle = (y1 + y2) / 2
         cut = db.Region(box(x1 - width - 1.0, middle, x1 + 0.2, middle + gap)) if gap else db.Region()
         frame = outer - inner - cut
         self.region("Activ", frame)
-        self.region("pSD", outer.sized(um(0.1)) - inner.sized(-um(0.1)) - cut)
+        if kind == "ptap":
+            self.region("pSD", outer.sized(um(0.1)) - inner.sized(-um(0.1)) - cut)
+        else:
+            self.region("NWell", outer.sized(um(0.5)))
         if metal:
             self.region("Metal1", frame)
         contacts = db.Region()
@@ -64,7 +68,37 @@ class Sketch:
                     contacts.insert(box(x, bottom + offset, x + 0.16, bottom + offset + 0.16))
         self.region("Cont", contacts - contacts.interacting(cut))
         if label:
-            self.text("Metal1", 25, "VSS", (x1 + x2) / 2, y1 - width / 2)
+            self.text("Metal1", 25, net or ("VSS" if kind == "ptap" else "VCC"), (x1 + x2) / 2, y1 - width / 2)
+
+    def mos(self, x, y, kind="nmos", fingers=2, width=2.0, length=0.5, shorted=False, thick=True):
+        """Thick-oxide MOS with upright fingers from (x, y), gates joined on a bar above, sources on a
+        Metal1 bar below at y - 0.8 .. y - 0.5; returns the right edge of its Activ."""
+        strip = 0.5
+        right = x + (fingers + 1) * strip + fingers * length
+        self.rect("Activ", x, y, right, y + width)
+        if thick:
+            self.top.shapes(self.layout.layer(*rules.THICK_OXIDE)).insert(box(x - 0.3, y - 0.3, right + 0.3,
+                                                                               y + width + 0.9))
+        if kind == "pmos":
+            self.rect("pSD", x - 0.2, y - 0.2, right + 0.2, y + width + 0.2)
+            self.rect("NWell", x - 0.6, y - 0.6, right + 0.6, y + width + 0.6)
+        self.rect("GatPoly", x + strip, y + width + 0.3, right - strip, y + width + 0.6)
+        self.rect("Metal1", x + strip, y + width + 0.3, right - strip, y + width + 0.6)
+        self.rect("Metal1", x, y - 0.8, right, y - 0.5)
+        for index in range(fingers + 1):
+            left = x + index * (strip + length)
+            self.rect("Cont", left + 0.17, y + width / 2 - 0.08, left + 0.33, y + width / 2 + 0.08)
+            top = y + width + 0.6 if shorted else y + width - 0.1
+            bottom = y - 0.8 if index % 2 == 0 else y + 0.1
+            self.rect("Metal1", left + 0.05, bottom, left + strip - 0.05, top)
+            if index < fingers:
+                gate = left + strip
+                self.rect("GatPoly", gate, y - 0.3, gate + length, y + width + 0.6)
+                self.rect("Cont", gate + length / 2 - 0.08, y + width + 0.37, gate + length / 2 + 0.08,
+                          y + width + 0.53)
+        if shorted:
+            self.rect("Metal1", x + 0.05, y + width + 0.3, right - 0.05, y + width + 0.6)
+        return right
 
     def resistor(self, x, y, width=1.0, length=2.0, kind="rppd", shorted=False):
         """Upright resistor, PolyRes from (x, y); its extent reaches 0.4 um beyond each end."""
@@ -122,6 +156,19 @@ def resistor_row(sketch, ends="both", reverse=False, y=0.0):
         dummy = (index == 0 and ends in ("both", "left")) or (index == 3 and ends in ("both", "right"))
         sketch.resistor(xs[index], y, shorted=dummy)
     sketch.ring(-1.0, -1.0, 8.0, 3.0)
+
+
+def mos_row(sketch, kind="pmos", ends="both", reverse=False, tie=True, ring=True, net=None):
+    """Four MOS at a 3 um pitch in their ring; tie joins the source bars to the ring's Metal1."""
+    xs = [0.0, 3.0, 6.0, 9.0]
+    order = list(reversed(range(4))) if reverse else list(range(4))
+    for index in order:
+        dummy = (index == 0 and ends in ("both", "left")) or (index == 3 and ends in ("both", "right"))
+        sketch.mos(xs[index], 0.0, kind=kind, shorted=dummy)
+    if tie:
+        sketch.rect("Metal1", 0.0, -1.5, 11.0, -0.5)
+    if ring:
+        sketch.ring(-1.0, -1.5, 12.0, 3.5, kind="ntap" if kind == "pmos" else "ptap", net=net)
 
 
 # CLEAN SKETCHES
@@ -251,7 +298,7 @@ def test_ring_gap_message():
     sketch = Sketch("guard_ring")
     sketch.ring(0.0, 0.0, 10.0, 8.0, gap=0.5)
     messages = [str(finding) for finding in rules.check_layout(sketch.layout)]
-    assert "guard_ring: no closed guard ring (contacted Activ and pSD with a hole)" in messages
+    assert "guard_ring: no closed guard ring (contacted ptap or ntap with a hole)" in messages
     assert any(message.startswith("guard_ring: guard ring not closed") for message in messages)
 
 
@@ -283,7 +330,7 @@ def test_uncontacted_device_ring_is_no_guard_ring():
     sketch.npn(0.0, 0.0, own_ring=True)
     sketch.text("Metal1", 25, "VSS", 0.0, 1.24)
     messages = [str(finding) for finding in rules.check_layout(sketch.layout)]
-    assert "npn_pair: no closed guard ring (contacted Activ and pSD with a hole)" in messages
+    assert "npn_pair: no closed guard ring (contacted ptap or ntap with a hole)" in messages
     assert "npn_pair: guard ring missing around npn13G2 at (0.000, 0.150)" in messages
 
     sketch.ring(-3.0, -3.0, 3.0, 3.5)
@@ -397,6 +444,222 @@ def test_ring_without_metal():
     messages = [finding.message for finding in rules.check_layout(sketch.layout)]
     assert "VSS label at (2.000, -0.250) is not on Metal1" in messages
     assert any(message.startswith("guard ring not tied to VSS, no Metal1 on the contacts") for message in messages)
+
+
+# MOS ROWS
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_sketch_mos_row_passes(kind):
+    sketch = Sketch()
+    mos_row(sketch, kind=kind)
+    result = rules.inspect(sketch.layout)
+    assert result.findings == []
+    assert (result.devices, result.rows, result.rings) == (4, 1, 1)
+
+
+def test_pmos_cell_needs_no_vss_label():
+    sketch = Sketch()
+    mos_row(sketch)
+    assert not [text for text, *_ in rules.Geometry(sketch.layout, sketch.top).top_labels if text == "VSS"]
+    assert sketch.codes() == []
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("shorted, missing", [("left", "right"), ("right", "left")])
+def test_mos_row_names_the_end_without_dummy(kind, shorted, missing, reverse):
+    sketch = Sketch("hv_mirror")
+    mos_row(sketch, kind=kind, ends=shorted, reverse=reverse)
+    findings = rules.check_layout(sketch.layout)
+    assert [finding.code for finding in findings] == ["dummy"]
+    x = 1.25 if missing == "left" else 10.25
+    assert findings[0].message == (f"row of sg13_hv_{kind} (w=4, l=0.5, ng=2) at y=1.000 lacks its end dummy "
+                                   f"on the {missing}, the sg13_hv_{kind} at ({x:.3f}, 1.000) is not shorted")
+
+
+@pytest.mark.parametrize("apart", ["gate", "drain"])
+def test_mos_dummy_with_one_terminal_apart_is_not_shorted(apart):
+    sketch = Sketch()
+    mos_row(sketch, ends="right")
+    if apart == "drain":
+        sketch.rect("Metal1", 0.05, 1.9, 0.55, 2.6)
+    else:
+        sketch.rect("Metal1", 1.05, -0.8, 1.45, 0.1)
+    messages = [finding.message for finding in rules.check_layout(sketch.layout)]
+    assert len(messages) == 1 and messages[0].endswith("on the left, the sg13_hv_pmos at (1.250, 1.000) is not "
+                                                       "shorted")
+
+
+@pytest.mark.parametrize("widths, failing", [((4.0, 4.0), True), ((4.0, 4.005), False), ((4.005, 4.0), False)])
+def test_mos_row_needs_equal_width(widths, failing):
+    sketch = Sketch()
+    sketch.mos(0.0, 0.0, width=widths[0] / 2)
+    sketch.mos(3.0, 0.0, width=widths[1] / 2)
+    sketch.ring(-1.0, -1.5, 6.0, 3.5)
+    assert sketch.codes() == (["dummy"] if failing else [])
+
+
+@pytest.mark.parametrize("fingers, failing", [((2, 2), True), ((2, 3), False), ((3, 2), False)])
+def test_mos_row_needs_equal_fingers(fingers, failing):
+    sketch = Sketch()
+    sketch.mos(0.0, 0.0, fingers=fingers[0], width=1.0)
+    sketch.mos(4.0, 0.0, fingers=fingers[1], width=1.0)
+    sketch.ring(-1.0, -1.5, 8.0, 2.5)
+    assert sketch.codes() == (["dummy"] if failing else [])
+
+
+def test_nmos_and_pmos_make_no_row():
+    sketch = Sketch()
+    sketch.mos(0.0, 0.0, kind="nmos")
+    sketch.ring(-1.0, -1.5, 3.0, 3.5)
+    sketch.mos(7.0, 0.0, kind="pmos")
+    sketch.rect("Metal1", 7.0, -1.5, 9.0, -0.5)
+    sketch.ring(6.0, -1.5, 10.0, 3.5, kind="ntap")
+    result = rules.inspect(sketch.layout)
+    assert result.findings == [] and result.rows == 0 and result.devices == 2
+
+
+def test_thin_oxide_mos_is_not_read():
+    sketch = Sketch()
+    sketch.mos(0.0, 0.0, thick=False)
+    sketch.ring(-1.0, -1.5, 3.0, 3.5)
+    messages = [finding.message for finding in rules.check_layout(sketch.layout)]
+    assert messages == ["MOS at (1.250, 1.000) has a gate outside ThickGateOx, only sg13_hv devices are read"]
+
+
+def test_mos_diffusion_without_contact():
+    sketch = Sketch()
+    sketch.mos(0.0, 0.0)
+    contacts = sketch.top.shapes(layer(sketch.layout, "Cont"))
+    for shape in list(contacts.each()):
+        if shape.bbox().left < um(0.5):
+            contacts.erase(shape)
+    sketch.ring(-1.0, -1.5, 3.0, 3.5)
+    messages = [finding.message for finding in rules.check_layout(sketch.layout)]
+    assert messages == ["sg13_hv_nmos at (1.250, 1.000) has no contacted Metal1 on its diffusion at "
+                        "(0.000, 0.000)..(0.500, 2.000)"]
+
+
+def test_mos_gate_without_contact():
+    sketch = Sketch()
+    sketch.mos(0.0, 0.0)
+    contacts = sketch.top.shapes(layer(sketch.layout, "Cont"))
+    for shape in list(contacts.each()):
+        if shape.bbox().bottom > um(2.0):
+            contacts.erase(shape)
+    sketch.ring(-1.0, -1.5, 3.0, 3.5)
+    messages = [finding.message for finding in rules.check_layout(sketch.layout)]
+    assert len(messages) == 1 and messages[0].startswith("sg13_hv_nmos at (1.250, 1.000) has no contacted "
+                                                         "Metal1 on its gate")
+
+
+# NTAP RINGS
+
+def test_pmos_in_a_ptap_ring_is_outside_its_ring():
+    sketch = Sketch("hv_mirror")
+    sketch.mos(0.0, 0.0, kind="pmos")
+    sketch.ring(-1.0, -1.5, 3.0, 3.5)
+    messages = [str(finding) for finding in rules.check_layout(sketch.layout)]
+    assert messages == ["hv_mirror: guard ring missing around sg13_hv_pmos at (1.250, 1.000)"]
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_mos_without_any_ring(kind):
+    sketch = Sketch("hv_mirror")
+    mos_row(sketch, kind=kind, ring=False)
+    messages = [str(finding) for finding in rules.check_layout(sketch.layout)]
+    assert messages[0] == "hv_mirror: no closed guard ring (contacted ptap or ntap with a hole)"
+    assert messages[1:5] == [f"hv_mirror: guard ring missing around sg13_hv_{kind} at ({x:.3f}, 1.000)"
+                             for x in (1.25, 4.25, 7.25, 10.25)]
+
+
+def test_nmos_in_an_ntap_ring_is_outside_its_ring():
+    sketch = Sketch()
+    sketch.mos(0.0, 0.0, kind="nmos")
+    sketch.ring(-1.0, -1.5, 3.0, 3.5, kind="ntap", net="VSS")
+    assert sketch.codes() == ["ring_bulk", "ring_missing"]
+
+
+@pytest.mark.parametrize("gap, failing", [(0.001, True), (0.0, False)])
+def test_ntap_ring_gap(gap, failing):
+    sketch = Sketch()
+    mos_row(sketch, ring=False)
+    sketch.ring(-1.0, -1.5, 12.0, 3.5, kind="ntap", gap=gap)
+    assert sketch.codes() == (["ring_missing", "ring_open"] if failing else [])
+
+
+@pytest.mark.parametrize("x, failing", [(0.0, False), (4.5, True)])
+def test_pmos_beside_its_ntap_ring_in_one_nwell(x, failing):
+    sketch = Sketch("hv_mirror")
+    sketch.mos(x, 0.0, kind="pmos")
+    sketch.rect("Metal1", x, -1.5, x + 0.3, -0.5)
+    sketch.rect("Metal1", 0.0, -1.5, 7.0, -1.2)
+    sketch.ring(-1.0, -1.5, 3.0, 3.5, kind="ntap")
+    sketch.rect("NWell", -2.0, -2.5, 8.0, 4.5)
+    messages = [str(finding) for finding in rules.check_layout(sketch.layout)]
+    assert messages == (["hv_mirror: guard ring missing around sg13_hv_pmos at (5.750, 1.000)"] if failing else [])
+
+
+def test_ntap_ring_on_the_vss_net():
+    sketch = Sketch("hv_mirror")
+    mos_row(sketch, net="VSS")
+    messages = [str(finding) for finding in rules.check_layout(sketch.layout)]
+    assert messages == ["hv_mirror: ntap ring not tied to the bulk net, Metal1 of the ring at (-1.500, -2.000)"
+                        "..(12.500, 4.000) is on the net of the VSS label"]
+
+
+def test_ntap_ring_on_no_labelled_net():
+    sketch = Sketch()
+    mos_row(sketch, ring=False)
+    sketch.ring(-1.0, -1.5, 12.0, 3.5, kind="ntap", label=False)
+    sketch.rect("Metal1", 14.0, 0.0, 15.0, 1.0)
+    sketch.text("Metal1", 25, "VCC", 14.5, 0.5)
+    messages = [finding.message for finding in rules.check_layout(sketch.layout)]
+    assert messages == ["ntap ring not tied to the bulk net, Metal1 of the ring at (-1.500, -2.000)..(12.500, "
+                        "4.000) is on no labelled net"]
+
+
+@pytest.mark.parametrize("untied", [[0], [3], [1, 2]])
+def test_ntap_ring_must_reach_every_pmos(untied):
+    sketch = Sketch()
+    for index, x in enumerate((0.0, 3.0, 6.0, 9.0)):
+        sketch.mos(x, 0.0, kind="pmos", shorted=index in (0, 3))
+        if index not in untied:
+            sketch.rect("Metal1", x, -1.5, x + 0.3, -0.5)
+    sketch.ring(-1.0, -1.5, 12.0, 3.5, kind="ntap")
+    messages = [finding.message for finding in rules.check_layout(sketch.layout)]
+    first = (0.0, 3.0, 6.0, 9.0)[untied[0]] + 1.25
+    assert messages == [f"ntap ring not tied to the bulk net, Metal1 of the ring at (-1.500, -2.000)..(12.500, "
+                        f"4.000) reaches no source or drain of {len(untied)} of the 4 sg13_hv_pmos in it, the "
+                        f"first at ({first:.3f}, 1.000)"]
+
+
+def test_ntap_ring_without_metal():
+    sketch = Sketch()
+    mos_row(sketch, tie=False, ring=False)
+    sketch.ring(-1.0, -1.5, 12.0, 3.5, kind="ntap", metal=False, label=False)
+    messages = [finding.message for finding in rules.check_layout(sketch.layout)]
+    assert messages == ["ntap ring not tied to the bulk net, no Metal1 on the contacts of the ring at "
+                        "(-1.500, -2.000)..(12.500, 4.000)"]
+
+
+def test_ntap_ring_on_two_nets():
+    sketch = Sketch()
+    mos_row(sketch, ring=False)
+    sketch.ring(-1.0, -1.5, 12.0, 3.5, kind="ntap", metal=False)
+    frame = db.Region(box(-1.5, -2.0, 12.5, 4.0)) - db.Region(box(-1.0, -1.5, 12.0, 3.5))
+    sketch.region("Metal1", frame - db.Region(box(-2.0, 1.0, 13.0, 1.2)))
+    sketch.text("Metal1", 25, "VBP", 5.5, 3.75)
+    assert sketch.codes() == ["ring_bulk"]
+    assert "is on 2 nets" in rules.check_layout(sketch.layout)[0].message
+
+
+def test_ptap_ring_in_nwell_is_no_ptap_ring():
+    sketch = Sketch()
+    sketch.mos(0.0, 0.0, kind="nmos")
+    sketch.ring(-1.0, -1.5, 3.0, 3.5)
+    sketch.rect("NWell", -3.0, -3.0, 5.0, 5.0)
+    assert "ring_missing" in sketch.codes()
 
 
 # DEVICE READING

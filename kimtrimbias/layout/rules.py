@@ -90,6 +90,10 @@ class Geometry:
             self.regions[name] = db.Region(self.top.begin_shapes_rec(index)).merged()
         return self.regions[name]
 
+    def gates(self):
+        """GatPoly but the heads and bodies of poly resistors."""
+        return self.region("GatPoly").not_interacting(self.region("PolyRes"))
+
     def texts(self, name):
         return labels(self.layout, self.top, [LAYERS[name]])
 
@@ -246,7 +250,7 @@ def mos_devices(geometry, findings, cell):
     """Thick-oxide MOS, one for each Activ crossed by GatPoly; terminals are the gates and the diffusions."""
     devices = []
     active = geometry.region("Activ")
-    gates = geometry.region("GatPoly")
+    gates = geometry.gates()
     contacts = geometry.region("Cont")
     metal = geometry.region("Metal1")
     implant = geometry.region("pSD")
@@ -328,8 +332,9 @@ def ring_like(polygon, devices):
 
 
 def taps(geometry, kind, devices):
-    """Closed and open contacted tap shapes of one kind; a ptap in NWell is a pmos diffusion, not a tap."""
+    """Closed and open contacted tap shapes of one kind, MOS diffusions left out."""
     active = geometry.region("Activ")
+    active = active.not_interacting(active & geometry.gates())
     if kind == "ptap":
         tap = (active & geometry.region("pSD")) - geometry.region("NWell")
     else:
@@ -363,7 +368,7 @@ def check(layout, top):
     closed = {kind: found[0] for kind, found in rings.items()}
     result.rings = len(closed["ptap"]) + len(closed["ntap"])
     if not result.rings:
-        findings.append(Finding(cell, "ring_missing", "no closed guard ring (contacted Activ and pSD with a hole)"))
+        findings.append(Finding(cell, "ring_missing", "no closed guard ring (contacted ptap or ntap with a hole)"))
     for kind, (_, open_rings) in rings.items():
         for polygon in open_rings:
             findings.append(Finding(cell, "ring_open", f"guard ring not closed, the open ring spans "
@@ -377,9 +382,9 @@ def check(layout, top):
                                     f"({x:.3f}, {y:.3f})"))
 
     # VSS TIE
-    # A cell of pmos in ntap rings alone has no VSS to tie.
+    # A cell of pmos and ntap rings alone has no VSS to tie.
     ptap_rings = rings["ptap"][0] + rings["ptap"][1]
-    needs_vss = ptap_rings or not result.rings or any(device.kind != PMOS for device in devices)
+    needs_vss = ptap_rings or any(device.kind != PMOS for device in devices) or not (devices or closed["ntap"])
     vss_nets = set()
     labels = [(point, label_metal) for text, point, label_metal in geometry.top_labels if text.strip() == VSS]
     if needs_vss and not labels:
