@@ -15,7 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "layout_rules"
 GENERATOR = CASES / "cells.py"
 CELLS = ["npn_pair", "res_array_rppd", "res_array_rsil", "guard_ring"]
-DEVICE_CELLS = {"npn13G2", "rppd", "rsil"}
+BUILT = CELLS + ["cmim_array", "hv_mirror_nmos", "hv_mirror_pmos", "tia_core"]
+DEVICE_CELLS = {"npn13G2", "rppd", "rsil", "nmosHV", "pmosHV"}
 
 
 # SKETCHES
@@ -797,20 +798,23 @@ def planted_cases():
     for path in sorted(CASES.glob("*.json")):
         case = json.loads(path.read_text())
         for cell in case["cells"]:
-            found.append(pytest.param(path.stem, case, cell, id=f"{path.stem}-{cell}"))
+            for source in ["built_cells", "generated_cells"] if cell in CELLS else ["built_cells"]:
+                name = f"{source.split('_')[0]}-{path.stem}-{cell}"
+                found.append(pytest.param(source, path.stem, case, cell, id=name))
     return found
 
 
 @pytest.fixture(scope="session")
 def built_cells():
-    paths = {name: ROOT / "build" / "cells" / f"{name}.gds" for name in CELLS}
-    if not all(path.is_file() for path in paths.values()):
-        run = subprocess.run(["make", "cells"], cwd=ROOT, capture_output=True, text=True, timeout=1800)
-        if run.returncode != 0:
-            pytest.fail(f"make cells failed:\n{run.stdout[-3000:]}\n{run.stderr[-3000:]}")
+    paths = {name: ROOT / "build" / "cells" / f"{name}.gds" for name in BUILT}
+    targets = [str(path.relative_to(ROOT)) for path in paths.values()]
+    run = subprocess.run(["make", "-s", f"PYTHON={sys.executable}", *targets], cwd=ROOT, capture_output=True,
+                         text=True, timeout=1800)
+    if run.returncode != 0:
+        pytest.fail(f"make {' '.join(targets)} failed:\n{run.stdout[-3000:]}\n{run.stderr[-3000:]}")
     missing = [name for name, path in paths.items() if not path.is_file()]
     if missing:
-        pytest.fail(f"make cells wrote no GDS for {', '.join(missing)}")
+        pytest.fail(f"make wrote no GDS for {', '.join(missing)}")
     return paths
 
 
@@ -861,8 +865,8 @@ def flat_region(layout, top, name):
 
 
 def outer_ring(layout, top):
-    """Largest contacted Activ and pSD shape with a hole, and its largest hole."""
-    tap = flat_region(layout, top, "Activ") & flat_region(layout, top, "pSD")
+    """Largest contacted Activ shape with a hole, ptap or ntap, and its largest hole."""
+    tap = flat_region(layout, top, "Activ")
     rings = [polygon for polygon in tap.interacting(flat_region(layout, top, "Cont")).each() if polygon.holes()]
     assert rings, "the clean cell has no guard ring to edit"
     ring = max(rings, key=lambda polygon: polygon.bbox().area())
@@ -900,19 +904,19 @@ def edit_ring_delete(layout, top, case):
         replace(layout, top, name, flat_region(layout, top, name) - footprint)
 
 
-def vss_texts(layout, top):
+def vss_texts(layout, top, string="VSS"):
     found = []
     for metal in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"):
         for purpose in (25, 2):
             index = layout.find_layer(LAYERS[metal][0], purpose)
             if index is not None:
-                found += [shape for shape in top.shapes(index).each(db.Shapes.STexts) if shape.text_string == "VSS"]
-    assert found, "the clean cell has no VSS label to edit"
+                found += [shape for shape in top.shapes(index).each(db.Shapes.STexts) if shape.text_string == string]
+    assert found, f"the clean cell has no {string} label to edit"
     return found
 
 
 def edit_vss_remove(layout, top, case):
-    for shape in vss_texts(layout, top):
+    for shape in vss_texts(layout, top, case.get("text", "VSS")):
         shape.delete()
 
 
@@ -920,9 +924,29 @@ def edit_vss_island(layout, top, case):
     edit_vss_remove(layout, top, case)
     extent = top.bbox()
     x, y = extent.right * DBU + 2.0, extent.top * DBU + 2.0
+    text = case.get("text", "VSS")
     top.shapes(layer(layout, "Metal1")).insert(box(x, y, x + 1.0, y + 1.0))
     top.shapes(layer(layout, "Metal1", 2)).insert(box(x, y, x + 1.0, y + 1.0))
-    top.shapes(layer(layout, "Metal1", 25)).insert(db.Text("VSS", db.Trans(db.Vector(um(x + 0.5), um(y + 0.5)))))
+    top.shapes(layer(layout, "Metal1", 25)).insert(db.Text(text, db.Trans(db.Vector(um(x + 0.5), um(y + 0.5)))))
+
+
+def edit_relabel(layout, top, case):
+    for shape in vss_texts(layout, top, case["text"]):
+        shape.text = db.Text(case["to"], shape.text.trans)
+
+
+def edit_dummy_open(layout, top, case):
+    """Cuts the Metal1 between the diffusion strips and the gate bar of the end unit of a MOS row."""
+    active = flat_region(layout, top, "Activ")
+    units = [polygon.bbox() for polygon in active.interacting(flat_region(layout, top, "GatPoly")).each()]
+    assert units, "the clean cell has no MOS to edit"
+    rows = {}
+    for unit in units:
+        rows.setdefault(unit.center().y, []).append(unit)
+    row = sorted(max(rows.values(), key=len), key=lambda unit: unit.center().x)
+    unit = row[0] if case["end"] == "left" else row[-1]
+    cut = db.Box(unit.left, unit.top - um(0.05), unit.right, unit.top + um(0.2))
+    replace(layout, top, "Metal1", flat_region(layout, top, "Metal1") - db.Region(cut))
 
 
 def drop_dummy(layout, top, end):
@@ -944,6 +968,8 @@ EDITS = {
     "ring_delete": edit_ring_delete,
     "vss_remove": edit_vss_remove,
     "vss_island": edit_vss_island,
+    "relabel": edit_relabel,
+    "dummy_open": edit_dummy_open,
 }
 
 
@@ -965,8 +991,17 @@ def test_clean_cell_passes(source, cell):
     assert findings == [], "\n".join(map(str, findings))
 
 
-@pytest.mark.parametrize("name, case, cell", planted_cases())
-def test_planted_case_fails(source, name, case, cell, tmp_path):
+@pytest.mark.parametrize("cell", BUILT[len(CELLS):])
+def test_clean_built_cell_passes(built_cells, cell):
+    result = rules.inspect_gds(str(built_cells[cell]))
+    assert result.findings == [], "\n".join(map(str, result.findings))
+    if cell.startswith("hv_mirror"):
+        assert (result.rings, result.devices, result.rows) == (1, 14, 2)
+
+
+@pytest.mark.parametrize("source, name, case, cell", planted_cases())
+def test_planted_case_fails(request, source, name, case, cell, tmp_path):
+    source = request.getfixturevalue(source)
     findings = rules.check_gds(str(plant(source[cell], case, tmp_path)))
     found = codes(findings)
     report = "\n".join(map(str, findings)) or "no findings"
