@@ -25,7 +25,8 @@ CODES = {
     "ring_missing": "no closed guard ring in the cell, or a device outside every closed ring of its kind",
     "ring_open": "contacted ptap (Activ and pSD) or ntap (Activ in NWell) ring with a gap",
     "ring_vss": "ptap ring Metal1 not on the net of the VSS label",
-    "ring_bulk": "ntap ring Metal1 not on a labelled net other than VSS that reaches the pmos sources in it",
+    "ring_bulk": "ntap ring Metal1 not on a labelled net other than VSS that reaches a source or drain of "
+                 "every pmos in it",
     "vss_label": "no VSS label in the top cell, or a VSS label off its metal",
     "dummy": "row of matched devices without a shorted dummy at one end",
     "device": "device that cannot be read (terminal label, head metal, gate oxide or contact missing)",
@@ -350,7 +351,8 @@ def taps(geometry, kind, devices):
 
 def ring_nets(geometry, polygon):
     contacts = geometry.region("Cont").interacting(db.Region(polygon))
-    return {geometry.net_of_polygon("Metal1", piece) for piece in geometry.region("Metal1").interacting(contacts).each()}
+    pieces = geometry.region("Metal1").interacting(contacts).each()
+    return {geometry.net_of_polygon("Metal1", piece) for piece in pieces}
 
 
 def check(layout, top):
