@@ -1,6 +1,5 @@
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ HEADROOM = 1.2
 TOLERANCE = 0.02
 
 # STATED RATIOS
-# Leg units over reference units, as build.py's CELLS draws both variants.
+# Leg units over reference units, as the primitive build draws both variants.
 VARIANTS = {
     "hv_mirror_nmos": {"device": "nmos", "gate": "VBN", "source": "VSS", "reference": 1,
                        "legs": {"YA": 4, "YB": 4, "YC": 1}},
