@@ -2,7 +2,7 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-CELLS := npn_pair res_array_rppd res_array_rsil guard_ring cmim_array tia_core
+CELLS := npn_pair res_array_rppd res_array_rsil guard_ring cmim_array hv_mirror_nmos hv_mirror_pmos tia_core
 CELL_GDS := $(CELLS:%=build/cells/%.gds)
 LAYOUT_SOURCES := $(filter-out %/current_density.py %/rules.py,$(wildcard kimtrimbias/layout/*.py))
 PLAN := build/cells/tia_core.plan.json

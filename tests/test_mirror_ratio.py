@@ -10,7 +10,7 @@ from kimtrimbias.hand import mirror
 from kimtrimbias.hand.mirror import MirrorError
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = "build/scratch_mirror.toml"
+CONFIG = "signoff/tia.toml"
 CELLS = ["hv_mirror_nmos", "hv_mirror_pmos"]
 STATED = {"YA": 4.0, "YB": 4.0, "YC": 1.0}
 GATE = {"hv_mirror_nmos": "VBN", "hv_mirror_pmos": "VBP"}
