@@ -194,8 +194,9 @@ of those is not built yet.
        28 fF on the follower emitter X, 33 fF on the gain node, 29 fF on the input and 24 fF on the output. At the
        trimmed code the extracted core reaches 20.5 to 22.6 GHz with 3.1 to 5.5 dB of peaking over the five
        corners, against 31.1 to 33.7 GHz and at most 1.6 dB for the schematic with its 5 fF allowance. On the
-       schematic at tt, 100 fF added on Y alone gives 5.1 dB of peaking, 35 fF on X 3.3 dB and 32 fF on the gain
-       node 27.3 GHz, while 18.5 fF on the input or 24.5 fF on the output costs at most 3.3 GHz and no peaking.
+       schematic at tt and code 8 with no other wiring (``python -m kimtrimbias.hand.wiring``), 100 fF added on
+       Y alone gives 5.1 dB of peaking, 35 fF on X 3.3 dB and 32 fF on the gain node 27.3 GHz against 36.6 GHz,
+       while 18.5 fF on the input or 24.5 fF on the output costs at most 3.2 GHz and no peaking.
      - high
      - Not built. The core needs a compact floorplan in which Q2, Q3, Q5 and the injection units share Y within
        one cell, Q1, RE and Q2's base share X, and Q3, RC, RF, Cf and Q4 share the gain node, with the wide

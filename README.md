@@ -57,6 +57,7 @@ halves on their own supply VCCR serve the calibration.
 | `python -m kimtrimbias.hand.trim` | the trim study of three candidates, written to `doc/trim_study.md` |
 | `python -m kimtrimbias.hand.characterise --extracted build/extracted/tia_core.spice` | runs `schematics/tia_core.spice` and the extracted core at every corner and writes `doc/hand_analysis.md` |
 | `python -m kimtrimbias.hand.currents --netlist build/extracted/tia_core.spice` | the largest DC current of every device, for the core's straps |
+| `python -m kimtrimbias.hand.wiring` | bandwidth and peaking of the schematic with the extracted wiring added on one node pair at a time |
 
 None of them is part of CI. The sizing routine and the trim study take 10 to 30 minutes on four cores, the
 characterisation with the extracted core about 20 minutes on five and the currents bench about 6 minutes on
