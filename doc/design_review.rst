@@ -151,9 +151,10 @@ of those is not built yet.
      - Each strap is checked with its largest current magnitude over all corners, both supply ends, the codes that
        switch every leg on and off (0, 31 and each thermometer and binary step) and both CAL_EN states. The primitives
        of step 1 state the design currents of their straps as parameters, so the case does not arise there.
-     - Block strap currents from the extracted core and ``tia_bias`` (step 3, core layout, and step 4, bias and whole
-       block). Not built yet. The rule is written into the pending row ``missing:cell:tia_bias``, and the core's straps
-       follow it in step 3.
+     - The core's straps (step 3, core layout) take each device's largest current over the five corners, both supply
+       ends, codes 0 and 31 and the replica on, from the extracted core (``python -m kimtrimbias.hand.currents``). The
+       core holds no DAC leg, and the codes between 0 and 31 were not run. ``tia_bias`` is step 4 and not built yet;
+       the rule is written into the pending row ``missing:cell:tia_bias``.
    * - T1
      - Sizing of the follower core (step 2). With RC hung from VCC the half current is (VCC - 2VBE)/RC, which runs
        from its least at slow_cold and 2.375 V to its most at fast_hot and 2.625 V. A PTAT bias current makes this

@@ -216,7 +216,7 @@ def draw(layout, plan):
     # A pin reaches a vertical Metal4 trunk of its net: centre cells in the main channel beside them,
     # outer cells in an outer channel of their own. An outer trunk runs to a strap above or below the
     # stack, which joins it to the main trunk of its net, so no outer wire crosses a centre cell's wires.
-    pins = []          # net, trunk channel, metal, box in top um, edge x
+    pins = []          # each with its net, channel, metal and box in its cell
     for item in placed:
         column = item["entry"]["column"]
         for text, metal, (x1, y1, x2, y2) in item["pins"]:
