@@ -151,9 +151,10 @@ of those is not built yet.
      - Each strap is checked with its largest current magnitude over all corners, both supply ends, the codes that
        switch every leg on and off (0, 31 and each thermometer and binary step) and both CAL_EN states. The primitives
        of step 1 state the design currents of their straps as parameters, so the case does not arise there.
-     - Block strap currents from the extracted core and ``tia_bias`` (step 3, core layout, and step 4, bias and whole
-       block). Not built yet. The rule is written into the pending row ``missing:cell:tia_bias``, and the core's straps
-       follow it in step 3.
+     - The core's straps (step 3, core layout) take each device's largest current over the five corners, both supply
+       ends, codes 0 and 31 and the replica on, from the extracted core (``python -m kimtrimbias.hand.currents``). The
+       core holds no DAC leg, and the codes between 0 and 31 were not run. ``tia_bias`` is step 4 and not built yet;
+       the rule is written into the pending row ``missing:cell:tia_bias``.
    * - T1
      - Sizing of the follower core (step 2). With RC hung from VCC the half current is (VCC - 2VBE)/RC, which runs
        from its least at slow_cold and 2.375 V to its most at fast_hot and 2.625 V. A PTAT bias current makes this
@@ -188,3 +189,19 @@ of those is not built yet.
        both ends, so that code 0 steers far less current.
      - The replica-tracking columns of the trim study at codes 0, 16 and 31, and the calibration table of the
        hand-analysis report at the trimmed code.
+   * - L1
+     - Wiring of the drawn core (step 3, core layout). The generator stacks the primitive cells in one column and
+       routes on Metal4 trunks beside it. The RC extraction adds, per half, about 86 fF on the cascode emitter Y,
+       28 fF on the follower emitter X, 33 fF on the gain node, 29 fF on the input and 24 fF on the output. At the
+       trimmed code the extracted core reaches 20.5 to 22.6 GHz with 3.1 to 5.5 dB of peaking over the five
+       corners, against 31.1 to 33.7 GHz and at most 1.6 dB for the schematic with its 5 fF allowance. On the
+       schematic at tt and code 8 with no other wiring (``python -m kimtrimbias.hand.wiring``), 100 fF added on
+       Y alone gives 5.1 dB of peaking, 35 fF on X 3.3 dB and 32 fF on the gain node 27.3 GHz against 36.6 GHz,
+       while 18.5 fF on the input or 24.5 fF on the output costs at most 3.2 GHz and no peaking.
+     - high
+     - Not built. The core needs a compact floorplan in which Q2, Q3, Q5 and the injection units share Y within
+       one cell, Q1, RE and Q2's base share X, and Q3, RC, RF, Cf and Q4 share the gain node, with the wide
+       current-carrying tracks kept off these nodes. The sizing routine then runs again with the extracted
+       wiring in place of the 5 fF allowance.
+     - The extracted column of the hand-analysis report (``python -m kimtrimbias.hand.characterise --extracted``).
+       The ``bw`` and ``peaking`` rows on the extracted block, not built yet.
