@@ -32,12 +32,18 @@ The kit is `ihp-sg13g2` under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` fro
 | `res_array_rsil` | two 100 Ohm rsil resistors of two 1 um wide segments each, ABBA, one dummy at each end, guard ring |
 | `guard_ring` | closed ptap ring on VSS around an empty 20 x 20 um region |
 | `cmim_array` | four cap_cmim units of 12.91 um between VCC and VSS, 1.008 pF, ptap guard ring |
+| `hv_mirror_nmos` | sg13_hv_nmos mirror, reference 1 and legs 4, 4 and 1 of w=10 l=1 ng=2 units at 100 uA, one dummy at each row end, ptap guard ring |
+| `hv_mirror_pmos` | the same in sg13_hv_pmos, in NWell with an ntap guard ring on VCC |
 | `tia_core` | the core and its two replica halves, drawn from `schematics/tia_core.spice` by the generator |
+
+The mirror ratio is a figure that signoff does not judge. `python -m kimtrimbias.hand.mirror build/extracted/CELL.spice`
+runs a DC operating point of the extracted mirror at tt with the reference fed its stated current and prints each leg
+over the reference, and `tests/test_mirror_ratio.py` holds both mirrors within 2 % of the stated ratio.
 
 `make cells` writes `build/cells/CELL.gds`, `CELL.spice` (the LVS reference of a primitive) and `CELL.straps.json`. `make checks` runs the two own checks on them:
 
 - `python -m kimtrimbias.layout.current_density CELL.gds CELL.straps.json ...` measures each strap's drawn width or cut count in the GDS and compares the stated current with the SG13G2 Process Specification, Section 2.15 and Section 3.1.
-- `python -m kimtrimbias.layout.rules CELL.gds ...` fails on a guard ring that is open, missing or not on VSS, and on a row of matched devices without its end dummies. LVS drops shorted dummies and RC extraction cannot see a ring, so this check is their only guard.
+- `python -m kimtrimbias.layout.rules CELL.gds ...` fails on a guard ring that is open, missing or not on its tie net (VSS for a ptap ring, the labelled bulk net for an ntap ring around HV PMOS), and on a row of matched HBTs, resistors or HV MOS units without a shorted dummy at each end. LVS drops shorted dummies and RC extraction cannot see a ring, so this check is their only guard.
 
 ## Hand analysis
 
