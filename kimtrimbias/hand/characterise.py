@@ -1,13 +1,10 @@
 import argparse
 import math
 import sys
-import tempfile
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from spicelib import SpiceEditor
-
-from .. import ngspice
+from .. import generate, ngspice
 from . import core, figures
 from .half import HandError
 
@@ -33,18 +30,14 @@ ROWS = (
 # The hand column is computed on the halves that core.py builds from core.SIZES, so the hand-written
 # schematic must hold exactly those devices.
 
-KIT_DEVICES = {"npn13g2", "rppd", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos"}
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+KIT_DEVICES = generate.KIT
 
 
 def number(text):
-    text = str(text).strip().lower()
     try:
-        if text[-1:] in SUFFIX:
-            return float(text[:-1]) * SUFFIX[text[-1]]
-        return float(text)
-    except ValueError:
-        raise HandError(f"schematic: {text!r} is not a number") from None
+        return generate.number(text)
+    except generate.GenerateError as error:
+        raise HandError(f"schematic: {error}") from None
 
 
 def device(nodes, model, parameters):
@@ -54,32 +47,12 @@ def device(nodes, model, parameters):
 
 
 def schematic_devices(path=SCHEMATIC):
-    path = Path(path)
-    if not path.is_file():
-        raise HandError(f"no schematic at {path}")
-    # spicelib wants a closing .end, which a file for .include must not carry
-    with tempfile.TemporaryDirectory(prefix="schematic-") as folder:
-        copy = Path(folder) / path.name
-        copy.write_text(path.read_text() + "\n.end\n")
-        return _read(copy, path.name)
-
-
-def _read(copy, label):
+    """The schematic's devices by instance, read as the layout generator reads them."""
     try:
-        editor = SpiceEditor(str(copy))
-        subcircuit = editor.get_subcircuit_named("tia_core")
-    except Exception as error:
-        raise HandError(f"{label}: not readable as a tia_core subcircuit ({error})") from None
-    found = {}
-    for name in subcircuit.get_components():
-        parameters = dict(subcircuit.get_component_parameters(name))
-        model = str(parameters.pop("Value", ""))
-        if model.lower() not in KIT_DEVICES:
-            raise HandError(f"{label}: {name} is {model or 'not a kit device'}, not a kit device")
-        if any(key.lower() == "m" for key in parameters):
-            raise HandError(f"{label}: {name} carries m=")
-        found[name.lower()] = device(subcircuit.get_component_nodes(name), model, parameters)
-    return found
+        _, found = generate.read(path)
+    except generate.GenerateError as error:
+        raise HandError(f"schematic: {error}") from None
+    return {entry["name"].lower(): device(entry["nodes"], entry["model"], entry["params"]) for entry in found}
 
 
 def built_devices(sizes=None):

@@ -5,7 +5,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from .. import ngspice
+from .. import generate, ngspice
 from . import core
 from .half import HandError
 
@@ -49,7 +49,8 @@ def devices(path):
             continue
         if not inside or words[0][0].lower() != "x":
             continue
-        split = next((index for index, word in enumerate(words) if "=" not in word and word.lower() in KIT), None)
+        split = next((index for index, word in enumerate(words)
+                      if "=" not in word and word.lower() in generate.KIT), None)
         if split is None:
             raise HandError(f"{path.name}: {words[0]} is not a kit device")
         nets = tuple(re.sub(r"__.*$", "", net).lower() for net in words[1:split])
@@ -57,9 +58,6 @@ def devices(path):
     if not found:
         raise HandError(f"{path.name}: no tia_core devices")
     return found
-
-
-KIT = {"npn13g2", "rppd", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos"}
 
 
 def control(listed):
