@@ -251,7 +251,7 @@ def op_control(lines):
 
 def operating(candidate, sizes, trim, corner, code):
     make = builder(candidate, sizes, trim, corner, code)
-    lines = make(0)
+    lines = make()
     hbts, mos = devices(lines)
     result = solve(make, op_control(lines))
     point = {"power_mw": result["power"] * 1e3, "replica_mw": result["replica_current"] * corner.vdd * 1e3,
