@@ -110,3 +110,30 @@ def test_piece_current_is_the_least_side():
     assert core.piece_currents(points, 10.0) == [1.0, 1.0, 0.5]
     assert core.piece_currents(list(reversed(points)), 10.0) == [0.5, 1.0, 1.0]
     assert core.piece_currents(points, 0.8) == [0.8, 0.8, 0.5]
+
+
+# PINS
+
+def pin_cell(with_box=True):
+    loaded = db.Layout()
+    loaded.dbu = 0.001
+    cell = loaded.create_cell("pins")
+    cell.shapes(loaded.layer(30, 0)).insert(db.Box(0, 0, 10000, 1000))
+    if with_box:
+        cell.shapes(loaded.layer(30, 2)).insert(db.Box(0, 0, 1000, 1000))
+    cell.shapes(loaded.layer(30, 25)).insert(db.Text("GP", db.Trans(db.Vector(500, 500))))
+    cell.shapes(loaded.layer(8, 25)).insert(db.Text("VSS", db.Trans(db.Vector(5000, 500))))
+    cell.shapes(loaded.layer(8, 2)).insert(db.Box(4000, 0, 6000, 1000))
+    return loaded, cell
+
+
+def test_edge_pins_taken_and_labels_removed():
+    loaded, cell = pin_cell()
+    assert core.take_pins(loaded, cell) == [("GP", "Metal3", (0.0, 0.0, 1.0, 1.0))]
+    assert cell.shapes(loaded.layer(30, 25)).is_empty() and cell.shapes(loaded.layer(8, 25)).is_empty()
+
+
+def test_text_without_pin_box_fails():
+    loaded, cell = pin_cell(with_box=False)
+    with pytest.raises(core.CoreError, match="pin boxes"):
+        core.take_pins(loaded, cell)
