@@ -9,7 +9,9 @@ import pytest
 from kimtrimbias import ngspice
 from kimtrimbias.layout import cmim_array
 from kimtrimbias.layout.current_density import check
-from kimtrimbias.layout.kit import LAYERS, METALS, VIAS, KitError, check_kit
+from kimtrimbias.layout.kit import LAYERS, KitError, check_kit
+
+from connectivity import Connectivity
 
 ROOT = Path(__file__).resolve().parents[1]
 MIM = (36, 0)
@@ -63,28 +65,12 @@ def built(tmp_path_factory):
     return out
 
 
-class Cell:
-    """Nets of a built cell's metals, with MIM plates joined to TopMetal1 through Vmim."""
+class Cell(Connectivity):
+    """Nets of a built cell's metals and its pin boxes."""
 
     def __init__(self, path):
-        self.layout = db.Layout()
-        self.layout.read(str(path))
-        self.top = self.layout.top_cell()
-        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
-        self.regions = {}
-        for name in METALS + list(VIAS):
-            self.regions[name] = self.l2n.make_layer(self.layout.layer(*LAYERS[name]), name)
-        for name in METALS:
-            self.l2n.connect(self.regions[name])
-        for via, (lower, upper) in VIAS.items():
-            self.l2n.connect(self.regions[lower], self.regions[via])
-            self.l2n.connect(self.regions[via], self.regions[upper])
-        self.l2n.extract_netlist()
+        super().__init__(path)
         self.box = self.top.dbbox()
-
-    def net(self, metal, x, y):
-        net = self.l2n.probe_net(self.regions[metal], db.DPoint(x, y))
-        return None if net is None else net.cluster_id
 
     def region(self, number, datatype=0):
         index = self.layout.find_layer(number, datatype)

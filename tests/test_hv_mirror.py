@@ -9,7 +9,9 @@ import pytest
 
 from kimtrimbias.layout import current_density
 from kimtrimbias.layout.hv_mirror import arrange, build, centroids, check_centroids, unit_current
-from kimtrimbias.layout.kit import LAYERS, METALS, VIAS, new_layout
+from kimtrimbias.layout.kit import LAYERS, new_layout
+
+from connectivity import Connectivity
 
 ROOT = Path(__file__).resolve().parents[1]
 VARIANTS = {"hv_mirror_nmos": ("nmosHV", "VBN", "VSS"), "hv_mirror_pmos": ("pmosHV", "VBP", "VCC")}
@@ -51,31 +53,11 @@ def devices(path):
     return found
 
 
-class Nets:
+class Nets(Connectivity):
     """Connectivity from GatPoly up to Metal5 of a built cell, flattened."""
 
-    STACK = ["GatPoly", "Cont", "Metal1"]
-
     def __init__(self, path):
-        self.layout = db.Layout()
-        self.layout.read(str(path))
-        self.top = self.layout.top_cell()
-        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
-        self.regions = {}
-        for name in ["GatPoly", "Cont"] + METALS + list(VIAS):
-            self.regions[name] = self.l2n.make_layer(self.layout.layer(*LAYERS[name]), name)
-        for name in ["GatPoly"] + METALS:
-            self.l2n.connect(self.regions[name])
-        self.l2n.connect(self.regions["GatPoly"], self.regions["Cont"])
-        self.l2n.connect(self.regions["Cont"], self.regions["Metal1"])
-        for via, (lower, upper) in VIAS.items():
-            self.l2n.connect(self.regions[lower], self.regions[via])
-            self.l2n.connect(self.regions[via], self.regions[upper])
-        self.l2n.extract_netlist()
-
-    def net(self, name, x, y):
-        net = self.l2n.probe_net(self.regions[name], db.DPoint(x, y))
-        return None if net is None else net.cluster_id
+        super().__init__(path, gates=True)
 
     def ports(self):
         found = {}

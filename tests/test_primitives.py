@@ -5,9 +5,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from kimtrimbias.layout.kit import LAYERS, METALS, VIAS, KitError, check_kit
+from kimtrimbias.layout.kit import LAYERS, METALS, KitError, check_kit
 from kimtrimbias.layout.res_array import interdigitate, segment_length, segment_ohms
 from kimtrimbias.layout.npn_pair import centroid_pattern
+
+from connectivity import Connectivity
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "build" / "cells"
@@ -23,27 +25,8 @@ def built():
     return CELLS
 
 
-class Probe:
+class Probe(Connectivity):
     """Metal connectivity of a built cell, for finding which net a point is on."""
-
-    def __init__(self, path):
-        self.layout = db.Layout()
-        self.layout.read(str(path))
-        self.top = self.layout.top_cell()
-        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
-        self.regions = {}
-        for name in METALS + list(VIAS):
-            self.regions[name] = self.l2n.make_layer(self.layout.layer(*LAYERS[name]), name)
-        for name in METALS:
-            self.l2n.connect(self.regions[name])
-        for via, (lower, upper) in VIAS.items():
-            self.l2n.connect(self.regions[lower], self.regions[via])
-            self.l2n.connect(self.regions[via], self.regions[upper])
-        self.l2n.extract_netlist()
-
-    def net(self, metal, x, y):
-        net = self.l2n.probe_net(self.regions[metal], db.DPoint(x, y))
-        return None if net is None else net.cluster_id
 
     def shapes(self, name, purpose=None):
         number, datatype = LAYERS[name]
