@@ -189,11 +189,13 @@ DRIVEN = {"vcc", "vccr", "vcasin", "vcas", "vst"}
 HBT_LINE = re.compile(r"\snpn13g2\s", re.IGNORECASE)  # an extraction writes the model in lower case
 
 
-def cold_levels(text, skip=()):
+def cold_levels(text, skip=(), leak=False):
     """A .nodeset of every node level of a bench (its lines without a control block), solved with the
     self-heating of every npn13G2 off. Started from zero, the self-heated op often ends in NaN through
     an HBT's thermal node, and then every homotopy ngspice tries fails too."""
     lines = [line + " selft=0" if HBT_LINE.search(line) else line for line in text.split("\n")]
+    if leak:
+        lines.append(LEAK)
     with tempfile.TemporaryDirectory(prefix="core-seed-") as folder:
         ngspice.run("\n".join(lines + [".control", "op", "print all", ".endc", ".end", ""]), folder=folder)
         found = LEVEL.findall((Path(folder) / "deck.out").read_text())
@@ -203,31 +205,36 @@ def cold_levels(text, skip=()):
     return ".nodeset " + " ".join(f"v({node})={float(level):.7g}" for node, level in levels)
 
 
-def seeded(arguments):
+def seeded(arguments, leak):
     text = bench(**dict(arguments, control="", start=None))
-    return cold_levels(text.partition("\n.control\n")[0], DRIVEN)
+    return cold_levels(text.partition("\n.control\n")[0], DRIVEN, leak)
 
 
-# A leak of 1e8 Ohm from every node, about 25 nA at the supply, also helps the op at -40 C converge.
+# STARTS
+# A leak of 1e8 Ohm from every node helps the op at -40 C converge, but it also drains the DAC reference
+# and lowers the DAC current by about 1.5 % at tt. It is therefore added to the seed run only and never to
+# a measured deck. Without it, the VBE nodeset and the bare start often fail at the cold corners.
 LEAK = ".option rshunt=1e8"
 STARTS = (
-    lambda arguments: seeded(arguments) + "\n" + LEAK,
-    lambda arguments: LEAK,
-    lambda arguments: nodeset(arguments["sizes"], arguments["corner"], arguments["replica"],
-                              arguments["delta"]) + "\n" + LEAK,
-    lambda arguments: seeded(arguments),
+    lambda arguments: seeded(arguments, leak=True),
+    lambda arguments: seeded(arguments, leak=False),
+    lambda arguments: nodeset(arguments["sizes"], arguments["corner"], arguments["replica"], arguments["delta"]),
+    lambda arguments: "",
 )
 
 
 def solve(make, folder=None):
-    """Runs the deck of each starting strategy in turn until one converges."""
+    """Runs the deck of each start in turn until one converges, and notes which one did."""
     errors = []
     for start in range(len(STARTS)):
         try:
-            return ngspice.run(make(start), folder=folder)
+            result = ngspice.run(make(start), folder=folder)
         except ngspice.SimulationError as error:
             errors.append(str(error)[-160:])
-    raise ngspice.SimulationError(f"no starting strategy converged: {errors}")
+            continue
+        result["start"] = start
+        return result
+    raise ngspice.SimulationError(f"no start converged: {errors}")
 
 
 def schematic_text(path, wiring):

@@ -164,17 +164,18 @@ def deck(lines, control):
 
 
 # SOLVING
-# Each variant is seeded by its own op with self-heating off (core.cold_levels), then tried with the leak
-# and without it.
+# Each variant is seeded by its own op with self-heating off (core.cold_levels), first with the leak in
+# that seed run and then without it. As in the core bench, the measured deck never holds the leak.
 
 def solve(make, control, folder=None):
     """Runs control on the bench lines that make() gives, trying each start in turn."""
     lines = make()
-    seed = core.cold_levels("\n".join(lines))
+    text = "\n".join(lines)
+    starts = (lambda: core.cold_levels(text, leak=True), lambda: core.cold_levels(text), lambda: "")
     errors = []
-    for start, extra in enumerate((seed + "\n" + core.LEAK, core.LEAK, seed)):
+    for start, extra in enumerate(starts):
         try:
-            result = ngspice.run(deck(lines + [extra], control), folder=folder)
+            result = ngspice.run(deck(lines + [extra()], control), folder=folder)
         except ngspice.SimulationError as error:
             errors.append(str(error)[-160:])
             continue
