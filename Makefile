@@ -4,10 +4,15 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS := npn_pair res_array_rppd res_array_rsil guard_ring cmim_array hv_mirror_nmos hv_mirror_pmos tia_core
 CELL_GDS := $(CELLS:%=build/cells/%.gds)
-LAYOUT_SOURCES := $(filter-out %/current_density.py %/rules.py,$(wildcard kimtrimbias/layout/*.py))
+LAYOUT_SOURCES := $(filter-out %/current_density.py %/rules.py %/wire_resistance.py %/wire_paths.py,$(wildcard kimtrimbias/layout/*.py))
 PLAN := build/cells/tia_core.plan.json
 
-.PHONY: all install cells checks signoff test clean
+# Magic gives the wires of an npn13G2 no resistance. Each cell that holds one is extracted by signoff
+# and its HBT nets' wire resistance added from the layout; signoff run takes that netlist as the cell's.
+HBT_CELLS := npn_pair tia_core
+ANNOTATED := $(HBT_CELLS:%=build/annotated/%.spice)
+
+.PHONY: all install cells checks annotated signoff test clean
 
 all: install cells checks signoff
 
@@ -32,7 +37,18 @@ checks: cells
 	$(PYTHON) -m kimtrimbias.layout.current_density $(foreach cell,$(CELLS),build/cells/$(cell).gds build/cells/$(cell).straps.json)
 	$(PYTHON) -m kimtrimbias.layout.rules $(CELL_GDS)
 
-signoff: cells
+# -D empties the cell's extracted entry, so that signoff extract writes Magic's own netlist.
+build/extracted/%.spice: build/cells/%.gds
+	signoff extract signoff/tia.toml $* -D $*_extracted=
+
+build/annotated/%.spice: build/extracted/%.spice build/cells/%.gds kimtrimbias/layout/wire_resistance.py
+	$(PYTHON) -m kimtrimbias.layout.wire_resistance build/cells/$*.gds build/extracted/$*.spice --out $@
+
+annotated: $(ANNOTATED)
+
+.SECONDARY: $(HBT_CELLS:%=build/extracted/%.spice)
+
+signoff: cells annotated
 	signoff run signoff/tia.toml
 
 test: cells

@@ -45,6 +45,36 @@ over the reference, and `tests/test_mirror_ratio.py` holds both mirrors within 2
 - `python -m kimtrimbias.layout.current_density CELL.gds CELL.straps.json ...` measures each strap's drawn width or cut count in the GDS and compares the stated current with the SG13G2 Process Specification, Section 2.15 and Section 3.1.
 - `python -m kimtrimbias.layout.rules CELL.gds ...` fails on a guard ring that is open, missing or not on its tie net (VSS for a ptap ring, the labelled bulk net for an ntap ring around HV PMOS), and on a row of matched HBTs, resistors or HV MOS units without a shorted dummy at each end. LVS drops shorted dummies and RC extraction cannot see a ring, so this check is their only guard.
 
+## Wire resistance of the HBT nets
+
+Magic gives every net that touches an npn13G2 terminal one node and no wire resistance, so in its
+netlist Q2's emitters sit directly on VSS. `kimtrimbias.layout.wire_resistance` stands in for that part
+of the extraction. It reads a cell's GDS and the netlist that `signoff extract` writes, finds every net
+that touches an HBT terminal, and extracts that net's metal and via network with `klayout.pex` (square
+counting). Sheet and via resistance are the typical values of the kit's
+`libs.tech/parasitics/itf/sg13g2_typ.itf` (RPSQ of each conductor, RPV times AREA of each via). The
+netlist is then written again with each HBT terminal on its own node and every other device of those
+nets on the node of its own contacts. Every capacitor of Magic's netlist is kept, moved to the nearest
+remaining node along Magic's resistors.
+
+```
+make annotated     # signoff extract, then the stand-in, for each cell that holds an npn13G2
+python -m kimtrimbias.layout.wire_resistance build/cells/CELL.gds build/extracted/CELL.spice --out build/annotated/CELL.spice
+python -m kimtrimbias.layout.wire_paths build/annotated/tia_core.spice   # gain-setting paths of each half
+```
+
+`signoff/tia.toml` names `build/annotated/CELL.spice` as the `extracted` netlist of `npn_pair` and
+`tia_core`, so that signoff compares it with the schematic and simulates it. `make` passes
+`-D CELL_extracted=` to `signoff extract` to get Magic's own netlist. The pending rows
+`tia:pex:tia_core` and `tia:pex:npn_pair` stay while signoff's extraction leaves these wires out.
+
+The stand-in fails, and writes nothing, on a missing or unreadable GDS or netlist, an unparsed netlist line,
+an HBT terminal without metal, an HBT net of the netlist that the layout lacks, an emitter count that
+differs, a device on an HBT net that it cannot place, and a port that the net's metal does not reach.
+A net is matched between the layout and the netlist by colouring both from the port labels out through
+the devices. Identical devices in parallel on an HBT net (the fingers of a mirror) are paired in the
+order of their place, so which of Magic's pieces of their other nets goes with which finger is not kept.
+
 ## Hand analysis
 
 `kimtrimbias.hand` holds the small-signal model of one core half (Q1 follower with RE, Q2 with its cascode Q3, RC, RF, the photodiode, the load and a wiring allowance on each node), with device parameters from an ngspice operating point of the kit models. It reports Equations 1 to 3 of "A 63.74 dBOhm Gain 60.84 GHz Bandwidth Power-Efficient Transimpedance Amplifier in 130 nm SiGe BiCMOS Technology", Section 2, beside its own nodal transimpedance, bandwidth, peaking and input-referred noise. `python -m kimtrimbias.hand.report` prints the comparison with ngspice at the static bias point that `tests/test_hand.py` holds to 2 dB (noise) and a factor of 2 (transimpedance).
@@ -61,13 +91,13 @@ halves on their own supply VCCR serve the calibration.
 |---|---|
 | `python -m kimtrimbias.hand.sizing` | sizes the core from the specification (collector drops, RF, DAC range, trimmed figures per corner) |
 | `python -m kimtrimbias.hand.trim` | the trim study of three candidates, written to `doc/trim_study.md` |
-| `python -m kimtrimbias.hand.characterise --extracted build/extracted/tia_core.spice` | runs `schematics/tia_core.spice` and the extracted core at every corner and writes `doc/hand_analysis.md` |
-| `python -m kimtrimbias.hand.currents --netlist build/extracted/tia_core.spice` | the largest DC current of every device, for the core's straps |
+| `python -m kimtrimbias.hand.characterise --extracted build/annotated/tia_core.spice --plain build/extracted/tia_core.spice` | runs `schematics/tia_core.spice` and the extracted core at every corner, and Magic's netlist without the HBT wire resistance at tt and slow_cold, and writes `doc/hand_analysis.md` |
+| `python -m kimtrimbias.hand.currents --netlist build/annotated/tia_core.spice` | the largest DC current of every device, for the core's straps |
 | `python -m kimtrimbias.hand.wiring` | bandwidth and peaking of the schematic with the extracted wiring added on one node pair at a time |
 
 None of them is part of CI. The sizing routine and the trim study take 10 to 30 minutes on four cores, the
 characterisation with the extracted core about 20 minutes on five and the currents bench about 6 minutes on
-seven. The extracted netlist is the one `signoff extract signoff/tia.toml tia_core` writes. `kimtrimbias.hand.core` holds the sizes
+seven. The extracted netlist is the one `make annotated` writes. `kimtrimbias.hand.core` holds the sizes
 (`SIZES`) and the bench, and `schematics/tia_core.spice` must hold exactly the devices that `SIZES` gives, which a
 test checks.
 
@@ -96,12 +126,12 @@ schematic's.
 
 Wires are sized from `schematics/tia_core.currents.json`, the largest DC current of every device over the
 corners, both supply ends, codes 0 and 31 and the replica on. `python -m kimtrimbias.hand.currents --netlist
-build/extracted/tia_core.spice` writes it from the extracted core.
+build/annotated/tia_core.spice` writes it from the extracted core.
 
 ## Layout
 
 ```
-kimtrimbias/layout/   primitives, drawing helpers, the core's drawing and the two checks
+kimtrimbias/layout/   primitives, drawing helpers, the core's drawing, the two checks and the HBT wire stand-in
 kimtrimbias/generate.py  the core's plan from its schematic
 kimtrimbias/hand/     hand analysis, sizing, trim study and benches of the core
 schematics/           hand-written SPICE of the cells
