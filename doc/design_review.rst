@@ -8,7 +8,9 @@ and mode changes and one at budgets. Where a number was needed they reran the ex
 in rows R1 to R9 belong to that circuit and not to a sized core. The plan was changed for each of those findings, as
 recorded in the design review of the plan. Rows S1 and S2 come from a second reading of the plan with nothing
 simulated. Both hold for the plan as written, and their fixes are not yet in the architecture plan. Row R10 comes
-from a review of the first landing, and rows T1 to T3 and L1 from the design steps that found them. Each row keeps
+from a review of the first landing, rows T1 to T3 and L1 from the design steps that found them, and rows R12, R14
+and R18 from a review of the drawn core and of the next steps, with nothing simulated beyond one measurement of the
+core's wire resistance. Each row keeps
 the failing case, its severity, the fix or the reason for none, and the test or run that covers it, and says which
 of those is not built yet.
 
@@ -205,3 +207,53 @@ of those is not built yet.
        wiring in place of the 5 fF allowance.
      - The extracted column of the hand-analysis report (``python -m kimtrimbias.hand.characterise --extracted``).
        The ``bw`` and ``peaking`` rows on the extracted block, not built yet.
+   * - R12
+     - Wire resistance of the HBT nets (step 3, core layout). Magic gives the wires of an npn13G2 no resistance, so in
+       the core's extracted netlist every net that touches an HBT terminal is one node and Q2's emitters sit directly
+       on VSS. Measured on the drawn core (``python -m kimtrimbias.layout.wire_paths build/annotated/tia_core.spice``),
+       Q2P's emitters reach the VSS label through 3.5 Ohm, close to Q2's own 1/gm of about 5 Ohm, and Q2N's through
+       5.1 Ohm because VSS is labelled on the left only. Q1's emitter reaches the RE head through 19.2 Ohm and the Q2
+       bases through 16.4 to 16.9 Ohm, and the RF head reaches Q1's base through 26.0 Ohm, the Q3 collectors through
+       9.6 to 9.8 Ohm and Q4's base through 14.2 Ohm. With these wires the trimmed code moves from 7 to 11 at tt and
+       from 4 to 7 at slow_cold, and the bandwidth falls from 22.5 to 20.0 GHz and from 21.0 to 18.8 GHz while the
+       peaking rises from 4.85 to 5.06 dB and from 4.11 to 4.46 dB. The code moves because the Q2 collector current
+       runs along Y past Q5's emitter. In an operating point of the core bench at tt and code 8 (from a script that
+       is not kept), Q5's emitter sits 12.5 to 13.4 mV below Q3's emitters and Q5 carries 75 uA against 56 uA on
+       Magic's netlist.
+     - high
+     - A 'tool:' row for each cell with an HBT (``tia:pex:tia_core``, ``tia:pex:npn_pair``) and an own stand-in,
+       ``kimtrimbias.layout.wire_resistance``. It extracts the metal and via network of every HBT net from the layout
+       with ``klayout.pex`` (square counting, RPSQ and RPV of the kit's typical ITF file), puts each HBT terminal on its
+       own node and each other device of those nets on its own contacts, and keeps every capacitor of Magic's netlist.
+       signoff compares that netlist with the schematic and simulates it as the cell's extraction. The characterisation
+       and the currents bench run on it. The redraw must join Q5's emitter to Y where Q3's emitters join it, since the
+       steering ratio follows the voltage between them exponentially.
+     - ``tests/test_wire_resistance.py`` (strips, via arrays and a two-layer path against hand values, refusals of
+       missing or garbled input). ``tests/test_core_wires.py`` (Q2P unit 0 emitter to the VSS label, 4.19 Ohm against
+       a hand square count of 4.30 Ohm). signoff ``pex`` on the annotated netlists. The table of wire resistance in
+       the hand-analysis report (``python -m kimtrimbias.hand.characterise --extracted build/annotated/tia_core.spice
+       --plain build/extracted/tia_core.spice``).
+   * - R14
+     - Bench hygiene (step 2, hand analysis). The core bench added ``.option rshunt=1e8`` to every deck to help
+       convergence. The leak drains the bias lines of high impedance. At tt and code 16 the DAC reference moves by
+       5.5 mV and the DAC current by 1.4 to 1.6 %, and the code picked on Magic's netlist of the core reads 8 against 7
+       at tt and 5 against 4 at slow_cold.
+     - medium
+     - Measured decks never hold the leak. Only the seed run, the operating point with self-heating off whose levels
+       become the ``.nodeset``, may. The starts are the seed with the leak, the seed without it, the VBE nodeset and no
+       start. Without the leak the last two fail at 9 and 8 of 25 points of a sweep over the five corners, both supply
+       ends and codes 0 and 31 on the schematic and code 16 on the extraction, mostly at slow_cold and
+       passive_fast_cold, so the cold corners rest on the seeds. The first start converged at all 25 points.
+     - ``tests/test_bench_hygiene.py``. The hand-analysis report and the currents file were rerun without the leak.
+       The sweep ran from a script that is not kept in the repository. The trim study was not rerun.
+   * - R18
+     - Every cell with an HBT (step 4, bias). The binding rows are judged on ``tia``, where Magic again gives the HBT
+       nets no resistance, and ``tia_bias`` will hold HBTs too, so a stand-in that serves only the core leaves those
+       rows on the same gap.
+     - medium
+     - The stand-in takes any cell's GDS and the netlist of ``signoff extract``. ``make`` annotates each cell listed in
+       ``HBT_CELLS`` (today ``npn_pair`` and ``tia_core``), and ``signoff/tia.toml`` names each annotated netlist as
+       the cell's extracted one. ``tia_bias`` and ``tia`` join the list as they are drawn.
+     - signoff ``pex`` on ``npn_pair`` and ``tia_core``, which no longer notes the missing HBT wire resistance. The
+       end-to-end case of ``tests/test_wire_resistance.py`` on a drawn HBT cell. ``tia_bias`` and ``tia`` are not
+       drawn yet.
