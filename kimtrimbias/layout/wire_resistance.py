@@ -717,7 +717,6 @@ class Result:
     netlist: Netlist
     wires: list               # (a, b, ohms), the HBT nets' new resistors
     nets: dict                # Magic name -> NetReport
-    anchors: dict             # Magic name -> its bare node
 
 
 @dataclass
@@ -880,7 +879,7 @@ def annotate(gds, extracted, cell, tech=None):
     for report in reports.values():
         report.terminals = {bare.get(node, node): ohms for node, ohms in report.terminals.items()}
     result = Netlist(netlist.name, netlist.ports, final, netlist.cards, netlist.path)
-    return Result(result, wires, reports, {net: net for net in anchors})
+    return Result(result, wires, reports)
 
 
 def anchor_of(ports, net):
