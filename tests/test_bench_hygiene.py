@@ -37,7 +37,25 @@ def seed_run(deck):
 @pytest.mark.parametrize("start", range(len(core.STARTS)))
 def test_every_start_leaves_the_leak_out(corner, start):
     text = core.bench(core.SIZES, corner, CODE, "op", start=start)
-    assert "rshunt" not in text
+    assert core.LEAK not in text
+    # only the last start keeps the floor, far above the leak
+    assert (core.FLOOR in text) == (start == len(core.STARTS) - 1)
+    assert text.count("rshunt") == (start == len(core.STARTS) - 1)
+
+
+def test_floor_is_far_above_the_leak():
+    def ohms(option):
+        return float(option.split("=")[1])
+    assert ohms(core.FLOOR) >= 1e4 * ohms(core.LEAK)
+
+
+def test_floor_moves_no_figure(corner):
+    control = "op\nlet dac = (v(vcas) - v(vst)) / 2000\nprint dac\nac lin 1 1e9 1e9\nlet zt = vdb(outp, outn)\nprint zt"
+    plain = ngspice.run(core.bench(core.SIZES, corner, CODE, control, start=0))
+    floored = ngspice.run(core.bench(core.SIZES, corner, CODE, control, start=0) .replace(
+        ".control", core.FLOOR + "\n.control", 1))
+    assert abs(floored["zt"] - plain["zt"]) < 1e-4
+    assert abs(floored["dac"] / plain["dac"] - 1) < 1e-5
 
 
 def test_seed_run_may_hold_the_leak(corner, decks):

@@ -9,7 +9,7 @@ from kimtrimbias.layout import core
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "build" / "cells"
-PORTS = "INP INN OUTP OUTN RINP RINN ROUTP ROUTN VCC VCCR VCAS VST VBP VBN VSS".split()
+PORTS = "INP INN OUTP OUTN RINP RINN ROUTP ROUTN VCC VCCR VCAS VST VBP VBN VCASR VSTR VBNR VSS".split()
 DRAWN = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)]
 SLIVER = 5  # nm, the centring of a cell on the 5 nm grid
 

@@ -38,7 +38,7 @@ def test_swapped_nodes_are_found(tmp_path):
 
 
 def test_missing_unit_is_found(tmp_path):
-    path = planted(tmp_path, "XMSN_5 OUTN VBN VSS VSS sg13_hv_nmos w=10u l=1u ng=2\n", "")
+    path = planted(tmp_path, f"XMSN_5 OUTN VBN VSS VSS sg13_hv_nmos {core.SINK}\n", "")
     assert [name for name, *_ in characterise.differences(path)] == ["xmsn_5"]
 
 
@@ -105,8 +105,8 @@ def test_capacitor_below_the_least_mim_fails():
 
 def test_unequal_units_fail():
     with pytest.raises(HandError, match="equal units"):
-        core.check_sizes(dict(core.SIZES, n3=3))
-    assert core.check_sizes(dict(core.SIZES, n3=4))["n3"] == 4
+        core.check_sizes(dict(core.SIZES, n2=3))
+    assert core.check_sizes(dict(core.SIZES, n2=6))["n2"] == 6
 
 
 def test_units_repeat_the_instance():

@@ -8,8 +8,8 @@ from kimtrimbias.layout import wire_paths, wire_resistance as wires
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "cells" / "tia_core.gds"
-LABEL = db.Point(-66850, -9020)    # VSS label on Metal4
-Q2P_UNIT = db.Point(-13725, -168345)
+LABEL = db.Point(-64700, -6020)    # VSS label on Metal4
+Q2P_UNIT = db.Point(-13725, -143450)
 
 # HAND COUNT
 # Q2P unit 0 (the left unit) from its two emitter strips to the VSS label, read off the drawn core:
@@ -19,9 +19,9 @@ Q2P_UNIT = db.Point(-13725, -168345)
 # centres, and the cut count of each array from the unit up.
 DRAWN = {
     "cuts": (16, 24, 24, 48, 186),
-    "pad": (3.7, -168.575, -178.15),          # width, Via3 and Via4 array centres
-    "strap": (2.9, 44.055, 3.55, 14.59),      # width, gap between its via arrays, their lengths
-    "trunk": (14.8, -178.15, -9.02),          # width, strap centre, label
+    "pad": (3.7, -143.68, -153.305),          # width, Via3 and Via4 array centres
+    "strap": (3.0, 41.955, 3.55, 14.59),      # width, gap between its via arrays, their lengths
+    "trunk": (15.0, -153.305, -6.02),         # width, strap centre, label
 }
 
 
@@ -49,12 +49,12 @@ def test_hand_count_still_describes_the_drawing(core):
     layout, _ = core
     vss = layout.net_at("Metal4", LABEL)
     strap = [shape.bbox() for shape in layout.shapes(vss, "Metal5").merged().each()
-             if shape.bbox().contains(db.Point(-40000, -178000))]
+             if shape.bbox().contains(db.Point(-40000, -153300))]
     trunk = [shape.bbox() for shape in layout.shapes(vss, "Metal4").merged().each()
              if shape.bbox().contains(LABEL)]
-    assert [box.height() for box in strap] == [2900]
-    assert [box.width() for box in trunk] == [14800]
-    window = db.Region(db.Box(-16000, -180000, -11000, -167000))
+    assert [box.height() for box in strap] == [3000]
+    assert [box.width() for box in trunk] == [15000]
+    window = db.Region(db.Box(-16000, -155800, -11000, -141800))
     counts = [(layout.shapes(vss, cut) & window).count() for cut in ("Via2", "Via3", "Via4")]
     assert counts == list(DRAWN["cuts"][1:4])
 

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from kimtrimbias import generate
+from kimtrimbias.hand.core import SINK
 from kimtrimbias.generate import GenerateError
 from kimtrimbias.layout import core
 
@@ -34,7 +35,8 @@ def cell(plan, name):
 def test_every_device_drawn_once(plan):
     drawn = [name for entry in plan["cells"] for name in entry["devices"]]
     assert sorted(drawn) == sorted(device["name"] for device in plan["devices"])
-    assert len(drawn) == len(set(drawn)) == 140
+    written = [line for line in SCHEMATIC.read_text().splitlines() if line[:1] == "X"]
+    assert len(drawn) == len(set(drawn)) == len(written) == 136
 
 
 def test_pairs_put_half_p_left(plan):
@@ -69,7 +71,7 @@ def test_unequal_halves_fail(tmp_path):
 
 
 def test_missing_unit_fails(tmp_path):
-    path = edited(tmp_path, "XMSN_5 OUTN VBN VSS VSS sg13_hv_nmos w=10u l=1u ng=2\n", "")
+    path = edited(tmp_path, f"XMSN_5 OUTN VBN VSS VSS sg13_hv_nmos {SINK}\n", "")
     with pytest.raises(GenerateError, match="devices in one half"):
         generate.plan(path, CURRENTS)
 

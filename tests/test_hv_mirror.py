@@ -15,22 +15,44 @@ from connectivity import Connectivity
 
 ROOT = Path(__file__).resolve().parents[1]
 VARIANTS = {"hv_mirror_nmos": ("nmosHV", "VBN", "VSS"), "hv_mirror_pmos": ("pmosHV", "VBP", "VCC")}
-RATIO = {"YA": 4, "YB": 4, "YC": 1}
-PITCH = (3.6, 6.62)   # unit and row pitch of the 10u/1u/ng=2 unit
-MIRROR = [("YA", 4, 0.4), ("YB", 4, 0.4), ("YC", 1, 0.1)]
+# unit, leg units, columns, unit and row pitch, rows
+LIBRARY = {
+    "hv_mirror_nmos": ("w=4u l=0.45u ng=2", 6, 7, (2.5, 3.62), ["DAAARAAAD"]),
+    "hv_mirror_pmos": ("w=2u l=0.4u ng=1", 14, 5, (2.4, 3.62), ["DAAAAAD", "DAARAAD", "DAAAAAD"]),
+}
+PITCH = (3.6, 6.62)   # unit and row pitch of a 10u/1u/ng=2 unit
+THREE_LEGS = [("YA", 4, 0.4), ("YB", 4, 0.4), ("YC", 1, 0.1)]
 DEVICE_LINE = re.compile(r"^XM(\S+) (\S+) (\S+) (\S+) (\S+) (sg13_hv_[np]mos) (.*)$")
+BUSES = """
+import sys
+sys.path.insert(0, {root!r})
+from kimtrimbias.layout import hv_mirror
+from kimtrimbias.layout.kit import new_layout
+for legs in ([("YA", 14, 1.4)], [("YA", 8, 0.8), ("YB", 6, 0.6)]):
+    try:
+        hv_mirror.build(new_layout(), "buses", device="pmos", w=4.0, l=0.4, ng=2, legs=legs, reference=(1, 0.1),
+                        gate="VBP", source="VCC", columns=5)
+        print("built", len(legs))
+    except ValueError as error:
+        print("refused", len(legs), error)
+"""
 
 
 # HELPERS
 
-def klayout_build(out, cells, kit=None, scratch=None):
+def klayout_run(script, *settings, scratch=None):
     environment = dict(os.environ)
     environment["KLAYOUT_PATH"] = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
     environment["TMPDIR"] = str(scratch)
-    command = ["klayout", "-zz", "-r", "kimtrimbias/layout/build.py", "-rd", f"out={out}", "-rd", f"cells={cells}"]
-    if kit:
-        command += ["-rd", f"kit={kit}"]
+    command = ["klayout", "-zz", "-r", str(script)]
+    for setting in settings:
+        command += ["-rd", setting]
     return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def klayout_build(out, cells, kit=None, scratch=None):
+    settings = [f"out={out}", f"cells={cells}"] + ([f"kit={kit}"] if kit else [])
+    return klayout_run("kimtrimbias/layout/build.py", *settings, scratch=scratch)
 
 
 @pytest.fixture(scope="module")
@@ -95,7 +117,7 @@ def drawn_rows(path):
     """Rows of unit letters read back from the drawn connectivity, as arrange() writes them."""
     nets = Nets(path)
     ports = nets.ports()
-    letters = {ports[name]: letter for name, letter in zip(RATIO, "ABC")}
+    letters = {ports["YA"]: "A"}
     rows = {}
     for x, y, instance in nets.units():
         strips, gate = nets.terminals(instance)
@@ -115,22 +137,24 @@ def drawn_rows(path):
 @pytest.mark.parametrize("cell", VARIANTS)
 def test_netlist_states_the_ratio(built, cell):
     pcell, gate, source = VARIANTS[cell]
+    unit, legs, columns, pitch, rows = LIBRARY[cell]
     found = devices(built / f"{cell}.spice")
     text = (built / f"{cell}.spice").read_text()
     assert "m=" not in text
-    assert all(sizes == "w=10u l=1u ng=2" for *_, sizes in found)
+    assert {sizes for *_, sizes in found} == {unit}
     drains = [drain for name, drain, g, s, b, model, sizes in found if g == gate]
-    assert {net: drains.count(net) for net in RATIO} == RATIO
+    assert drains.count("YA") == legs
     assert drains.count(gate) == 1
     dummies = [row for row in found if row[1:5] == (source, source, source, source)]
-    assert len(dummies) == 4
-    assert len(found) == 1 + sum(RATIO.values()) + len(dummies)
+    assert len(dummies) == "".join(rows).count("D")
+    assert len(found) == 1 + legs + len(dummies)
 
 
 @pytest.mark.parametrize("cell", VARIANTS)
 def test_drawing_matches_netlist(built, cell):
+    unit, legs, columns, pitch, expected = LIBRARY[cell]
     rows, nets, ports = drawn_rows(built / f"{cell}.gds")
-    assert rows == arrange(MIRROR, (1, 0.1), 5, PITCH)
+    assert rows == expected == arrange([("YA", legs, legs * 0.1)], (1, 0.1), columns, pitch)
     assert sum(len(row) for row in rows) == len(devices(built / f"{cell}.spice"))
 
 
@@ -138,7 +162,7 @@ def test_drawing_matches_netlist(built, cell):
 def test_dummies_at_both_ends(built, cell):
     rows, nets, ports = drawn_rows(built / f"{cell}.gds")
     pcell, gate, source = VARIANTS[cell]
-    assert len(rows) == 2
+    assert len(rows) == len(LIBRARY[cell][4])
     for row in rows:
         assert row[0] == row[-1] == "D"
         assert "D" not in row[1:-1]
@@ -151,8 +175,8 @@ def test_dummies_at_both_ends(built, cell):
 # ORDER RULE
 
 @pytest.mark.parametrize("legs, reference, columns", [
-    (MIRROR, (1, 0.1), 5),
-    (MIRROR, (1, 0.1), None),
+    (THREE_LEGS, (1, 0.1), 5),
+    (THREE_LEGS, (1, 0.1), None),
     ([("YP", 14, 1.4), ("YN", 14, 1.4)], None, 7),
     ([("YP", 6, 0.6), ("YN", 6, 0.6)], None, 6),
     ([("YA", 3, 0.3), ("YB", 5, 0.5)], (2, 0.2), 4),
@@ -169,8 +193,8 @@ def test_centroids_within_half_a_pitch(legs, reference, columns):
 
 
 def test_order_interleaves():
-    assert arrange(MIRROR, (1, 0.1), 5, PITCH) == ["DABRABD", "DBACBAD"]
-    assert arrange(MIRROR, (1, 0.1), None, PITCH) == ["DABABRCBABAD"]
+    assert arrange(THREE_LEGS, (1, 0.1), 5, PITCH) == ["DABRABD", "DBACBAD"]
+    assert arrange(THREE_LEGS, (1, 0.1), None, PITCH) == ["DABABRCBABAD"]
     rows = arrange([("YP", 14, 1.4), ("YN", 14, 1.4)], None, 7, PITCH)
     assert rows == ["DABABABAD", "DBABABABD", "DBABABABD", "DABABABAD"]
 
@@ -202,7 +226,7 @@ def test_spare_slots_become_outer_dummies():
 # RATIO AND LEG LIST
 
 def test_unit_current():
-    assert unit_current(MIRROR, (1, 0.1)) == pytest.approx(0.1)
+    assert unit_current(THREE_LEGS, (1, 0.1)) == pytest.approx(0.1)
 
 
 @pytest.mark.parametrize("legs, reference", [
@@ -210,8 +234,8 @@ def test_unit_current():
     ([("YA", 4, 0.5), ("YB", 4, 0.4)], None),
     ([("YA", 4, 0.4), ("YB", 5, 0.4)], None),
     ([("YA", 5, 0.4), ("YB", 4, 0.4)], None),
-    (MIRROR, (2, 0.1)),
-    (MIRROR, (1, 0.2)),
+    (THREE_LEGS, (2, 0.1)),
+    (THREE_LEGS, (1, 0.2)),
 ])
 def test_wrong_ratio_raises(legs, reference):
     with pytest.raises(ValueError, match="ratio"):
@@ -250,18 +274,28 @@ def test_garbled_leg_list_raises(legs, reference):
 
 @pytest.mark.parametrize("options", [
     {"legs": [("YA", 4, 0.4), ("YB", 4, 0.5)]},
-    {"legs": MIRROR, "device": "nfet"},
+    {"legs": THREE_LEGS, "device": "nfet"},
     {"legs": [("VBN", 4, 0.4)]},
     {"legs": [("VSS", 4, 0.4)]},
-    {"legs": MIRROR, "gate": "VSS"},
-    {"legs": MIRROR, "columns": 0},
-    {"legs": MIRROR, "ng": 0},
+    {"legs": THREE_LEGS, "gate": "VSS"},
+    {"legs": THREE_LEGS, "columns": 0},
+    {"legs": THREE_LEGS, "ng": 0},
 ])
 def test_build_refuses_before_drawing(options):
     layout = new_layout()
     with pytest.raises(ValueError):
         build(layout, "refused", **options)
     assert layout.cells() == 0
+
+
+def test_two_micron_fingers_hold_one_leg(tmp_path):
+    script = tmp_path / "buses.py"
+    script.write_text(BUSES.format(root=str(ROOT)))
+    result = klayout_run(script, scratch=tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0] == "built 1"
+    assert lines[1].startswith("refused 2 4 buses need") and "2.00 um finger width" in lines[1]
 
 
 # PORTS AND STRAPS
@@ -285,7 +319,7 @@ def test_ports_reach_the_edges(built, cell):
             pins.setdefault(round(pin.bottom, 3), []).append(pin)
     assert all(len(row) == 2 for row in pins.values())
     pcell, gate, source = VARIANTS[cell]
-    assert set(Nets(built / f"{cell}.gds").ports()) == set(RATIO) | {gate, source}
+    assert set(Nets(built / f"{cell}.gds").ports()) == {"YA", gate, source}
     metal4 = layout.find_layer(*LAYERS["Metal4"])
     assert top.dbbox_per_layer(metal4).inside(edge)
 

@@ -995,8 +995,10 @@ def test_clean_cell_passes(source, cell):
 def test_clean_built_cell_passes(built_cells, cell):
     result = rules.inspect_gds(str(built_cells[cell]))
     assert result.findings == [], "\n".join(map(str, result.findings))
-    if cell.startswith("hv_mirror"):
-        assert (result.rings, result.devices, result.rows) == (1, 14, 2)
+    if cell == "hv_mirror_nmos":
+        assert (result.rings, result.devices, result.rows) == (1, 9, 1)
+    if cell == "hv_mirror_pmos":
+        assert (result.rings, result.devices, result.rows) == (1, 21, 3)
 
 
 @pytest.mark.parametrize("source, name, case, cell", planted_cases())

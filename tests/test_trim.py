@@ -142,6 +142,14 @@ def test_headroom_leaves_out_diodes_open_units_and_switches():
     assert figures["saturation"][1] == pytest.approx(-0.1)
 
 
+def test_headroom_leaves_out_an_idle_replica_hbt():
+    point = planted_point(0.95, 0.1, 0.4)
+    point["hbt"]["xq2rp_0"] = {"vce": 0.0, "vcb": 0.0, "diode": False, "ic": 1e-12}
+    assert trim.headroom(point)["vce"] == ("xqtp", 0.85)
+    point["hbt"]["xq2rp_0"]["ic"] = 2e-7
+    assert trim.headroom(point)["vce"] == ("xq2rp_0", 0.0)
+
+
 def test_headroom_refuses_a_point_without_sources():
     point = planted_point(0.95, 0.1, 0.4)
     del point["mos"]["xmsp_0"]

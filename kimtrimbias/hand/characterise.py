@@ -1,11 +1,12 @@
 import argparse
 import math
 import sys
+import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from .. import generate, ngspice
-from . import core, figures
+from . import budget, core, figures
 from .half import HandError
 
 SCHEMATIC = ngspice.ROOT / "schematics" / "tia_core.spice"
@@ -85,12 +86,16 @@ def trim_code(sizes, corner, schematic, wiring=core.WIRING):
 
 
 def measured(sizes, corner, code, netlist, wiring=core.WIRING):
+    """Every row with CAL_EN low, as in normal operation, and the calibration figures with it high.
+    The largest VCE covers both."""
     bench = core.characterise(sizes, corner, code, wiring=wiring, schematic=netlist)
-    ends = [core.operating(sizes, corner.at(vdd), code, schematic=netlist) for vdd in SUPPLIES]
-    bench["power_mw"] = max(end["power_mw"] - end["replica_mw"] for end in ends)
-    bench["power_calibrating_mw"] = max(end["power_mw"] for end in ends)
-    bench["vce_max_v"] = max(end["vce_max_v"] for end in ends)
-    bench["replica_error_db"] = (core.replica_zt(sizes, corner, code, ICAL, schematic=netlist)
+    ends = {calibrating: [core.operating(sizes, corner.at(vdd), code, schematic=netlist, wiring=wiring,
+                                         calibrating=calibrating) for vdd in SUPPLIES]
+            for calibrating in (False, True)}
+    bench["power_mw"] = max(end["power_mw"] for end in ends[False])
+    bench["power_calibrating_mw"] = max(end["power_mw"] for end in ends[True])
+    bench["vce_max_v"] = max(end["vce_max_v"] for end in ends[False] + ends[True])
+    bench["replica_error_db"] = (core.replica_zt(sizes, corner, code, ICAL, schematic=netlist, wiring=wiring)
                                  - 20 * math.log10(sizes["replica_scale"]) - bench["zt_db"])
     return bench
 
@@ -137,7 +142,43 @@ def table(results):
     return "\n".join(lines)
 
 
-def report(results, extracted=None, plain=None):
+# MARGINS
+# Each row of the specification that the core alone can show, with its figure in the results.
+MARGIN_ROWS = (("zt_trim", "zt_db"), ("bw", "bw_ghz"), ("peaking", "peaking_db"), ("noise", "irn_pa"),
+               ("power", "power_mw"), ("vce", "vce_max_v"))
+
+
+def margins(results, column="schematic", limits=ngspice.LIMITS):
+    """(row, limit, worst figure, its corner, margin) of each row over the corners; a negative margin
+    is a miss."""
+    found = []
+    for name, key in MARGIN_ROWS:
+        row = ngspice.spec(name, limits)
+        low, high = row.get("min"), row.get("max")
+        if low is None and high is None:
+            raise HandError(f"specification row {name} has no limit")
+        worst = None
+        for result in results:
+            if column not in result or key not in result[column]:
+                raise HandError(f"{result.get('corner', '?')}: no {key} in the {column} column")
+            value = result[column][key]
+            margin = min(value - low if low is not None else math.inf, high - value if high is not None else math.inf)
+            if worst is None or margin < worst[2]:
+                worst = (value, result["corner"], margin)
+        limit = " to ".join(f"{bound:g}" for bound in (low, high) if bound is not None)
+        sense = "at least " if high is None else "at most " if low is None else ""
+        found.append((name, sense + limit + f" {row.get('unit', '')}".rstrip(), *worst))
+    return found
+
+
+def margin_table(results, column="schematic"):
+    lines = ["| row | limit | worst | corner | margin |", "|---|---|---|---|---|"]
+    for name, limit, value, corner, margin in margins(results, column):
+        lines.append(f"| {name} | {limit} | {value:.4g} | {corner} | {margin:+.3g}{'' if margin >= 0 else ', missed'} |")
+    return "\n".join(lines)
+
+
+def report(results, extracted=None, plain=None, run=None):
     codes = ", ".join(f"{result['corner']} {result['code']}" for result in results)
     calibration = "\n".join(
         f"| {result['corner']} | {result['code']} | {result['schematic']['power_calibrating_mw']:.1f} "
@@ -149,15 +190,35 @@ def report(results, extracted=None, plain=None):
         "",
         "Each corner runs `schematics/tia_core.spice` in the core bench of `kimtrimbias.hand.core`. The bench",
         "holds ideal PTAT reference currents into HV MOS mirror diodes, an ideal cascode bias, the trim DAC",
-        "and the photodiode, load and 5 fF of wiring on each input, gain node and output. At each corner the",
-        "trim code is the least code whose 1 GHz transimpedance reaches 60 dBOhm, as the calibration's",
-        f"comparator would pick it ({codes}). The hand column is the nodal model of `kimtrimbias.hand` at",
-        "the operating point of the same code.",
+        "and the photodiode and load, and every half and replica half carries the wiring budget below. At",
+        "each corner the trim code is the least code whose 1 GHz transimpedance reaches 60 dBOhm, as the",
+        f"calibration's comparator would pick it ({codes}). The hand column is the nodal model of",
+        "`kimtrimbias.hand`, with the same budget, at the operating point of the same code.",
         "",
-        "Power is the worst of the two supply ends with the replica halves off, as in normal operation.",
-        "The largest VCE covers every HBT of the core and the replica at both supply ends. The hand DC",
-        "estimate solves one half with the VBEs of the operating point, and its power counts the bias",
+        "Every row runs with CAL_EN low, as in normal operation: the replica's supply and its cascode base,",
+        "steering base and sink gate are held at VSS. Power is the worst of the two supply ends. The largest",
+        "VCE covers every HBT of the core and the replica at both supply ends and both CAL_EN states. The",
+        "hand DC estimate solves one half with the VBEs of the operating point, and its power counts the bias",
         "references, the DAC and the cascode base currents as the bench draws them.",
+        "",
+    ]
+    if run:
+        lines += [f"The figures below come from {run}.", ""]
+    lines += [
+        "## Wiring budget",
+        "",
+        "Each half may carry at most this wiring, and the drawn core is judged against it node by node",
+        f"(`{budget.TABLE.relative_to(ngspice.ROOT)}`):",
+        "",
+        budget.table(core.WIRING),
+        "",
+        "## Margins",
+        "",
+        "The worst corner of each row on the schematic with the budget:",
+        "",
+        margin_table(results),
+        "",
+        "## Corners",
         "",
     ]
     if extracted:
@@ -171,10 +232,10 @@ def report(results, extracted=None, plain=None):
             "the RC extraction of the drawn `tia_core` that `signoff extract` writes, with the metal and via",
             "resistance of every net that touches an HBT terminal added from the layout by",
             "`kimtrimbias.layout.wire_resistance`, because Magic gives those wires none. The extraction",
-            "holds the wiring, so this bench adds no wiring allowance. Its code is the one the same criterion",
-            "picks on the extracted core. The extraction splits each HV MOS unit into its two fingers, which",
+            "holds the wiring, so this bench adds no budget of its own. Its code is the one the same criterion",
+            "picks on the extracted core. The extraction splits each sink unit into its two fingers, which",
             "the kit model then simulates with their drawn junctions, so against the bench's reference diodes",
-            "the sink and injection units carry a few percent less current than the schematic's.",
+            "the sinks carry a few percent less current than the schematic's.",
             "",
         ]
     lines += [table(results[:3]) if not extracted else table(results[:2]), "",
@@ -201,7 +262,7 @@ def report(results, extracted=None, plain=None):
     lines += [
         "## Calibration",
         "",
-        "With the replica halves on, as during calibration, the power and the replica's DC transimpedance",
+        "With CAL_EN high, as during calibration, the power and the replica's DC transimpedance",
         "(less the replica scale) against the core's 1 GHz transimpedance are:",
         "",
         "| corner | code | power, replica on, mW | replica error, dB |",
@@ -235,10 +296,15 @@ def main(argv=None):
     if arguments.plain and unknown:
         raise HandError(f"no corner named {', '.join(unknown)}")
     plains = [arguments.plain if name in wanted else None for name in names]
+    from .units import bench_state
+    state = bench_state()
+    start = time.monotonic()
     with ProcessPoolExecutor(arguments.workers) as pool:
         results = list(pool.map(corner_figures, names, [None] * len(names), [arguments.schematic] * len(names),
                                 [arguments.extracted] * len(names), plains))
-    Path(arguments.out).write_text(report(results, arguments.extracted, arguments.plain))
+    run = (f"one run on {state}, {arguments.workers} workers of one ngspice thread each, in "
+           f"{(time.monotonic() - start) / 60:.0f} minutes")
+    Path(arguments.out).write_text(report(results, arguments.extracted, arguments.plain, run))
     print(f"wrote {arguments.out}")
     return 0
 

@@ -73,17 +73,19 @@ def control(listed):
 
 
 def point(arguments):
-    netlist, corner_name, vdd, code = arguments
+    netlist, corner_name, vdd, code, calibrating = arguments
     listed = devices(netlist)
     corner = ngspice.corner(corner_name).at(vdd)
     printed = core.solve(lambda start: core.bench(core.SIZES, corner, code, control(listed), wiring=0,
-                                                  ical=ICAL, start=start, schematic=netlist))
+                                                  ical=ICAL, start=start, schematic=netlist,
+                                                  calibrating=calibrating))
     result = {}
     for index, (name, model, _) in enumerate(listed):
         for key, *_ in PROBES.get(model, ()):
             label = f"d{index}_{key}"
             if label not in printed:
-                raise HandError(f"{corner_name} {vdd} V code {code}: no current printed for {name}")
+                raise HandError(f"{corner_name} {vdd} V code {code} CAL_EN {int(calibrating)}: no current printed "
+                                f"for {name}")
             result[(name, key)] = abs(printed[label])
     return result
 
@@ -98,7 +100,8 @@ def largest(results):
 
 
 def collect(netlist, workers=4):
-    runs = [(str(netlist), name, vdd, code) for name in [c.name for c in ngspice.corners()] for vdd in SUPPLIES for code in CODES]
+    runs = [(str(netlist), name, vdd, code, calibrating) for name in [c.name for c in ngspice.corners()]
+            for vdd in SUPPLIES for code in CODES for calibrating in (False, True)]
     with ProcessPoolExecutor(max_workers=workers) as pool:
         results = list(pool.map(point, runs))
     merged = largest(results)
@@ -126,8 +129,8 @@ def main(argv=None):
     source = netlist.relative_to(ngspice.ROOT) if netlist.is_relative_to(ngspice.ROOT) else netlist
     document = {
         "generated_by": f"{COMMAND} --netlist {source}",
-        "about": "largest DC current of each device over every corner, both supply ends, codes 0 and 31, "
-                 "replica on with ICAL 10 uA; magnitudes in mA",
+        "about": "largest DC current of each device over every corner, both supply ends, codes 0 and 31 and "
+                 "both CAL_EN states, ICAL 10 uA; magnitudes in mA",
         "devices": table,
     }
     Path(arguments.out).write_text(json.dumps(document, indent=1) + "\n")

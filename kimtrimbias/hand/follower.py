@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import ngspice
-from . import core, model
+from . import budget, core, model
 from .half import HandError, hbt_lets, hbt_values, prints, read_table, rppd_lets, rppd_values, taker
 from .model import BOLTZMANN, CHARGE
 
@@ -67,15 +67,15 @@ def mos_lets(label, instance, subcircuit):
     return [f"let {label}_{name} = @n.{instance}.n{subcircuit}[{name}]" for name in MOS_OP]
 
 
-def operating_point(sizes, corner, code, wiring=None, replica=True):
+def operating_point(sizes, corner, code, wiring=None, replica=True, calibrating=False):
     """One op of the core bench: small-signal values of half p and the bench's own DC figures."""
     sizes = core.check_sizes(sizes)
     core.dac_units(code)
     wiring = core.WIRING if wiring is None else wiring
     control = op_control(sizes, replica)
     printed = core.solve(lambda start: core.bench(sizes, corner, code, control, wiring, replica=replica,
-                                                  start=start))
-    return parse_op(printed, sizes, corner, code, wiring, replica)
+                                                  start=start, calibrating=calibrating))
+    return parse_op(printed, sizes, corner, code, wiring, replica and calibrating)
 
 
 def mosfet_values(take, label, units):
@@ -118,9 +118,10 @@ def mosfet_values(take, label, units):
     return values
 
 
-def parse_op(printed, sizes, corner, code, wiring=None, replica=True):
+def parse_op(printed, sizes, corner, code, wiring=None, replica=False):
+    """replica says whether the replica halves drew current, as they do only with CAL_EN high."""
     take = taker(printed)
-    wiring = core.WIRING if wiring is None else wiring
+    wiring = core.as_budget(core.WIRING if wiring is None else wiring) or budget.Budget()
     sizes = core.check_sizes(sizes)
     temperature = corner.temp + 273.15
     vce = {device: take(f"vce_{device}p") for device in HBTS}
@@ -172,14 +173,17 @@ def dc_estimate(point):
     def vbe(name, emitter):
         return devices[name]["vbe"] + ohmic(name, emitter)
 
+    wiring = point["wiring"]
+    feedback = ohms["rf"] + wiring.ohms("rf_gain") + wiring.ohms("rf_input")
+
     # FOLLOWER
     emitter = {"q4": sink}
 
     # LOOP
     emitter.update({"q1": 0.0, "q2": 0.0, "q3": 0.0, "q5": 0.0})
     for _ in range(DC_STEPS):
-        x = vbe("q2", emitter["q2"])
-        level_in = x + vbe("q1", emitter["q1"])
+        x = vbe("q2", emitter["q2"]) + wiring.ohms("q2_emitter") * emitter["q2"]
+        level_in = x + vbe("q1", emitter["q1"]) + wiring.ohms("q1_emitter") * emitter["q1"]
         emitter["q1"] = x / ohms["re1"] + emitter["q2"] / (beta["q2"] + 1)
         base_1 = emitter["q1"] / (beta["q1"] + 1)
         base_4 = emitter["q4"] / (beta["q4"] + 1)
@@ -188,21 +192,22 @@ def dc_estimate(point):
         split = (sizes["n5"] / sizes["n3"]) * math.exp(
             -(vcas - vst - ohmic("q3", emitter["q3"]) + ohmic("q5", emitter["q5"])) / thermal)
         # gain node: RC feeds Q3, RF (into Q1's base and Q5's collector) and Q4's base
-        collector_3 = ((vdd - level_in - ohms["rf"] * base_1 - ohms["rc"] * (base_1 + base_4))
-                       / (ohms["rf"] * split + ohms["rc"] * (1 + split)))
+        collector_3 = ((vdd - level_in - feedback * base_1 - ohms["rc"] * (base_1 + base_4))
+                       / (feedback * split + ohms["rc"] * (1 + split)))
         if collector_3 <= 0:
             raise HandError(f"dc estimate: no collector current left for Q3 ({collector_3:g} A)")
         emitter["q3"] = collector_3 / alpha["q3"]
         emitter["q5"] = split * collector_3 / alpha["q5"]
         # the HV PMOS units inject into y, so Q2 carries the cascode current and the injection
         emitter["q2"] = (emitter["q3"] + emitter["q5"] + inject) / alpha["q2"]
-    gain = level_in + ohms["rf"] * (base_1 + split * collector_3)
+    gain = level_in + feedback * (base_1 + split * collector_3)
 
     # LEVELS AND VCE
     y = vcas - vbe("q3", emitter["q3"])
     out = gain - vbe("q4", emitter["q4"])
     collector_1 = vdd - ohms["r1c"] * alpha["q1"] * emitter["q1"]
     collector_4 = vdd - ohms["r4c"] * alpha["q4"] * emitter["q4"]
+    # as the bench reads them, across the nets and so across any budget resistor at an emitter
     vce = {"q1": collector_1 - x, "q2": y, "q3": gain - y, "q5": level_in - y, "q4": collector_4 - out}
 
     # POWER

@@ -7,16 +7,17 @@ from .. import ngspice
 
 COMMAND = "python -m kimtrimbias.hand.mirror"
 UNIT_AMPS = 100e-6
-HEADROOM = 1.2
 TOLERANCE = 0.02
 
 # STATED RATIOS
-# Leg units over reference units, as the primitive build draws both variants.
+# Leg units over reference units, as the primitive build draws both variants. Headroom is the leg's
+# drain from its source rail: the core bench at tt and trim code 8 puts Y, the injection drains,
+# 1.535 V below VCC and the outputs, the sink drains, 0.926 V above VSS.
 VARIANTS = {
     "hv_mirror_nmos": {"device": "nmos", "gate": "VBN", "source": "VSS", "reference": 1,
-                       "legs": {"YA": 4, "YB": 4, "YC": 1}},
+                       "legs": {"YA": 6}, "headroom": 0.93},
     "hv_mirror_pmos": {"device": "pmos", "gate": "VBP", "source": "VCC", "reference": 1,
-                       "legs": {"YA": 4, "YB": 4, "YC": 1}},
+                       "legs": {"YA": 14}, "headroom": 1.53},
 }
 
 
@@ -53,13 +54,14 @@ def deck(path, cell, corner):
     if unknown or missing:
         raise MirrorError(f"{cell} ports are {' '.join(order)}: unknown {unknown}, missing {missing}")
 
-    # The nmos legs sit HEADROOM above VSS and the pmos legs HEADROOM below VCC.
+    # The nmos legs sit their headroom above VSS and the pmos legs theirs below VCC.
     # The sign turns the current of each leg's voltage source into the leg's own current.
     reference = variant["reference"] * UNIT_AMPS
+    headroom = variant["headroom"]
     if variant["device"] == "nmos":
-        supply, level, feed, sign = "0", f"{HEADROOM:g}", f"iref 0 {gate.lower()} dc {reference:g}", -1
+        supply, level, feed, sign = "0", f"{headroom:g}", f"iref 0 {gate.lower()} dc {reference:g}", -1
     else:
-        supply, level, feed, sign = "{vdd}", f"{{vdd-{HEADROOM:g}}}", f"iref {gate.lower()} 0 dc {reference:g}", 1
+        supply, level, feed, sign = "{vdd}", f"{{vdd-{headroom:g}}}", f"iref {gate.lower()} 0 dc {reference:g}", 1
     lines = [f"* {cell} ratio bench", corner.header(), f".include {Path(path).resolve()}",
              f"xmirror {' '.join(port.lower() for port in order)} {cell}",
              f"vsupply {source.lower()} 0 dc {supply}", feed]

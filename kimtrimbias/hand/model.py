@@ -23,8 +23,8 @@ TERMINALS = {
 # In the follower core the bases of Q3 and Q5 (vcas, vst) and the MOS gates (vbp, vbn) are shared by
 # both halves, so they are AC grounds for the differential signal and for each half's own noise.
 FOLLOWER_TERMINALS = {
-    "q1": {"c": "c1", "b": "in", "e": "x"},
-    "q2": {"c": "y", "b": "x", "e": None},
+    "q1": {"c": "c1", "b": "in", "e": "e1"},
+    "q2": {"c": "y", "b": "x", "e": "e2"},
     "q3": {"c": "g", "b": None, "e": "y"},
     "q5": {"c": "in", "b": None, "e": "y"},
     "q4": {"c": "c4", "b": "g", "e": "out"},
@@ -33,7 +33,7 @@ MOS_DRAINS = {"mp": "y", "mn": "out"}  # HV PMOS injection units and HV NMOS fol
 INTERNAL = ("bx", "bi", "ei", "cx", "ci", "si", "s1")
 MOS_INTERNAL = ("gp", "bp", "bi", "bd", "bs", "noi")
 NODES = ("in", "out", "x", "y") + tuple(f"{device}.{node}" for device in HBTS for node in INTERNAL)
-FOLLOWER_NODES = (("in", "g", "out", "x", "y", "c1", "c4")
+FOLLOWER_NODES = (("in", "g", "out", "x", "y", "c1", "c4", "e1", "e2", "rfg", "rfi")
                   + tuple(f"{device}.{node}" for device in FOLLOWER_HBTS for node in INTERNAL)
                   + tuple(f"{device}.{node}" for device in MOSFETS for node in MOS_INTERNAL))
 
@@ -46,9 +46,14 @@ MOS_VALUES = ("gm", "gmb", "gds", "gjd", "gjs", "cgg", "cgd", "cgb", "cdd", "cdg
               "sid", "sfl", "ef", "cigid", "mig", "migid", "cgeff", "mult", "nt", "tk", "units")
 FOLLOWER_RESISTORS = {
     # resistor: the two nodes of its body, AC ground as None
-    "rf": ("g", "in"), "rc": ("g", None), "re1": ("x", None), "r1c": ("c1", None), "r4c": ("c4", None),
+    "rf": ("rfg", "rfi"), "rc": ("g", None), "re1": ("x", None), "r1c": ("c1", None), "r4c": ("c4", None),
 }
 FOLLOWER_CAPACITORS = {"cf": ("g", "in"), "cb1": ("c1", None), "cb4": ("c4", None)}
+# WIRING BUDGET
+# Each series resistor of the budget (kind: its two nodes) and each capacitance (kind: its node).
+WIRES = {"q2_emitter": ("e2", None), "q1_emitter": ("e1", "x"), "rf_gain": ("rfg", "g"), "rf_input": ("rfi", "in")}
+WIRE_CAPACITANCE = {"x": "x", "y": "y", "gain": "g", "input": "in", "output": "out"}
+SHORT = 1e-3  # Ohm, a budget resistance of zero
 
 
 def symbol(name, device=None):
@@ -249,9 +254,14 @@ def build_follower():
             network.capacitance(end, None, symbol("C", resistor))
     for capacitor, (a, b) in FOLLOWER_CAPACITORS.items():
         network.capacitance(a, b, symbol("C", capacitor))
-    network.capacitance("in", None, symbol("C_pd") + symbol("C_wiring"))
-    network.capacitance("g", None, symbol("C_wiring"))
-    network.capacitance("out", None, symbol("C_load") + symbol("C_wiring"))
+    for kind, (a, b) in WIRES.items():
+        ohms = symbol("R_wire", kind)
+        network.conductance(a, b, 1 / ohms)
+        network.noise(f"wire.{kind}", a, b, thermal / ohms)
+    for kind, node in WIRE_CAPACITANCE.items():
+        network.capacitance(node, None, symbol("C_wire", kind))
+    network.capacitance("in", None, symbol("C_pd"))
+    network.capacitance("out", None, symbol("C_load"))
     return network
 
 
@@ -300,7 +310,12 @@ def plain_table(point):
 def follower_table(point):
     """Numeric value of every follower model symbol from an operating point (see follower.parse_op)."""
     table = {"k_B": BOLTZMANN, "q": CHARGE, "T": point["temperature"], "C_pd": point["cpd"],
-             "C_load": point["cload"], "C_wiring": point["wiring"]}
+             "C_load": point["cload"]}
+    wiring = point["wiring"]
+    for kind in WIRES:
+        table[f"R_wire_{kind}"] = max(wiring.ohms(kind), SHORT)
+    for kind in WIRE_CAPACITANCE:
+        table[f"C_wire_{kind}"] = wiring.farads(kind)
     for device in FOLLOWER_HBTS:
         for name in DEVICE_VALUES + FLICKER_VALUES:
             table[f"{name}_{device}"] = point["devices"][device][name]
@@ -440,9 +455,9 @@ def follower_paper_values(point):
     q1, q2, q3, q5, q4 = (point["devices"][name] for name in FOLLOWER_HBTS)
     resistors = point["resistors"]
     follower = 1 + q1["gm"] * resistors["re1"]["ohms"]
-    c_in = (point["cpd"] + point["wiring"] + resistors["rf"]["cend"] + q1["cbc_total"]
+    c_in = (point["cpd"] + point["wiring"].farads("input") + resistors["rf"]["cend"] + q1["cbc_total"]
             + (q1["cbe"] + q1["cbeo"]) / follower + q5["cbc_total"] + q5["cbcp"])
-    c_out = (point["wiring"] + resistors["rf"]["cend"] + resistors["rc"]["cend"]
+    c_out = (point["wiring"].farads("gain") + resistors["rf"]["cend"] + resistors["rc"]["cend"]
              + q3["cbc_total"] + q3["cbcp"] + q4["cbc_total"])
     return {
         beta1: q1["beta"], beta2: q2["beta"], gm2: q2["gm"], Ic_eff: q2["ic"],

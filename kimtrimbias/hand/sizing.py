@@ -21,7 +21,7 @@ COLD_SUPPLY = 2.375
 
 # The last grid searched, around the point that earlier grids found best. A constant bias current
 # (exponent 0) gives the cold corners more gm and the hot ones less power than a PTAT one.
-GRID = {"rc": (325.0,), "inject_units": (14,), "cf": (7.5e-15,), "n5": (1,), "replica_scale": (1,),
+GRID = {"rc": (325.0,), "inject_units": (14,), "cf": (8.25e-15,), "n5": (1,), "replica_scale": (1,),
         "bias_exponent": (0.0,)}
 
 

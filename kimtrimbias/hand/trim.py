@@ -145,11 +145,11 @@ def tee(lines, sizes, trim, corner, code):
 VARIANTS = {"split": None, "injection": injection, "tee": tee}
 
 
-def netlist(candidate, sizes, trim, corner, code, ical=0.0, wiring=core.WIRING):
+def netlist(candidate, sizes, trim, corner, code, ical=0.0, wiring=core.WIRING, calibrating=False):
     """Bench lines of one candidate up to its control block, built on the core bench."""
     if candidate not in VARIANTS:
         raise HandError(f"unknown trim candidate {candidate!r}")
-    text = core.bench(sizes, corner, code, "", wiring=wiring, ical=ical, start=None)
+    text = core.bench(sizes, corner, code, "", wiring=wiring, ical=ical, start=None, calibrating=calibrating)
     head, found, _ = text.partition("\n.control\n")
     if not found:
         raise HandError("core bench has no control block")
@@ -171,7 +171,8 @@ def solve(make, control, folder=None):
     """Runs control on the bench lines that make() gives, trying each start in turn."""
     lines = make()
     text = "\n".join(lines)
-    starts = (lambda: core.cold_levels(text, leak=True), lambda: core.cold_levels(text), lambda: "")
+    starts = (lambda: core.cold_levels(text, core.DRIVEN, leak=True), lambda: core.cold_levels(text, core.DRIVEN),
+              lambda: "", lambda: core.cold_levels(text, core.DRIVEN, leak=True) + "\n" + core.FLOOR)
     errors = []
     for start, extra in enumerate(starts):
         try:
@@ -186,8 +187,8 @@ def solve(make, control, folder=None):
 
 # MEASUREMENTS
 
-def builder(candidate, sizes, trim, corner, code, ical=0.0):
-    return lambda: netlist(candidate, sizes, trim, corner, code, ical=ical)
+def builder(candidate, sizes, trim, corner, code, ical=0.0, calibrating=False):
+    return lambda: netlist(candidate, sizes, trim, corner, code, ical=ical, calibrating=calibrating)
 
 
 def spot(candidate, sizes, trim, corner, code):
@@ -197,14 +198,15 @@ def spot(candidate, sizes, trim, corner, code):
 
 
 def tracking_point(candidate, sizes, trim, corner, code, ical=ICAL):
-    """Core 1 GHz transimpedance and replica DC transimpedance, referred to the core, in one run."""
+    """Core 1 GHz transimpedance and replica DC transimpedance, referred to the core, in one run with
+    CAL_EN high."""
     control = "\n".join([
         f"ac lin 1 {figures.REFERENCE:g} {figures.REFERENCE:g}", "let zt = vdb(outp, outn)", "print zt",
         "op", "let level_plus = v(routp) - v(routn)", "print level_plus",
         f"alter ical dc = {-ical:g}",
         "op", "let level_minus = v(routp) - v(routn)", "print level_minus",
     ])
-    result = solve(builder(candidate, sizes, trim, corner, code, ical=ical), control)
+    result = solve(builder(candidate, sizes, trim, corner, code, ical=ical, calibrating=True), control)
     # inverting, like the core: current into RINP pulls ROUTP down
     slope = (result["level_minus"] - result["level_plus"]) / (2 * ical)
     if slope <= 0:
@@ -238,8 +240,9 @@ def op_control(lines):
     names = ["power", "replica_current"]
     for name, (collector, base, emitter) in hbts.items():
         commands += [f"let vce_{name} = {voltage(collector)} - {voltage(emitter)}",
-                     f"let vcb_{name} = {voltage(collector)} - {voltage(base)}"]
-        names += [f"vce_{name}", f"vcb_{name}"]
+                     f"let vcb_{name} = {voltage(collector)} - {voltage(base)}",
+                     f"let ic_{name} = @q.{name}.qnpn13g2[ic]"]
+        names += [f"vce_{name}", f"vcb_{name}", f"ic_{name}"]
     for name, (model, *_) in mos.items():
         path = f"@n.{name}.n{model}"
         for parameter in ("vds", "vdss", "ids"):
@@ -259,7 +262,7 @@ def operating(candidate, sizes, trim, corner, code):
              "hbt": {}, "mos": {}, "start": result["start"]}
     for name, (collector, base, _) in hbts.items():
         point["hbt"][name] = {"vce": result[f"vce_{name}"], "vcb": result[f"vcb_{name}"],
-                              "diode": collector == base}
+                              "diode": collector == base, "ic": result[f"ic_{name}"]}
     for name, (_, _, gate, _) in mos.items():
         point["mos"][name] = {key: result[f"{key}_{name}"] for key in ("vds", "vdss", "ids")}
         point["mos"][name]["switch"] = gate in LOGIC
@@ -394,9 +397,11 @@ def authority(values):
 
 
 def headroom(point):
-    """Least VCE, least VCB (diode-connected HBTs left out), least Vds - Vdsat of every conducting
-    current source, and the largest Vds of a closed switch."""
-    hbt, mos = point["hbt"], point["mos"]
+    """Least VCE and least VCB of every conducting HBT (diode-connected ones left out of VCB), least
+    Vds - Vdsat of every conducting current source, and the largest Vds of a closed switch. The replica
+    HBTs conduct nothing while CAL_EN is low."""
+    mos = point["mos"]
+    hbt = {name: device for name, device in point["hbt"].items() if abs(device.get("ic", 1.0)) > CONDUCTING}
     sources = {name: device["vds"] - device["vdss"] for name, device in mos.items()
                if not device["switch"] and abs(device["ids"]) > CONDUCTING}
     switches = {name: device["vds"] for name, device in mos.items()
@@ -773,14 +778,27 @@ CHOICE = [
 ]
 
 
-def report(candidates, settings, results, command):
+CUT = [
+    "## Choice", "",
+    "This run holds the split alone, the candidate that the study of all three chose. The injection and the tee "
+    "were not run again on this schematic. In that earlier run, on the schematic before the layout, the "
+    "injection moved the transimpedance by a few hundredths of a dB over all codes and the tee acted only "
+    "through its bypass, so that its replica at DC did not see the trim (design-review finding R3). Neither "
+    "reason depends on the sizes, units or wiring changed since.", "",
+    "Every bench of this run carries the wiring budget of the hand analysis on every half. Authority, headroom "
+    "and power are read with CAL_EN low, the replica's supply and bias held at VSS, and the tracking with "
+    "CAL_EN high.",
+]
+
+
+def report(candidates, settings, results, command, run=None):
     all_figures = {candidate: candidate_figures(candidate, results) for candidate in candidates}
     sizes = settings["sizes"]
     lines = [
         "# Trim study", "",
         f"This file is generated by `{command}`. The tables come from ngspice runs of the core bench of the "
         "hand analysis with real sg13_hv devices. Reference currents, TRIM levels, vcas and the bench sources are "
-        "ideal.", "",
+        "ideal." + (f" The run was made on {run}." if run else ""), "",
         "Core sizes of the run: " + ", ".join(f"{key} = {value:g}" for key, value in sizes.items()) + ".", "",
         f"Authority covers every code at every corner and both supply ends. Tracking is taken at codes "
         f"{', '.join(str(code) for code in TRACKING_CODES)} at each corner's own supply, headroom at "
@@ -790,7 +808,7 @@ def report(candidates, settings, results, command):
         "transimpedance were shifted by one offset (half the lowest code-31 value less the highest code-0 "
         "value). Vdsat is the PSP operating-point parameter vdss.", "",
     ]
-    lines += overview(candidates, all_figures) + [""] + CHOICE + [""]
+    lines += overview(candidates, all_figures) + [""] + (CHOICE if set(candidates) == set(CANDIDATES) else CUT) + [""]
     for candidate in candidates:
         lines += section(candidate, all_figures[candidate], settings)
         lines.append(f"Bench points that needed a start other than the first: {all_figures[candidate]['fallbacks']}.")
@@ -818,8 +836,10 @@ def main(argv=None):
         state = "failed" if "error" in result else "done"
         print(f"{count}/{total} {state} {' '.join(str(item) for item in key)}", file=sys.stderr, flush=True)
 
+    from .units import bench_state
+    state = bench_state()
     settings, results = study(candidates, workers=arguments.workers, progress=progress)
-    text, all_figures = report(candidates, settings, results, command)
+    text, all_figures = report(candidates, settings, results, command, state)
     Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.out).write_text(text)
     failed = sum(len(all_figures[candidate]["errors"]) for candidate in candidates)

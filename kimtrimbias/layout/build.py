@@ -21,11 +21,11 @@ def _rsil(layout):
     return cell, netlist, straps
 
 
-def _mirror(device, gate, source):
-    # reference 1 with legs 4, 4 and 1, at 100 uA a unit
-    legs = [("YA", 4, 0.4), ("YB", 4, 0.4), ("YC", 1, 0.1)]
-    return lambda layout: hv_mirror.build(layout, f"hv_mirror_{device}", device=device, legs=legs,
-                                          reference=(1, 0.1), gate=gate, source=source)
+def _mirror(device, gate, source, w, l, ng, units, columns):
+    # One leg only: a 2 um finger holds three Metal2 buses, the source, the reference and one leg.
+    return lambda layout: hv_mirror.build(layout, f"hv_mirror_{device}", device=device, w=w, l=l, ng=ng,
+                                          legs=[("YA", units, units * 0.1)], reference=(1, 0.1), gate=gate,
+                                          source=source, columns=columns)
 
 
 CELLS = {
@@ -35,8 +35,8 @@ CELLS = {
     "guard_ring": lambda layout: guard_ring.build(layout, "guard_ring", region=(20.0, 20.0)),
     "cmim_array": lambda layout: cmim_array.build(layout, "cmim_array", units=[("VCC", "VSS")] * 4, w=12.91, l=12.91,
                                                   columns=2, ripple_ma=1.0),
-    "hv_mirror_nmos": _mirror("nmos", "VBN", "VSS"),
-    "hv_mirror_pmos": _mirror("pmos", "VBP", "VCC"),
+    "hv_mirror_nmos": _mirror("nmos", "VBN", "VSS", w=4.0, l=0.45, ng=2, units=6, columns=7),
+    "hv_mirror_pmos": _mirror("pmos", "VBP", "VCC", w=2.0, l=0.4, ng=1, units=14, columns=5),
     "tia_core": lambda layout: core.build(layout, PLAN),
 }
 

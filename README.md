@@ -32,8 +32,8 @@ The kit is `ihp-sg13g2` under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` fro
 | `res_array_rsil` | two 100 Ohm rsil resistors of two 1 um wide segments each, ABBA, one dummy at each end, guard ring |
 | `guard_ring` | closed ptap ring on VSS around an empty 20 x 20 um region |
 | `cmim_array` | four cap_cmim units of 12.91 um between VCC and VSS, 1.008 pF, ptap guard ring |
-| `hv_mirror_nmos` | sg13_hv_nmos mirror, reference 1 and legs 4, 4 and 1 of w=10 l=1 ng=2 units at 100 uA, one dummy at each row end, ptap guard ring |
-| `hv_mirror_pmos` | the same in sg13_hv_pmos, in NWell with an ntap guard ring on VCC |
+| `hv_mirror_nmos` | the sink mirror: sg13_hv_nmos, reference 1 and one leg YA of 6 units of w=4 l=0.45 ng=2 (`core.SINK`) at 100 uA, in one row of 7, one dummy at each row end, ptap guard ring |
+| `hv_mirror_pmos` | the injection mirror: sg13_hv_pmos, reference 1 and one leg YA of 14 units of w=2 l=0.4 ng=1 (`core.INJECT`) at 100 uA, in three rows of 5, one dummy at each row end, in NWell with an ntap guard ring on VCC |
 | `tia_core` | the core and its two replica halves, drawn from `schematics/tia_core.spice` by the generator |
 
 The mirror ratio is a figure that signoff does not judge. `python -m kimtrimbias.hand.mirror build/extracted/CELL.spice`
@@ -77,7 +77,7 @@ order of their place, so which of Magic's pieces of their other nets goes with w
 
 ## Hand analysis
 
-`kimtrimbias.hand` holds the small-signal model of one core half (Q1 follower with RE, Q2 with its cascode Q3, RC, RF, the photodiode, the load and a wiring allowance on each node), with device parameters from an ngspice operating point of the kit models. It reports Equations 1 to 3 of "A 63.74 dBOhm Gain 60.84 GHz Bandwidth Power-Efficient Transimpedance Amplifier in 130 nm SiGe BiCMOS Technology", Section 2, beside its own nodal transimpedance, bandwidth, peaking and input-referred noise. `python -m kimtrimbias.hand.report` prints the comparison with ngspice at the static bias point that `tests/test_hand.py` holds to 2 dB (noise) and a factor of 2 (transimpedance).
+`kimtrimbias.hand` holds the small-signal model of one core half (Q1 follower with RE, Q2 with its cascode Q3, RC, RF, the photodiode, the load and a wiring allowance on each node, which for the follower core is the wiring budget), with device parameters from an ngspice operating point of the kit models. It reports Equations 1 to 3 of "A 63.74 dBOhm Gain 60.84 GHz Bandwidth Power-Efficient Transimpedance Amplifier in 130 nm SiGe BiCMOS Technology", Section 2, beside its own nodal transimpedance, bandwidth, peaking and input-referred noise. `python -m kimtrimbias.hand.report` prints the comparison with ngspice at the static bias point that `tests/test_hand.py` holds to 2 dB (noise) and a factor of 2 (transimpedance).
 
 ## Core
 
@@ -85,21 +85,35 @@ The core is a differential Darlington with an emitter-follower output. Each half
 RE1, Q2 with its cascode Q3, RC and RF on the gain node with Cf across RF, and Q4 driving the output against an
 HV NMOS sink. HV PMOS units inject a bias current at the cascode emitter. The trim steers part of Q2's collector
 current through Q5 into the input, with the base of Q5 set from VCAS by the DAC current through RT. Two replica
-halves on their own supply VCCR serve the calibration.
+halves serve the calibration. They have their own supply and bias ports, which the bias block ties to the core's
+while CAL_EN is high and holds at VSS while it is low:
+
+| replica port | core net it follows | drives |
+|---|---|---|
+| VCCR | VCC | RC, R1C, R4C and the injection sources |
+| VCASR | VCAS | the Q3 bases |
+| VSTR | VST | the Q5 bases |
+| VBNR | VBN | the sink gates |
+
+Every bench of the bare schematic carries the wiring budget of `kimtrimbias/hand/budget.toml` on every half:
+capacitance on X, Y, the gain node, the input and the output, and series resistance at Q2's emitters, Q1's
+emitter and each end of RF. The drawn core is judged against it node by node. The rows are read with CAL_EN low,
+and the calibration figures with it high.
 
 | command | what it does |
 |---|---|
 | `python -m kimtrimbias.hand.sizing` | sizes the core from the specification (collector drops, RF, DAC range, trimmed figures per corner) |
 | `python -m kimtrimbias.hand.trim` | the trim study of three candidates, written to `doc/trim_study.md` |
-| `python -m kimtrimbias.hand.characterise --extracted build/annotated/tia_core.spice --plain build/extracted/tia_core.spice` | runs `schematics/tia_core.spice` and the extracted core at every corner, and Magic's netlist without the HBT wire resistance at tt and slow_cold, and writes `doc/hand_analysis.md` |
+| `python -m kimtrimbias.hand.units` | the study of the injection and sink units (drain capacitance, current and its spread, match, headroom, noise), paired in the core bench as the core uses them, written to `doc/bias_units.md` |
+| `python -m kimtrimbias.hand.characterise --extracted build/annotated/tia_core.spice` | runs `schematics/tia_core.spice` with the budget and the extracted core at every corner, prints each row's worst margin and writes `doc/hand_analysis.md`; `--plain build/extracted/tia_core.spice` adds Magic's netlist without the HBT wire resistance at tt and slow_cold |
 | `python -m kimtrimbias.hand.currents --netlist build/annotated/tia_core.spice` | the largest DC current of every device, for the core's straps |
 | `python -m kimtrimbias.hand.wiring` | bandwidth and peaking of the schematic with the extracted wiring added on one node pair at a time |
 
 None of them is part of CI. The sizing routine and the trim study take 10 to 30 minutes on four cores, the
-characterisation with the extracted core about 20 minutes on five and the currents bench about 6 minutes on
-seven. The extracted netlist is the one `make annotated` writes. `kimtrimbias.hand.core` holds the sizes
-(`SIZES`) and the bench, and `schematics/tia_core.spice` must hold exactly the devices that `SIZES` gives, which a
-test checks.
+characterisation with the extracted core about 20 minutes on five, the currents bench about 6 minutes on
+seven and the unit study about 30 minutes on three. The extracted netlist is the one `make annotated` writes.
+`kimtrimbias.hand.core` holds the sizes (`SIZES`) and the bench, and `schematics/tia_core.spice` must hold
+exactly the devices that `SIZES` gives, which a test checks.
 
 ## Core layout
 
@@ -109,8 +123,8 @@ the two halves becomes one primitive cell, with half P (and RP) on its left and 
 
 | role | cell | arrangement |
 |---|---|---|
-| Q2, Q3 | `npn_pair` | two units a side in common centroid (DABBAD) |
-| Q1, Q4, Q5 | `npn_pair` | one unit a side (DABD), each side wired to its own edge |
+| Q2 | `npn_pair` | two units a side in common centroid (DABBAD) |
+| Q1, Q3, Q4, Q5 | `npn_pair` | one unit a side (DABD), each side wired to its own edge |
 | RF, RC, RE, R1C, R4C | `res_array` | one segment a side (DABD), mirrored |
 | injection and sink units | `hv_mirror` | one cell a half, the two side by side |
 | Cf | `cmim_array` | one unit a side |
@@ -125,7 +139,7 @@ above or below the stack. The build fails when the drawn devices, dummies left o
 schematic's.
 
 Wires are sized from `schematics/tia_core.currents.json`, the largest DC current of every device over the
-corners, both supply ends, codes 0 and 31 and the replica on. `python -m kimtrimbias.hand.currents --netlist
+corners, both supply ends, codes 0 and 31 and both CAL_EN states. `python -m kimtrimbias.hand.currents --netlist
 build/annotated/tia_core.spice` writes it from the extracted core.
 
 ## Layout
@@ -137,6 +151,6 @@ kimtrimbias/hand/     hand analysis, sizing, trim study and benches of the core
 schematics/           hand-written SPICE of the cells
 kimtrimbias/ngspice.py  corners from the limits file and the ngspice runner
 signoff/              tia.toml, the locked tia.limits.toml and pending
-doc/                  design review table, trim study and hand-analysis report
+doc/                  design review table, trim study, bias unit study and hand-analysis report
 tests/                pytest; cases/ (own inputs), faults/ (patches for signoff's faults)
 ```
