@@ -8,9 +8,9 @@ and mode changes and one at budgets. Where a number was needed they reran the ex
 in rows R1 to R9 belong to that circuit and not to a sized core. The plan was changed for each of those findings, as
 recorded in the design review of the plan. Rows S1 and S2 come from a second reading of the plan with nothing
 simulated. Both hold for the plan as written, and their fixes are not yet in the architecture plan. Row R10 comes
-from a review of the first landing, rows T1 to T3 and L1 from the design steps that found them, and rows R12, R14
-and R18 from a review of the drawn core and of the next steps, with nothing simulated beyond one measurement of the
-core's wire resistance. Each row keeps
+from a review of the first landing, rows T1 to T3 and L1 from the design steps that found them, and rows R12 to
+R14, R16 and R18 from a review of the drawn core and of the next steps, with nothing simulated beyond one
+measurement of the core's wire resistance and one study of its wiring. Each row keeps
 the failing case, its severity, the fix or the reason for none, and the test or run that covers it, and says which
 of those is not built yet.
 
@@ -257,3 +257,41 @@ of those is not built yet.
      - signoff ``pex`` on ``npn_pair`` and ``tia_core``, which no longer notes the missing HBT wire resistance. The
        end-to-end case of ``tests/test_wire_resistance.py`` on a drawn HBT cell. ``tia_bias`` and ``tia`` are not
        drawn yet.
+   * - R13
+     - Wiring of the drawn core (step 3, core layout, and the budget of step 3b). The drawn core is a tall column of
+       primitive cells routed on long trunks, and its extraction puts about 86 fF on Y, 28 fF on X and 33 fF on the
+       gain node of each half, and 24 to 29 fF on each input and output. It reached 20.5 to 22.6 GHz with 3.1 to
+       5.5 dB of peaking over the five corners, against 31.1 to 33.7 GHz and at most 1.6 dB on the schematic with
+       its 5 fF allowance. The 14 injection units of w=10u l=1u alone put 44.5 fF of drain capacitance on Y, and the
+       6 sink units 30.0 fF on each output (``python -m kimtrimbias.hand.units``).
+     - high
+     - The schematic bench carries a wiring budget per node, kept once in ``kimtrimbias/hand/budget.toml``: 8 fF on
+       X, 14 fF on Y, 7.5 fF on the gain node, 5.5 fF on the input and 6.5 fF on the output, 0.5 Ohm from Q2's
+       emitters to VSS, 3.5 Ohm at Q1's emitter, 2.5 Ohm at RF's gain end and 3 Ohm at its input end. Each value is
+       the floor that a compact half drawn with the kit's PCells reached in the study "TIA core: floors of the wiring budget",
+       with about a fifth added for routing. The unit study chose injection units of w=2u l=0.4u ng=1 and sinks of
+       w=4u l=0.45u ng=2, which cut the drain capacitance to 13.4 fF on Y and 12.0 fF on each output. Q3 is one
+       Nx=2 device, which the floor study found worth 0.9 fF on the gain node. Cf was run at 7.5, 8.0 and 8.5 fF
+       with the budget at all five corners (a sweep over ``core.characterise``, not kept) and set to 8.25 fF, which
+       balances the bandwidth at slow_cold against the peaking at passive_fast_cold. The compact redraw that must
+       meet the budget node by node is the next step.
+     - The schematic column and the margins of the hand-analysis report: at least 30.84 GHz (slow_cold) and at
+       most 1.51 dB of peaking (passive_fast_cold), noise at most 18.69 pA/rtHz, power at most 32.99 mW and VCE at
+       most 1.384 V. ``tests/test_budget.py`` for the table. The extracted column of the present layout, a column
+       of primitives with the new units, reaches 21.2 to 23.1 GHz with 2.1 to 4.2 dB of peaking. Meeting the rows
+       after extraction waits for the redraw.
+   * - R16
+     - Replica bias (step 3b, the core's ports). The replica's sinks hung on VBN and its cascode and steering bases
+       on VCAS and VST. With VCCR open alone, the sinks still drew about 1.2 mA through forward-biased base-collector
+       junctions, partly from VST behind RT, where 3 uA moves the trim by one code, and about 3.2 mW at 2.625 V
+       against 1.8 mW of margin at fast_hot.
+     - high
+     - The replica halves have their own ports on ``tia_core``: VCASR for the Q3 bases, VSTR for the Q5 bases and
+       VBNR for the sink gates, beside VCCR. The benches tie them to VCAS, VST, VBN and VCC while CAL_EN is high and
+       hold all four at VSS while it is low. Every row is read with CAL_EN low and the calibration figures with it
+       high. The bias block must switch them, as the pending row of ``tia_bias`` says. While CAL_EN is low the idle
+       replica HBTs run without self-heating in the benches, because they carry no current and the VBIC thermal
+       node of an unbiased HBT with an emitter resistor otherwise turns NaN.
+     - The hand-analysis report: power with CAL_EN low at most 32.99 mW (fast_hot at 2.625 V), and with it high
+       50.6 to 65.2 mW and a replica error of +0.091 to +0.174 dB. signoff's ``lvs`` on ``tia_core`` with its 18
+       ports. The switch itself is step 4, bias, and not built yet.

@@ -110,8 +110,8 @@ and the calibration figures with it high.
 | `python -m kimtrimbias.hand.wiring` | bandwidth and peaking of the schematic with the extracted wiring added on one node pair at a time |
 
 None of them is part of CI. The sizing routine and the trim study take 10 to 30 minutes on four cores, the
-characterisation with the extracted core about 20 minutes on five, the currents bench about 6 minutes on
-seven and the unit study about 30 minutes on three. The extracted netlist is the one `make annotated` writes.
+characterisation with the extracted core about 13 minutes on six, the currents bench about 5 minutes on
+four and the unit study about 37 minutes on three. The extracted netlist is the one `make annotated` writes.
 `kimtrimbias.hand.core` holds the sizes (`SIZES`) and the bench, and `schematics/tia_core.spice` must hold
 exactly the devices that `SIZES` gives, which a test checks.
 
