@@ -38,8 +38,12 @@ checks: cells
 	$(PYTHON) -m kimtrimbias.layout.rules $(CELL_GDS)
 
 # -D empties the cell's extracted entry, so that signoff extract writes Magic's own netlist.
+# The stand-in reads Magic's node places from the files of this extraction, which a later signoff extract
+# of the cell elsewhere would replace, so they are kept beside the netlist.
 build/extracted/%.spice: build/cells/%.gds
 	signoff extract signoff/tia.toml $* -D $*_extracted=
+	cp build/signoff/tia.extract.$*/cells/$*/rc/flat.ext build/extracted/$*.ext
+	cp build/signoff/tia.extract.$*/cells/$*/rc/flat.res.ext build/extracted/$*.res.ext
 
 build/annotated/%.spice: build/extracted/%.spice build/cells/%.gds kimtrimbias/layout/wire_resistance.py
 	$(PYTHON) -m kimtrimbias.layout.wire_resistance build/cells/$*.gds build/extracted/$*.spice --out $@

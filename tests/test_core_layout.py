@@ -71,7 +71,17 @@ def test_every_port_labelled_on_metal_in_the_top_cell(layout):
     top = layout.top_cell()
     index = layout.find_layer(50, 25)
     texts = [shape.text.string for shape in top.shapes(index).each() if shape.is_text()]
-    assert sorted(texts) == sorted(PORTS)
+    assert sorted(texts) == sorted(PORTS + ["VSS", "VCC", "VCCR"])
+
+
+def test_supplies_labelled_on_both_sides(layout):
+    top = layout.top_cell()
+    index = layout.find_layer(50, 25)
+    for supply in ("VSS", "VCC", "VCCR"):
+        sides = sorted(shape.text.x for shape in top.shapes(index).each() if shape.is_text()
+                       and shape.text.string == supply)
+        assert len(sides) == 2 and sides[0] < 0 < sides[1], supply
+        assert sides[0] == -sides[1], supply
 
 
 def test_primitive_labels_removed(layout):

@@ -8,8 +8,8 @@ from kimtrimbias.layout import wire_paths, wire_resistance as wires
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "cells" / "tia_core.gds"
-LABEL = db.Point(-64700, -6020)    # VSS label on Metal4
-Q2P_UNIT = db.Point(-13725, -143450)
+LABEL = db.Point(-64900, -6020)    # VSS label on Metal4
+Q2P_UNIT = db.Point(-13725, -143650)
 
 # HAND COUNT
 # Q2P unit 0 (the left unit) from its two emitter strips to the VSS label, read off the drawn core:
@@ -19,9 +19,9 @@ Q2P_UNIT = db.Point(-13725, -143450)
 # centres, and the cut count of each array from the unit up.
 DRAWN = {
     "cuts": (16, 24, 24, 48, 186),
-    "pad": (3.7, -143.68, -153.305),          # width, Via3 and Via4 array centres
-    "strap": (3.0, 41.955, 3.55, 14.59),      # width, gap between its via arrays, their lengths
-    "trunk": (15.0, -153.305, -6.02),         # width, strap centre, label
+    "pad": (3.7, -143.88, -153.505),          # width, Via3 and Via4 array centres
+    "strap": (3.0, 42.105, 3.55, 14.59),      # width, gap between its via arrays, their lengths
+    "trunk": (15.1, -153.505, -6.02),         # width, strap centre, label
 }
 
 
@@ -49,12 +49,12 @@ def test_hand_count_still_describes_the_drawing(core):
     layout, _ = core
     vss = layout.net_at("Metal4", LABEL)
     strap = [shape.bbox() for shape in layout.shapes(vss, "Metal5").merged().each()
-             if shape.bbox().contains(db.Point(-40000, -153300))]
+             if shape.bbox().contains(db.Point(-40000, -153500))]
     trunk = [shape.bbox() for shape in layout.shapes(vss, "Metal4").merged().each()
              if shape.bbox().contains(LABEL)]
     assert [box.height() for box in strap] == [3000]
-    assert [box.width() for box in trunk] == [15000]
-    window = db.Region(db.Box(-16000, -155800, -11000, -141800))
+    assert [box.width() for box in trunk] == [15100]
+    window = db.Region(db.Box(-16000, -156000, -11000, -142000))
     counts = [(layout.shapes(vss, cut) & window).count() for cut in ("Via2", "Via3", "Via4")]
     assert counts == list(DRAWN["cuts"][1:4])
 
@@ -118,9 +118,9 @@ def test_halves_against_the_hand_count(annotated):
     _, written, _ = annotated
     paths = wire_paths.half_paths(written, "P")
     assert abs(paths["Q2 unit 0 emitter to the VSS label"] / hand_count(wires.read_itf()) - 1) < 0.15
-    # the halves are mirrored, so their feedback paths agree, while VSS is labelled on the left only
+    # the halves are mirrored and VSS is labelled on both sides, so their paths agree
     mirrored = wire_paths.half_paths(written, "N")
     for name in ("RF head to the Q1 base", "RF head to the Q3 collectors", "RF head to the Q4 base",
                  "Q1 emitter to the RE head"):
         assert mirrored[name] == pytest.approx(paths[name], rel=0.05)
-    assert mirrored["Q2 emitters to the VSS label"] > paths["Q2 emitters to the VSS label"]
+    assert mirrored["Q2 emitters to the VSS label"] == pytest.approx(paths["Q2 emitters to the VSS label"], rel=0.1)

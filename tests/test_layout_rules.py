@@ -27,6 +27,7 @@ class Sketch:
         self.layout = db.Layout()
         self.layout.dbu = DBU
         self.top = self.layout.create_cell(name)
+        self.own_ring = False
 
     def rect(self, name, x1, y1, x2, y2, purpose=None, cell=None):
         (cell or self.top).shapes(layer(self.layout, name, purpose)).insert(box(x1, y1, x2, y2))
@@ -135,14 +136,35 @@ class Sketch:
             frame -= db.Region(box(x - 1.9, y - 1.9, x + 1.9, y + 2.2))
             self.region("Activ", frame)
             self.region("pSD", frame.sized(um(0.2)))
+            self.own_ring = True
+
+    def cut(self, x1, y1, x2, y2, names=("Activ", "pSD")):
+        for name in names:
+            kept = flat_region(self.layout, self.top, name) - db.Region(box(x1, y1, x2, y2))
+            replace(self.layout, self.top, name, kept)
 
     def write(self, folder, name=None):
         path = Path(folder) / f"{name or self.top.name}.gds"
         self.layout.write(str(path))
         return path
 
+    def findings(self):
+        return rules.check_layout(self.layout, kit=SketchKit(self.own_ring))
+
     def codes(self):
-        return codes(rules.check_layout(self.layout))
+        return codes(self.findings())
+
+
+class SketchKit:
+    """Stands in for the kit's PCells in sketches: every npn13G2 is the sketch's own, drawn at the origin."""
+
+    def __init__(self, own_ring=False):
+        sketch = Sketch("kit")
+        sketch.npn(0.0, 0.0, terminals="", own_ring=own_ring)
+        self.reference = rules.Reference.of_cell(sketch.top)
+
+    def draw(self, parameter_sets):
+        return {rules.parameter_key(parameters): self.reference for parameters in parameter_sets}
 
 
 def codes(findings):
@@ -177,7 +199,7 @@ def mos_row(sketch, kind="pmos", ends="both", reverse=False, tie=True, ring=True
 def test_sketch_row_with_both_dummies_passes():
     sketch = Sketch()
     resistor_row(sketch)
-    assert rules.check_layout(sketch.layout) == []
+    assert sketch.findings() == []
 
 
 def test_sketch_rsil_and_npn_pass():
@@ -187,7 +209,7 @@ def test_sketch_rsil_and_npn_pass():
     for x in (6.0, 10.0, 14.0):
         sketch.npn(x, 1.0, shorted=x != 10.0)
     sketch.ring(-1.0, -1.5, 16.0, 3.5)
-    assert rules.check_layout(sketch.layout) == []
+    assert sketch.findings() == []
 
 
 # ROWS
@@ -198,7 +220,7 @@ def test_row_takes_centres_within_tolerance(offset, failing):
     sketch.resistor(0.0, 0.0)
     sketch.resistor(3.0, offset)
     sketch.ring(-1.0, -1.0, 5.0, 3.0)
-    findings = rules.check_layout(sketch.layout)
+    findings = sketch.findings()
     assert codes(findings) == (["dummy"] if failing else [])
 
 
@@ -224,7 +246,7 @@ def test_row_needs_equal_kind():
 def test_row_names_the_end_without_dummy(shorted, missing, reverse):
     sketch = Sketch("res_array_rppd")
     resistor_row(sketch, ends=shorted, reverse=reverse)
-    findings = rules.check_layout(sketch.layout)
+    findings = sketch.findings()
     assert [finding.code for finding in findings] == ["dummy"]
     assert str(findings[0]).startswith("res_array_rppd: row of rppd (w=1, l=2) at y=1.000 lacks its end dummy")
     assert f"on the {missing}" in findings[0].message
@@ -236,7 +258,7 @@ def test_row_orders_by_x_not_by_y(rise):
     for step, x in enumerate((0.0, 2.0, 4.0)):
         sketch.resistor(x, step * rise, shorted=x == 0.0)
     sketch.ring(-1.0, -1.0, 6.0, 3.0)
-    messages = [finding.message for finding in rules.check_layout(sketch.layout)]
+    messages = [finding.message for finding in sketch.findings()]
     assert len(messages) == 1 and "on the right, the rppd at (4.500, " in messages[0]
 
 
@@ -245,7 +267,7 @@ def test_npn_row_without_left_dummy():
     for x, shorted in ((0.0, False), (4.0, False), (8.0, True)):
         sketch.npn(x, 0.0, shorted=shorted)
     sketch.ring(-2.0, -2.0, 10.0, 2.5)
-    findings = rules.check_layout(sketch.layout)
+    findings = sketch.findings()
     assert [finding.code for finding in findings] == ["dummy"]
     assert "row of npn13G2 (Nx=1)" in findings[0].message and "on the left" in findings[0].message
 
@@ -278,7 +300,7 @@ def test_open_ring_takes_a_sparse_u(arm, failing):
     sketch.region("pSD", shape)
     sketch.rect("Cont", 2.2, 2.2, 2.36, 2.36)
     sketch.rect("Metal1", 2.1, 2.1, 2.46, 2.46)
-    findings = rules.check_layout(sketch.layout)
+    findings = sketch.findings()
     assert codes(findings) == (["ring_open", "ring_vss"] if failing else [])
     if failing:
         assert findings[0].message == "guard ring not closed, the open ring spans (2.000, 2.000)..(12.000, 6.000)"
@@ -298,7 +320,7 @@ def test_open_ring_leaves_an_l_strip():
 def test_ring_gap_message():
     sketch = Sketch("guard_ring")
     sketch.ring(0.0, 0.0, 10.0, 8.0, gap=0.5)
-    messages = [str(finding) for finding in rules.check_layout(sketch.layout)]
+    messages = [str(finding) for finding in sketch.findings()]
     assert "guard_ring: no closed guard ring (contacted ptap or ntap with a hole)" in messages
     assert any(message.startswith("guard_ring: guard ring not closed") for message in messages)
 
@@ -312,7 +334,7 @@ def test_device_at_the_hole_edge(side, overlap, failing):
         sketch.ring(-1.0, -0.4 + overlap, 2.0, 3.0)
     else:
         sketch.ring(0.0 + overlap, -1.0, 2.0, 3.0)
-    findings = rules.check_layout(sketch.layout)
+    findings = sketch.findings()
     assert codes(findings) == (["ring_missing"] if failing else [])
     if failing:
         assert findings[0].message == "guard ring missing around rsil at (0.500, 1.000)"
@@ -322,7 +344,7 @@ def test_device_outside_the_ring():
     sketch = Sketch("npn_pair")
     sketch.npn(0.0, 0.0)
     sketch.ring(4.0, -2.0, 8.0, 2.5)
-    messages = [str(finding) for finding in rules.check_layout(sketch.layout)]
+    messages = [str(finding) for finding in sketch.findings()]
     assert messages == ["npn_pair: guard ring missing around npn13G2 at (0.000, 0.150)"]
 
 
@@ -330,7 +352,7 @@ def test_uncontacted_device_ring_is_no_guard_ring():
     sketch = Sketch("npn_pair")
     sketch.npn(0.0, 0.0, own_ring=True)
     sketch.text("Metal1", 25, "VSS", 0.0, 1.24)
-    messages = [str(finding) for finding in rules.check_layout(sketch.layout)]
+    messages = [str(finding) for finding in sketch.findings()]
     assert "npn_pair: no closed guard ring (contacted ptap or ntap with a hole)" in messages
     assert "npn_pair: guard ring missing around npn13G2 at (0.000, 0.150)" in messages
 
@@ -355,7 +377,7 @@ def test_vss_on_pin_purpose_passes():
 def test_vss_label_missing():
     sketch = Sketch("guard_ring")
     sketch.ring(0.0, 0.0, 4.0, 4.0, label=False)
-    messages = [str(finding) for finding in rules.check_layout(sketch.layout)]
+    messages = [str(finding) for finding in sketch.findings()]
     assert messages[0] == "guard_ring: no VSS text on a metal label or pin in the top cell"
     assert messages[1].startswith("guard_ring: guard ring not tied to VSS")
 
@@ -373,7 +395,7 @@ def test_vss_label_off_metal():
     sketch = Sketch()
     sketch.ring(0.0, 0.0, 4.0, 4.0, label=False)
     sketch.text("Metal1", 25, "VSS", 2.0, -2.0)
-    messages = [finding.message for finding in rules.check_layout(sketch.layout)]
+    messages = [finding.message for finding in sketch.findings()]
     assert "VSS label at (2.000, -2.000) is not on Metal1" in messages
     assert sketch.codes() == ["ring_vss", "vss_label"]
 
@@ -402,7 +424,7 @@ def test_vss_on_an_island():
     sketch.ring(0.0, 0.0, 4.0, 4.0, label=False)
     sketch.rect("Metal1", 6.0, 0.0, 7.0, 1.0)
     sketch.text("Metal1", 25, "VSS", 6.5, 0.5)
-    findings = rules.check_layout(sketch.layout)
+    findings = sketch.findings()
     assert [finding.code for finding in findings] == ["ring_vss"]
     assert str(findings[0]).startswith("guard_ring: guard ring not tied to VSS, Metal1 of the ring at (-0.500, -0.500)")
 
@@ -442,7 +464,7 @@ def test_ring_metal_split_with_a_floating_piece():
 def test_ring_without_metal():
     sketch = Sketch()
     sketch.ring(0.0, 0.0, 4.0, 4.0, metal=False)
-    messages = [finding.message for finding in rules.check_layout(sketch.layout)]
+    messages = [finding.message for finding in sketch.findings()]
     assert "VSS label at (2.000, -0.250) is not on Metal1" in messages
     assert any(message.startswith("guard ring not tied to VSS, no Metal1 on the contacts") for message in messages)
 
@@ -471,7 +493,7 @@ def test_pmos_cell_needs_no_vss_label():
 def test_mos_row_names_the_end_without_dummy(kind, shorted, missing, reverse):
     sketch = Sketch("hv_mirror")
     mos_row(sketch, kind=kind, ends=shorted, reverse=reverse)
-    findings = rules.check_layout(sketch.layout)
+    findings = sketch.findings()
     assert [finding.code for finding in findings] == ["dummy"]
     x = 1.25 if missing == "left" else 10.25
     assert findings[0].message == (f"row of sg13_hv_{kind} (w=4, l=0.5, ng=2) at y=1.000 lacks its end dummy "
@@ -486,7 +508,7 @@ def test_mos_dummy_with_one_terminal_apart_is_not_shorted(apart):
         sketch.rect("Metal1", 0.05, 1.9, 0.55, 2.6)
     else:
         sketch.rect("Metal1", 1.05, -0.8, 1.45, 0.1)
-    messages = [finding.message for finding in rules.check_layout(sketch.layout)]
+    messages = [finding.message for finding in sketch.findings()]
     assert len(messages) == 1 and messages[0].endswith("on the left, the sg13_hv_pmos at (1.250, 1.000) is not "
                                                        "shorted")
 
@@ -524,7 +546,7 @@ def test_thin_oxide_mos_is_not_read():
     sketch = Sketch()
     sketch.mos(0.0, 0.0, thick=False)
     sketch.ring(-1.0, -1.5, 3.0, 3.5)
-    messages = [finding.message for finding in rules.check_layout(sketch.layout)]
+    messages = [finding.message for finding in sketch.findings()]
     assert messages == ["MOS at (1.250, 1.000) has a gate outside ThickGateOx, only sg13_hv devices are read"]
 
 
@@ -536,7 +558,7 @@ def test_mos_diffusion_without_contact():
         if shape.bbox().left < um(0.5):
             contacts.erase(shape)
     sketch.ring(-1.0, -1.5, 3.0, 3.5)
-    messages = [finding.message for finding in rules.check_layout(sketch.layout)]
+    messages = [finding.message for finding in sketch.findings()]
     assert messages == ["sg13_hv_nmos at (1.250, 1.000) has no contacted Metal1 on its diffusion at "
                         "(0.000, 0.000)..(0.500, 2.000)"]
 
@@ -549,7 +571,7 @@ def test_mos_gate_without_contact():
         if shape.bbox().bottom > um(2.0):
             contacts.erase(shape)
     sketch.ring(-1.0, -1.5, 3.0, 3.5)
-    messages = [finding.message for finding in rules.check_layout(sketch.layout)]
+    messages = [finding.message for finding in sketch.findings()]
     assert len(messages) == 1 and messages[0].startswith("sg13_hv_nmos at (1.250, 1.000) has no contacted "
                                                          "Metal1 on its gate")
 
@@ -560,7 +582,7 @@ def test_pmos_in_a_ptap_ring_is_outside_its_ring():
     sketch = Sketch("hv_mirror")
     sketch.mos(0.0, 0.0, kind="pmos")
     sketch.ring(-1.0, -1.5, 3.0, 3.5)
-    messages = [str(finding) for finding in rules.check_layout(sketch.layout)]
+    messages = [str(finding) for finding in sketch.findings()]
     assert messages == ["hv_mirror: guard ring missing around sg13_hv_pmos at (1.250, 1.000)"]
 
 
@@ -568,7 +590,7 @@ def test_pmos_in_a_ptap_ring_is_outside_its_ring():
 def test_mos_without_any_ring(kind):
     sketch = Sketch("hv_mirror")
     mos_row(sketch, kind=kind, ring=False)
-    messages = [str(finding) for finding in rules.check_layout(sketch.layout)]
+    messages = [str(finding) for finding in sketch.findings()]
     assert messages[0] == "hv_mirror: no closed guard ring (contacted ptap or ntap with a hole)"
     assert messages[1:5] == [f"hv_mirror: guard ring missing around sg13_hv_{kind} at ({x:.3f}, 1.000)"
                              for x in (1.25, 4.25, 7.25, 10.25)]
@@ -597,14 +619,14 @@ def test_pmos_beside_its_ntap_ring_in_one_nwell(x, failing):
     sketch.rect("Metal1", 0.0, -1.5, 7.0, -1.2)
     sketch.ring(-1.0, -1.5, 3.0, 3.5, kind="ntap")
     sketch.rect("NWell", -2.0, -2.5, 8.0, 4.5)
-    messages = [str(finding) for finding in rules.check_layout(sketch.layout)]
+    messages = [str(finding) for finding in sketch.findings()]
     assert messages == (["hv_mirror: guard ring missing around sg13_hv_pmos at (5.750, 1.000)"] if failing else [])
 
 
 def test_ntap_ring_on_the_vss_net():
     sketch = Sketch("hv_mirror")
     mos_row(sketch, net="VSS")
-    messages = [str(finding) for finding in rules.check_layout(sketch.layout)]
+    messages = [str(finding) for finding in sketch.findings()]
     assert messages == ["hv_mirror: ntap ring not tied to the bulk net, Metal1 of the ring at (-1.500, -2.000)"
                         "..(12.500, 4.000) is on the net of the VSS label"]
 
@@ -615,7 +637,7 @@ def test_ntap_ring_on_no_labelled_net():
     sketch.ring(-1.0, -1.5, 12.0, 3.5, kind="ntap", label=False)
     sketch.rect("Metal1", 14.0, 0.0, 15.0, 1.0)
     sketch.text("Metal1", 25, "VCC", 14.5, 0.5)
-    messages = [finding.message for finding in rules.check_layout(sketch.layout)]
+    messages = [finding.message for finding in sketch.findings()]
     assert messages == ["ntap ring not tied to the bulk net, Metal1 of the ring at (-1.500, -2.000)..(12.500, "
                         "4.000) is on no labelled net"]
 
@@ -628,7 +650,7 @@ def test_ntap_ring_must_reach_every_pmos(untied):
         if index not in untied:
             sketch.rect("Metal1", x, -1.5, x + 0.3, -0.5)
     sketch.ring(-1.0, -1.5, 12.0, 3.5, kind="ntap")
-    messages = [finding.message for finding in rules.check_layout(sketch.layout)]
+    messages = [finding.message for finding in sketch.findings()]
     first = (0.0, 3.0, 6.0, 9.0)[untied[0]] + 1.25
     assert messages == [f"ntap ring not tied to the bulk net, Metal1 of the ring at (-1.500, -2.000)..(12.500, "
                         f"4.000) reaches no source or drain of {len(untied)} of the 4 sg13_hv_pmos in it, the "
@@ -639,7 +661,7 @@ def test_ntap_ring_without_metal():
     sketch = Sketch()
     mos_row(sketch, tie=False, ring=False)
     sketch.ring(-1.0, -1.5, 12.0, 3.5, kind="ntap", metal=False, label=False)
-    messages = [finding.message for finding in rules.check_layout(sketch.layout)]
+    messages = [finding.message for finding in sketch.findings()]
     assert messages == ["ntap ring not tied to the bulk net, no Metal1 on the contacts of the ring at "
                         "(-1.500, -2.000)..(12.500, 4.000)"]
 
@@ -652,7 +674,7 @@ def test_ntap_ring_on_two_nets():
     sketch.region("Metal1", frame - db.Region(box(-2.0, 1.0, 13.0, 1.2)))
     sketch.text("Metal1", 25, "VBP", 5.5, 3.75)
     assert sketch.codes() == ["ring_bulk"]
-    assert "is on 2 nets" in rules.check_layout(sketch.layout)[0].message
+    assert "is on 2 nets" in sketch.findings()[0].message
 
 
 def test_ptap_ring_in_nwell_is_no_ptap_ring():
@@ -670,7 +692,7 @@ def test_npn_label_missing(terminals):
     sketch = Sketch()
     sketch.npn(0.0, 0.0, terminals=terminals)
     sketch.ring(-2.0, -2.0, 2.0, 2.5)
-    findings = rules.check_layout(sketch.layout)
+    findings = sketch.findings()
     assert codes(findings) == ["device"]
     missing = ({"C", "B", "E"} - set(terminals)).pop()
     assert findings[0].message == f"npn13G2 at (0.000, 0.150) has no '{missing}' label"
@@ -681,7 +703,7 @@ def test_npn_label_off_metal():
     sketch.npn(0.0, 0.0, terminals="CB")
     sketch.text("TEXT", None, "E", 1.2, -0.007)
     sketch.ring(-2.0, -2.0, 2.0, 2.5)
-    messages = [finding.message for finding in rules.check_layout(sketch.layout)]
+    messages = [finding.message for finding in sketch.findings()]
     assert messages == ["npn13G2 at (0.000, 0.150): 'E' label at (1.200, -0.007) is on no Metal2"]
 
 
@@ -689,7 +711,7 @@ def test_polyres_of_unknown_kind():
     sketch = Sketch()
     sketch.resistor(0.0, 0.0, kind="none")
     sketch.ring(-1.0, -1.0, 2.0, 3.0)
-    messages = [finding.message for finding in rules.check_layout(sketch.layout)]
+    messages = [finding.message for finding in sketch.findings()]
     assert messages == ["PolyRes at (0.500, 1.000) is neither rsil (RES) nor rppd (SalBlock and pSD)"]
 
 
@@ -701,7 +723,7 @@ def test_resistor_head_without_metal():
         if shape.bbox().top < 0:
             metal.erase(shape)
     sketch.ring(-1.0, -1.0, 2.0, 3.0)
-    messages = [finding.message for finding in rules.check_layout(sketch.layout)]
+    messages = [finding.message for finding in sketch.findings()]
     assert messages == ["rsil at (0.500, 1.000) has no Metal1 on its head at (0.500, -0.200)"]
 
 
@@ -711,7 +733,7 @@ def test_resistor_with_one_head():
     sketch.rect("RES", 0.0, 0.0, 1.0, 2.0)
     sketch.rect("GatPoly", 0.0, -0.4, 1.0, 0.0)
     sketch.ring(-1.0, -1.0, 2.0, 3.0)
-    messages = [finding.message for finding in rules.check_layout(sketch.layout)]
+    messages = [finding.message for finding in sketch.findings()]
     assert messages == ["rsil at (0.500, 1.000) has 1 GatPoly heads, expected 2"]
 
 
@@ -725,9 +747,142 @@ def test_resistor_across_its_width():
         sketch.rect("Metal1", x - 0.38, 0.02, x - 0.08, 0.98)
         sketch.rect("Metal1", x + 2.08, 0.02, x + 2.38, 0.98)
     sketch.ring(-1.0, -1.0, 7.0, 2.0)
-    messages = [finding.message for finding in rules.check_layout(sketch.layout)]
+    messages = [finding.message for finding in sketch.findings()]
     assert len(messages) == 2
     assert messages[0].startswith("row of rsil (w=1, l=2) at y=0.500 lacks its end dummy on the left")
+
+
+# KIT DEVICES
+# A sketch's npn13G2 is compared with the same sketch drawn at the origin; the
+# built and generated cells further down are compared with the kit's PCells.
+
+def npn_in_ring(name="npn_pair"):
+    sketch = Sketch(name)
+    sketch.npn(0.0, 0.0, own_ring=True)
+    sketch.ring(-3.0, -3.0, 3.0, 3.5)
+    return sketch
+
+
+def test_sketch_npn_equal_to_its_kit_passes():
+    result = rules.inspect(npn_in_ring().layout, kit=SketchKit(own_ring=True))
+    assert result.findings == [] and result.kit_devices == 1
+
+
+@pytest.mark.parametrize("gap, failing", [(0.001, True), (0.0, False)])
+def test_npn_ring_cut(gap, failing):
+    sketch = npn_in_ring()
+    if gap:
+        sketch.cut(0.0, -2.5, gap, -1.6)
+    messages = [str(finding) for finding in sketch.findings()]
+    assert messages == (["npn_pair: npn13G2 (Nx=1) at (0.000, 0.150) differs from the kit's PCell: Activ 1/0 "
+                         "missing over (0.000, -2.200)..(0.001, -1.900), pSD 14/0 missing over (0.000, -2.400).."
+                         "(0.001, -1.700)"] if failing else [])
+
+
+def test_npn_ring_deleted():
+    sketch = npn_in_ring()
+    sketch.cut(-2.5, -2.5, 2.5, 2.8)
+    messages = [finding.message for finding in sketch.findings()]
+    assert messages == ["npn13G2 (Nx=1) at (0.000, 0.150) differs from the kit's PCell: Activ 1/0 missing over "
+                        "(-2.200, -2.200)..(2.200, 2.500), pSD 14/0 missing over (-2.400, -2.400)..(2.400, 2.700)"]
+
+
+@pytest.mark.parametrize("name", ["Activ", "nSD", "NWell", "GatPoly"])
+@pytest.mark.parametrize("overlap, failing", [(0.0, False), (0.001, True)])
+def test_npn_extra_shape_at_its_outline(name, overlap, failing):
+    sketch = npn_in_ring()
+    sketch.rect(name, 2.4 - overlap, -1.0, 2.8, 1.0)
+    messages = [finding.message for finding in sketch.findings()]
+    assert messages == ([f"npn13G2 (Nx=1) at (0.000, 0.150) differs from the kit's PCell: {name} "
+                         f"{LAYERS[name][0]}/0 extra over (2.399, -1.000)..(2.400, 1.000)"] if failing else [])
+
+
+@pytest.mark.parametrize("name", ["Metal1", "Via1", "Metal2", "Metal3"])
+def test_npn_wiring_across_passes(name):
+    sketch = npn_in_ring()
+    sketch.rect(name, -2.8, -0.3, 2.8, -0.1)
+    assert sketch.codes() == []
+
+
+def test_npn_metal_removed_fails():
+    sketch = npn_in_ring()
+    sketch.cut(-0.5, 1.2, -0.4, 1.3, names=["Metal1"])
+    messages = [finding.message for finding in sketch.findings()]
+    assert messages == ["npn13G2 (Nx=1) at (0.000, 0.150) differs from the kit's PCell: Metal1 8/0 missing over "
+                        "(-0.500, 1.200)..(-0.400, 1.300)"]
+
+
+@pytest.mark.parametrize("rotation", [0, 1, 2, 3])
+@pytest.mark.parametrize("mirror", [False, True])
+def test_npn_turned_passes(rotation, mirror):
+    sketch = Sketch("npn_pair")
+    unit = Sketch("unit")
+    unit.npn(0.0, 0.0, own_ring=True)
+    child = sketch.layout.create_cell("unit")
+    child.copy_tree(unit.top)
+    sketch.top.insert(db.CellInstArray(child.cell_index(), db.Trans(rotation, mirror, db.Vector())))
+    sketch.ring(-3.0, -3.0, 3.0, 3.0)
+    result = rules.inspect(sketch.layout, kit=SketchKit(own_ring=True))
+    assert result.findings == [] and result.kit_devices == 1
+
+
+def test_turned_npn_with_a_cut_fails():
+    sketch = npn_in_ring()
+    sketch.cut(0.0, -2.5, 0.5, -1.6)
+    sketch.top.transform(db.Trans(1, False, db.Vector()))
+    assert sketch.codes() == ["kit"]
+
+
+def test_npn_with_a_shorter_trans_fails():
+    sketch = npn_in_ring()
+    sketch.cut(-2.0, 1.7, 2.0, 2.0, names=["TRANS"])
+    findings = sketch.findings()
+    assert codes(findings) == ["kit"] and len(findings) == 1
+    assert findings[0].message.startswith("npn13G2 (Nx=1) at (0.000, 0.100) differs from the kit's PCell: ")
+
+
+def test_emitter_window_in_no_npn():
+    sketch = npn_in_ring()
+    sketch.rect("EmWind", 5.0, -0.45, 5.07, 0.45)
+    messages = [finding.message for finding in sketch.findings()]
+    assert messages == ["emitter window at (5.035, 0.000) is in no npn13G2"]
+
+
+def test_npn_without_trans_leaves_its_emitter_loose():
+    sketch = npn_in_ring()
+    sketch.cut(-2.0, -2.0, 2.0, 2.0, names=["TRANS"])
+    messages = [finding.message for finding in sketch.findings()]
+    assert messages == ["emitter window at (0.000, 0.000) is in no npn13G2"]
+
+
+def test_kit_without_klayout_fails(monkeypatch):
+    monkeypatch.setenv("KLAYOUT", "/nonexistent/klayout")
+    sketch = npn_in_ring()
+    messages = [finding.message for finding in rules.check_layout(sketch.layout, kit=rules.KitDevices())]
+    assert messages == ["cannot compare the npn13G2 with the kit's PCell: klayout (/nonexistent/klayout) is not on "
+                        "PATH"]
+
+
+def test_kit_without_pdk_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    sketch = npn_in_ring()
+    messages = [finding.message for finding in rules.check_layout(sketch.layout, kit=rules.KitDevices())]
+    assert messages == ["cannot compare the npn13G2 with the kit's PCell: PDK_ROOT is not set"]
+
+
+def test_kit_script_failure_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(rules, "ROOT", tmp_path)
+    sketch = npn_in_ring()
+    messages = [finding.message for finding in rules.check_layout(sketch.layout, kit=rules.KitDevices())]
+    assert len(messages) == 1
+    assert messages[0].startswith("cannot compare the npn13G2 with the kit's PCell: klayout did not draw the kit's "
+                                  "npn13G2 (ERROR: ")
+    assert "kimtrimbias" in messages[0]
+
+
+def test_kit_drawing_nothing_fails():
+    with pytest.raises(KitError, match="klayout drew no npn13G2 for"):
+        rules.KitDevices().draw([{"Nx": "many"}])
 
 
 # INPUT
@@ -949,6 +1104,56 @@ def edit_dummy_open(layout, top, case):
     replace(layout, top, "Metal1", flat_region(layout, top, "Metal1") - db.Region(cut))
 
 
+def npn_unit(layout, top, case):
+    """Parent cell and instance of the chosen npn13G2 unit, counted from the left among the parent's units."""
+    parent = layout.cell(case.get("parents", {}).get(top.name, top.name))
+    assert parent is not None, f"{top.name} has no cell {case['parents'][top.name]}"
+    units = [instance for instance in parent.each_inst() if instance.cell.basic_name() == "npn13G2"]
+    assert len(units) > case["unit"], f"{parent.name} holds {len(units)} npn13G2 units"
+    units.sort(key=lambda instance: (instance.bbox().center().x, instance.bbox().center().y))
+    return parent, units[case["unit"]]
+
+
+def placement_in(top, cell):
+    if cell.cell_index() == top.cell_index():
+        return db.ICplxTrans()
+    instances = top.begin_instances_rec()
+    instances.targets = [cell.cell_index()]
+    assert not instances.at_end(), f"{cell.name} is not placed in {top.name}"
+    return instances.trans() * instances.inst_trans()
+
+
+def edit_npn_ring(layout, top, case):
+    """Cuts the p+ ring (Activ and pSD) that an npn13G2 unit draws around itself at its bottom, or deletes it,
+    where a mutation may land: in the PCell variant, in the unit flattened into its parent cell, or in the
+    flattened top cell. The action keep only flattens."""
+    parent, unit = npn_unit(layout, top, case)
+    where = case["where"]
+    if where == "variant":
+        target, outline = unit.cell, unit.cell.bbox()
+    elif where == "unit":
+        target, outline = parent, unit.bbox()
+        unit.flatten()
+    else:
+        target, outline = top, unit.bbox().transformed(placement_in(top, parent))
+        top.flatten(True)
+    if case["action"] == "keep":
+        return
+    rings = {}
+    for name in ("Activ", "pSD"):
+        shapes = db.Region(target.shapes(layer(layout, name))).merged()
+        rings[name] = [polygon for polygon in shapes.each() if polygon.holes() and polygon.bbox().inside(outline)]
+        assert len(rings[name]) == 1, f"the unit has {len(rings[name])} {name} rings"
+    if case["action"] == "cut":
+        inner = max(db.Polygon(list(ring[0].each_point_hole(0))).bbox().bottom for ring in rings.values())
+        left = outline.center().x - um(case["length"]) // 2
+        removed = {name: db.Region(db.Box(left, outline.bottom, left + um(case["length"]), inner)) for name in rings}
+    else:
+        removed = {name: db.Region(ring) for name, ring in rings.items()}
+    for name in rings:
+        replace(layout, target, name, db.Region(target.shapes(layer(layout, name))) - removed[name])
+
+
 def drop_dummy(layout, top, end):
     """Deletes the end instance of the longest row of device instances in the top cell."""
     devices = [instance for instance in top.each_inst()
@@ -977,6 +1182,8 @@ def plant(path, case, folder):
     layout, top = read(path)
     if case["edit"] == "drop_dummy":
         drop_dummy(layout, top, case["end"])
+    elif case["edit"] == "npn_ring":
+        edit_npn_ring(layout, top, case)
     else:
         top.flatten(True)
         EDITS[case["edit"]](layout, top, case)
@@ -985,16 +1192,30 @@ def plant(path, case, folder):
     return out
 
 
+def npn_units(path):
+    layout, top = read(path)
+    variants = [cell.cell_index() for cell in layout.each_cell() if cell.basic_name() == "npn13G2"]
+    instances = top.begin_instances_rec()
+    instances.targets = variants
+    count = 0
+    while variants and not instances.at_end():
+        count += 1
+        instances.next()
+    return count
+
+
 @pytest.mark.parametrize("cell", CELLS)
 def test_clean_cell_passes(source, cell):
-    findings = rules.check_gds(str(source[cell]))
-    assert findings == [], "\n".join(map(str, findings))
+    result = rules.inspect_gds(str(source[cell]))
+    assert result.findings == [], "\n".join(map(str, result.findings))
+    assert result.kit_devices == npn_units(source[cell])
 
 
 @pytest.mark.parametrize("cell", BUILT[len(CELLS):])
 def test_clean_built_cell_passes(built_cells, cell):
     result = rules.inspect_gds(str(built_cells[cell]))
     assert result.findings == [], "\n".join(map(str, result.findings))
+    assert result.kit_devices == (44 if cell == "tia_core" else 0)
     if cell == "hv_mirror_nmos":
         assert (result.rings, result.devices, result.rows) == (1, 9, 1)
     if cell == "hv_mirror_pmos":
@@ -1023,3 +1244,77 @@ def test_command_line_on_cells(source, tmp_path):
     run = run_rules(broken)
     assert run.returncode == 1
     assert "npn_pair: guard ring not closed" in run.stdout
+
+
+# KIT NPN13G2 IN BUILT CELLS
+
+HBT_CELLS = {"npn_pair": {}, "tia_core": {"parents": {"tia_core": "core_q2"}}}
+
+
+@pytest.mark.parametrize("cell", HBT_CELLS)
+@pytest.mark.parametrize("where", ["variant", "unit", "flat"])
+def test_npn_unit_flattened_or_in_its_variant_passes(built_cells, cell, where, tmp_path):
+    case = dict(HBT_CELLS[cell], edit="npn_ring", action="keep", where=where, unit=1)
+    result = rules.inspect_gds(str(plant(built_cells[cell], case, tmp_path)))
+    assert result.findings == [], "\n".join(map(str, result.findings))
+    assert result.kit_devices == {"npn_pair": 6, "tia_core": 44}[cell]
+
+
+def test_npn_ring_cut_in_core_q2_names_the_unit(built_cells, tmp_path):
+    case = dict(HBT_CELLS["tia_core"], edit="npn_ring", action="cut", length=2.0, where="unit", unit=1)
+    messages = [str(finding) for finding in rules.check_gds(str(plant(built_cells["tia_core"], case, tmp_path)))]
+    layout, top = read(built_cells["tia_core"])
+    parent, unit = npn_unit(layout, top, case)
+    trans = placement_in(top, parent) * unit.cplx_trans
+    centre = db.Region(unit.cell.shapes(layer(layout, "TRANS"))).bbox().transformed(trans).center()
+    x, y = centre.x * DBU, centre.y * DBU
+    outline = unit.cell.bbox().transformed(trans)
+    left, bottom = outline.center().x * DBU - 1.0, outline.bottom * DBU
+    assert len(messages) == 1, "\n".join(messages)
+    assert messages[0].startswith(f"tia_core: npn13G2 (Nx=2) at ({x:.3f}, {y:.3f}) differs from the kit's PCell: "
+                                  f"Activ 1/0 missing over ({left:.3f}, ")
+    assert f", pSD 14/0 missing over ({left:.3f}, {bottom:.3f})..({left + 2.0:.3f}, " in messages[0]
+
+
+@pytest.mark.parametrize("overlap, failing", [(0.0, False), (0.001, True)])
+def test_built_npn_extra_active_at_its_outline(built_cells, overlap, failing, tmp_path):
+    layout, top = read(built_cells["npn_pair"])
+    _, unit = npn_unit(layout, top, {"unit": 1})
+    outline = unit.bbox()
+    right = outline.right * DBU
+    bottom = outline.bottom * DBU + 1.0
+    top.shapes(layer(layout, "Activ")).insert(box(right - overlap, bottom, right + 0.3, bottom + 1.0))
+    path = tmp_path / "npn_pair.gds"
+    layout.write(str(path))
+    findings = rules.check_gds(str(path))
+    assert codes(findings) == (["kit"] if failing else [])
+    if failing:
+        assert findings[0].message.endswith(f"differs from the kit's PCell: Activ 1/0 extra over "
+                                            f"({right - overlap:.3f}, {bottom:.3f})..({right:.3f}, "
+                                            f"{bottom + 1.0:.3f})")
+
+
+def test_command_line_without_the_kit_fails(built_cells):
+    environment = dict(os.environ, KLAYOUT="/nonexistent/klayout")
+    run = subprocess.run([sys.executable, "-m", "kimtrimbias.layout.rules", str(built_cells["npn_pair"]),
+                          str(built_cells["guard_ring"])], cwd=ROOT, env=environment, capture_output=True,
+                         text=True, timeout=300)
+    assert run.returncode == 1
+    assert run.stdout.splitlines() == ["npn_pair: cannot compare the npn13G2 with the kit's PCell: klayout "
+                                       "(/nonexistent/klayout) is not on PATH",
+                                       "guard_ring: OK, 1 guard ring(s), 0 device(s), 0 row(s) of matched devices"]
+
+
+# A cut in the variant reaches every unit of it; tia_core keeps its eight Nx=1 units.
+@pytest.mark.parametrize("cell, action, equal", [("npn_pair", "keep", 6), ("npn_pair", "cut", 0),
+                                                 ("tia_core", "keep", 44), ("tia_core", "cut", 8)])
+def test_npn_without_pcell_context(built_cells, cell, action, equal, tmp_path):
+    layout, top = read(built_cells[cell])
+    edit_npn_ring(layout, top, dict(HBT_CELLS[cell], action=action, length=2.0, where="variant", unit=1))
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    path = tmp_path / f"{cell}.gds"
+    layout.write(str(path), options)
+    result = rules.inspect_gds(str(path))
+    assert codes(result.findings) == (["kit"] if action == "cut" else [])
+    assert result.kit_devices == equal

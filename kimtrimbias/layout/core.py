@@ -18,6 +18,7 @@ TRUNK_WIDTH = 1.0
 JUNCTION_SPACE = 0.3  # least gap between two separate junctions on one trunk
 PORT_CUTS = {"Metal3": "Via3", "Metal5": "Via4"}
 RAIL_WIDTH = 8.0      # least width of a supply trunk, which also carries the other half's current
+SUPPLIES = ("VSS", "VCC", "VCCR")
 
 
 class CoreError(KitError):
@@ -445,13 +446,16 @@ def draw(layout, plan):
                            "current_ma": round(ma, 5)})
 
     # PORT LABELS
+    # The supplies are labelled on both sides, where the block's supply grid will meet them, so that
+    # neither half reaches its supply through the other's trunk.
     for port in plan["ports"]:
-        channel = "L" if ("L", port) in spans else "R"
-        if (channel, port) not in spans:
+        channels = [channel for channel in ("L", "R") if (channel, port) in spans]
+        if not channels:
             raise CoreError(f"port {port} has no trunk")
-        x1, x2 = trunk_x(channel, port)
-        high = spans[(channel, port)][1]
-        label(top, "Metal4", port, x1, high - 1.0, x2, high)
+        for channel in channels if port in SUPPLIES else channels[:1]:
+            x1, x2 = trunk_x(channel, port)
+            high = spans[(channel, port)][1]
+            label(top, "Metal4", port, x1, high - 1.0, x2, high)
 
     # PRIMITIVE STRAPS
     for item in placed:

@@ -1,11 +1,16 @@
 import argparse
+import json
 import os
+import shutil
+import subprocess
 import sys
+import tempfile
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import klayout.db as db
 
-from .kit import LABEL_PURPOSE, LAYERS, PIN_PURPOSE
+from .kit import LABEL_PURPOSE, LAYERS, PIN_PURPOSE, KitError, pdk_klayout_path
 
 ROW_TOLERANCE = 0.05  # um, spread of device centres in y within one row
 RING_FILL = 0.5       # a contacted tap shape filling less of its box is taken as an open ring
@@ -18,6 +23,27 @@ NMOS = "sg13_hv_nmos"
 NET_STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
              "Metal5", "TopVia1", "TopMetal1"]
 TERMINAL_METAL = {"C": "Metal1", "B": "Metal1", "E": "Metal2"}  # npn13G2 text labels
+HBT = "npn13G2"
+WIRING = {LAYERS[name][0] for name in NET_STACK}  # layer numbers, any purpose, that may cross an HBT
+KLAYOUT_TIMEOUT = 300  # s
+ROOT = Path(__file__).resolve().parents[2]
+
+# klayout runs this with -rd root, device, requests and out.
+DRAW_SCRIPT = """\
+import json
+import sys
+
+sys.path.insert(0, root)
+import klayout.db as db
+from kimtrimbias.layout.kit import new_layout, pcell
+
+layout = new_layout()
+with open(requests) as handle:
+    for index, parameters in enumerate(json.load(handle)):
+        holder = layout.create_cell(f"request{index}")
+        holder.insert(db.CellInstArray(pcell(layout, device, parameters).cell_index(), db.Trans()))
+layout.write(out)
+"""
 
 # FINDING CODES
 CODES = {
@@ -30,6 +56,9 @@ CODES = {
     "vss_label": "no VSS label in the top cell, or a VSS label off its metal",
     "dummy": "row of matched devices without a shorted dummy at one end",
     "device": "device that cannot be read (terminal label, head metal, gate oxide or contact missing)",
+    "kit": "npn13G2 that differs from a fresh kit PCell of its parameters within its outline (a shape missing "
+           "on any layer, or extra on a layer other than metal and via), an emitter window in no npn13G2, "
+           "or kit PCells that cannot be drawn",
 }
 
 
@@ -65,6 +94,7 @@ class Result:
     rings: int = 0
     devices: int = 0
     rows: int = 0
+    kit_devices: int = 0
 
 
 class Geometry:
@@ -81,6 +111,7 @@ class Geometry:
         self.layout = layout.dup()
         self.top = self.layout.cell(top.name)
         self.top.flatten(True)
+        self.layers = {(info.layer, info.datatype) for info in map(self.layout.get_info, self.layout.layer_indexes())}
         self.regions = {}
         self._nets()
 
@@ -97,6 +128,13 @@ class Geometry:
 
     def texts(self, name):
         return labels(self.layout, self.top, [LAYERS[name]])
+
+    def window(self, info, box):
+        """Merged shapes of one layer, given as (number, datatype), cut to the box."""
+        index = self.layout.find_layer(*info)
+        if index is None:
+            return db.Region()
+        return db.Region(self.top.begin_shapes_rec_touching(index, box)) & db.Region(box)
 
     def _nets(self):
         self.netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
@@ -315,6 +353,191 @@ def mos_devices(geometry, findings, cell):
     return devices
 
 
+# KIT DEVICES
+
+@dataclass
+class Reference:
+    """Shapes of one fresh kit PCell by (number, datatype), in its own coordinates."""
+    regions: dict
+    outline: db.Box
+    body: db.Box  # TRANS
+
+    @classmethod
+    def of_cell(cls, cell):
+        layout = cell.layout()
+        regions = {}
+        for index in layout.layer_indexes():
+            region = db.Region(cell.begin_shapes_rec(index)).merged()
+            if not region.is_empty():
+                info = layout.get_info(index)
+                regions[(info.layer, info.datatype)] = region
+        body = regions.get(LAYERS["TRANS"])
+        if body is None:
+            raise KitError(f"the kit's {HBT} {cell.name} has no TRANS")
+        return cls(regions, cell.bbox(), body.bbox())
+
+
+def parameter_key(parameters):
+    return tuple(sorted((name, str(value)) for name, value in parameters.items()))
+
+
+class KitDevices:
+    """Fresh npn13G2 PCells of SG13_dev, drawn by klayout in its own process and kept for the run."""
+
+    def __init__(self):
+        self.references = {}
+
+    def draw(self, parameter_sets):
+        """References by parameter key; raises KitError when klayout cannot draw them."""
+        wanted = {parameter_key(parameters): parameters for parameters in parameter_sets}
+        missing = [parameters for key, parameters in wanted.items() if key not in self.references]
+        if missing:
+            self._draw(missing)
+        return {key: self.references[key] for key in wanted}
+
+    def _draw(self, parameter_sets):
+        program = os.environ.get("KLAYOUT", "klayout")
+        klayout = shutil.which(program)
+        if klayout is None:
+            raise KitError(f"klayout ({program}) is not on PATH")
+        # The kit's PCell library writes fixed-name modules into the temporary folder, so it gets its own.
+        with tempfile.TemporaryDirectory() as folder:
+            script = os.path.join(folder, "draw.py")
+            requests = os.path.join(folder, "requests.json")
+            out = os.path.join(folder, "kit.gds")
+            Path(script).write_text(DRAW_SCRIPT)
+            Path(requests).write_text(json.dumps(parameter_sets))
+            environment = dict(os.environ, KLAYOUT_PATH=pdk_klayout_path(), TMPDIR=folder)
+            command = [klayout, "-zz", "-r", script, "-rd", f"root={ROOT}", "-rd", f"device={HBT}",
+                       "-rd", f"requests={requests}", "-rd", f"out={out}"]
+            try:
+                run = subprocess.run(command, env=environment, capture_output=True, text=True,
+                                     timeout=KLAYOUT_TIMEOUT)
+            except subprocess.TimeoutExpired:
+                raise KitError(f"klayout did not draw the kit's {HBT} within {KLAYOUT_TIMEOUT} s") from None
+            lines = [line.strip() for line in (run.stderr + run.stdout).splitlines() if line.strip()]
+            if run.returncode != 0 or not os.path.isfile(out):
+                errors = [line for line in lines if line.startswith("ERROR")] or lines
+                reason = errors[-1] if errors else f"exit status {run.returncode}"
+                raise KitError(f"klayout did not draw the kit's {HBT} ({reason})")
+            layout = db.Layout()
+            layout.read(out)
+        for index, parameters in enumerate(parameter_sets):
+            holder = layout.cell(f"request{index}")
+            if holder is None or holder.bbox().empty():
+                raise KitError(f"klayout drew no {HBT} for {parameters}")
+            self.references[parameter_key(parameters)] = Reference.of_cell(holder)
+
+
+KIT = KitDevices()
+
+
+@dataclass
+class Placement:
+    parameters: dict
+    transformation: db.ICplxTrans = None
+    extent: db.Box = None
+    body: db.Polygon = None  # TRANS of a device drawn without a PCell instance
+
+
+def hbt_placements(layout, top, geometry):
+    """npn13G2 PCell variants placed below the top cell, then TRANS shapes that no variant holds."""
+    variants = [cell.cell_index() for cell in layout.each_cell() if cell.is_proxy() and cell.basic_name() == HBT]
+    placements = []
+    if variants:
+        instances = top.begin_instances_rec()
+        instances.targets = variants
+        while not instances.at_end():
+            transformation = instances.trans() * instances.inst_trans()
+            variant = instances.inst_cell()
+            placements.append(Placement(dict(variant.pcell_parameters_by_name()), transformation,
+                                        variant.bbox().transformed(transformation)))
+            instances.next()
+    held = db.Region([placement.extent for placement in placements])
+    windows = geometry.region("EmWind")
+    for polygon in geometry.region("TRANS").not_overlapping(held).each():
+        emitters = windows.inside(db.Region(polygon)).count()
+        placements.append(Placement({"Nx": max(emitters, 1)}, extent=polygon.bbox(), body=polygon))
+    return placements
+
+
+def layer_name(info):
+    names = [name for name, pair in LAYERS.items() if pair[0] == info[0]]
+    return f"{names[0]} {info[0]}/{info[1]}" if names else f"{info[0]}/{info[1]}"
+
+
+def differences(geometry, reference, transformation):
+    """(layer, 'missing' or 'extra', region) where the placed shapes differ from the reference's."""
+    outline = reference.outline.transformed(transformation)
+    found = []
+    for info in sorted(set(reference.regions) | geometry.layers):
+        expected = reference.regions.get(info, db.Region()).transformed(transformation)
+        placed = geometry.window(info, outline)
+        missing = expected - placed
+        if not missing.is_empty():
+            found.append((info, "missing", missing))
+        if info[0] not in WIRING:
+            extra = placed - expected
+            if not extra.is_empty():
+                found.append((info, "extra", extra))
+    return found
+
+
+def drawn_placement(geometry, reference, body):
+    """Transformation of a device drawn without a PCell instance, centred on its TRANS in the orientation its
+    shapes fit best, and its differences there."""
+    box = body.bbox()
+    turns = [db.ICplxTrans(db.Trans(rotation, mirror, db.Vector()))
+             for mirror in (False, True) for rotation in range(4)]
+    fitting = [turn for turn in turns if reference.body.transformed(turn).width() == box.width()
+               and reference.body.transformed(turn).height() == box.height()]
+    best = None
+    for turn in fitting or turns:
+        transformation = db.ICplxTrans(db.Trans(box.center() - reference.body.transformed(turn).center())) * turn
+        found = differences(geometry, reference, transformation)
+        area = sum(region.area() for _, _, region in found)
+        if not area:
+            return transformation, found
+        if best is None or area < best[2]:
+            best = (transformation, found, area)
+    return best[0], best[1]
+
+
+def check_kit_devices(layout, top, geometry, findings, cell, kit):
+    """Every npn13G2 must hold the shapes of a fresh kit PCell of its parameters within its outline; returns
+    the number of those that do."""
+    placements = hbt_placements(layout, top, geometry)
+    outlines = db.Region()
+    matching = 0
+    if placements:
+        try:
+            references = kit.draw([placement.parameters for placement in placements])
+        except KitError as error:
+            findings.append(Finding(cell, "kit", f"cannot compare the {HBT} with the kit's PCell: {error}"))
+            return 0
+        for placement in placements:
+            reference = references[parameter_key(placement.parameters)]
+            if placement.body is None:
+                transformation = placement.transformation
+                found = differences(geometry, reference, transformation)
+            else:
+                transformation, found = drawn_placement(geometry, reference, placement.body)
+            outlines.insert(reference.outline.transformed(transformation))
+            if not found:
+                matching += 1
+                continue
+            x, y = centre(reference.body.transformed(transformation), geometry.dbu)
+            parts = [f"{layer_name(info)} {what} over {geometry.span(region.bbox())}" for info, what, region in found]
+            findings.append(Finding(cell, "kit", f"{HBT} (Nx={placement.parameters.get('Nx')}) at "
+                                    f"({x:.3f}, {y:.3f}) differs from the kit's PCell: {', '.join(parts)}"))
+
+    # LOOSE EMITTERS
+    for polygon in geometry.region("EmWind").not_inside(outlines).each():
+        findings.append(Finding(cell, "kit", f"emitter window at {geometry.where(polygon.bbox().center())} is in "
+                                f"no {HBT}"))
+    return matching
+
+
 # RINGS
 
 def ring_holes(polygon):
@@ -355,7 +578,7 @@ def ring_nets(geometry, polygon):
     return {geometry.net_of_polygon("Metal1", piece) for piece in pieces}
 
 
-def check(layout, top):
+def check(layout, top, kit=None):
     cell = top.name
     result = Result(cell)
     findings = result.findings
@@ -446,6 +669,9 @@ def check(layout, top):
 
     # DUMMIES
     result.rows = check_rows(geometry, devices, findings, cell)
+
+    # KIT DEVICES
+    result.kit_devices = check_kit_devices(layout, top, geometry, findings, cell, kit or KIT)
     return result
 
 
@@ -483,16 +709,17 @@ def check_rows(geometry, devices, findings, cell):
 
 # ENTRY POINTS
 
-def check_layout(layout, top=None):
-    """Findings for the top cell of a layout (or the given cell); an empty list is a pass."""
-    return inspect(layout, top).findings
+def check_layout(layout, top=None, kit=None):
+    """Findings for the top cell of a layout (or the given cell); an empty list is a pass. kit draws the
+    reference npn13G2, the SG13_dev PCells by default."""
+    return inspect(layout, top, kit).findings
 
 
-def check_gds(path):
-    return inspect_gds(path).findings
+def check_gds(path, kit=None):
+    return inspect_gds(path, kit).findings
 
 
-def inspect_gds(path):
+def inspect_gds(path, kit=None):
     name = os.path.basename(path)
     if not os.path.isfile(path):
         return Result(name, [Finding(name, "input", f"no GDS file at {path}")])
@@ -505,23 +732,24 @@ def inspect_gds(path):
     tops = list(layout.each_top_cell())
     if len(tops) != 1:
         return Result(name, [Finding(name, "input", f"{path} has {len(tops)} top cells, expected exactly one")])
-    return inspect(layout, layout.cell(tops[0]))
+    return inspect(layout, layout.cell(tops[0]), kit)
 
 
-def inspect(layout, top=None):
+def inspect(layout, top=None, kit=None):
     if top is None:
         tops = list(layout.each_top_cell())
         if len(tops) != 1:
             return Result("layout", [Finding("layout", "input", f"layout has {len(tops)} top cells, "
                                              "expected exactly one")])
         top = layout.cell(tops[0])
-    return check(layout, top)
+    return check(layout, top, kit)
 
 
 def main(argv=None):
     codes = "\n".join(f"  {code:13} {meaning}" for code, meaning in CODES.items())
     parser = argparse.ArgumentParser(prog="python -m kimtrimbias.layout.rules",
-                                     description="Guard ring, VSS tie and end dummy check of SG13G2 primitive cells.",
+                                     description="Guard ring, VSS tie, end dummy and kit npn13G2 check of SG13G2 "
+                                                 "primitive cells.",
                                      epilog=f"finding codes:\n{codes}",
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("gds", nargs="+", help="GDS file with one top cell")
@@ -538,8 +766,9 @@ def main(argv=None):
         if result.findings:
             failed = True
         else:
+            kit = f", {result.kit_devices} {HBT} equal to the kit's PCell" if result.kit_devices else ""
             print(f"{result.cell}: OK, {result.rings} guard ring(s), {result.devices} device(s), "
-                  f"{result.rows} row(s) of matched devices")
+                  f"{result.rows} row(s) of matched devices{kit}")
     return 1 if failed else 0
 
 

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 import klayout.db as db
 import klayout.pex as pex
+from scipy.optimize import linear_sum_assignment
 
 from .kit import KIT, LAYERS as KIT_LAYERS, LABEL_PURPOSE, PIN_PURPOSE
 
@@ -39,6 +40,15 @@ SUPPORTED = {BIPOLAR, CAPACITOR} | MOS | RESISTORS
 ROLES = {BIPOLAR: ("c", "b", "e", None), CAPACITOR: ("top", "bottom"),
          **{model: ("sd", "g", "sd", None) for model in MOS},
          **{model: ("end", "end", None) for model in RESISTORS}}
+MOVE = 1.0               # Ohm, a capacitor's resistance from its net's root against Magic's
+MARGIN = 0.25            # um, Magic's place of a device terminal nearer the contacts it is given than any other
+BESIDE = 0.5             # um, Magic's place of a device terminal to the device it is given
+SNAP = 5.0               # um, Magic's place of a bulk terminal off the metal to the net's metal
+NEAR = 1.0               # um, Magic's place of an npn13G2 to the drawn one
+# Magic's tile types of the conductors
+METALS = {**{f"{prefix}{number}": name for number, name in enumerate(CONDUCTORS[:5], 1)
+             for prefix in ("m", "rm", "metal")},
+          "m6": "TopMetal1", "metal6": "TopMetal1", "m7": "TopMetal2", "metal7": "TopMetal2"}
 
 
 class WireError(Exception):
@@ -222,6 +232,102 @@ def parameter(element, key):
     return None
 
 
+# MAGIC'S PLACES
+# Magic's extraction gives each of its nodes a place: the `node` and `substrate` lines of its .ext
+# (name, resistance, capacitance, x, y, tile type) and the `rnode` lines of its .res.ext (the pieces
+# that signoff writes as NET__namenK and NET__nametK), in units of the third figure of the `scale`
+# line, which is in centimicrons. An npn13G2's `device` line names its substrate, base, emitter
+# and collector nodes.
+
+@dataclass
+class Places:
+    source: str
+    spots: dict               # Magic's node name, without its dot and '#' -> (um point, tile type or None)
+    bipolars: list            # (um point, Magic's name of the base, of the collector) of each npn13G2
+
+
+PLACE_LINE = re.compile(r'(node|substrate|rnode) "([^"]+)" \S+ \S+ (-?\d+) (-?\d+)(?: (\S+))?(?:\s|$)')
+DEVICE_LINE = re.compile(r'device \S+ (\S+) (-?\d+) (-?\d+) -?\d+ -?\d+ (.*)')
+
+
+def magic_name(name):
+    """Magic's node as signoff names its piece: label0x.n18 is INP__label0xn18, a_1_n2# is NET__a_1_n2."""
+    base, piece = re.fullmatch(r"(.*?)(?:\.([nt]\d+))?", name).groups()
+    return base.rstrip("#") + (piece or "")
+
+
+def read_places(paths):
+    paths = [Path(path) for path in paths]
+    nodes, rnodes, bipolars = {}, {}, []
+    for path in paths:
+        if not path.is_file():
+            raise WireError(f"no Magic extraction at {path}")
+        unit = None
+        for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+            words = line.split()
+            head = words[0] if words else ""
+            if head == "scale":
+                try:
+                    unit = number_of(words[3]) / 100 if len(words) == 4 else None
+                except ValueError:
+                    unit = None
+                if not unit or unit <= 0:
+                    raise WireError(f"{path}:{number}: cannot read '{line[:80]}' as Magic's scale")
+                continue
+            if head not in ("node", "substrate", "rnode", "device"):
+                continue
+            if head == "device":
+                found = DEVICE_LINE.match(line)
+                if not found:
+                    raise WireError(f"{path}:{number}: cannot read '{line[:80]}' as a device")
+                if found[1].lower() != BIPOLAR:
+                    continue
+                names = re.findall(r'"([^"]*)"', found[4])
+                if len(names) < 4:
+                    raise WireError(f"{path}:{number}: the npn13G2 names {len(names)} nodes, not 4")
+            else:
+                found = PLACE_LINE.match(line)
+                if not found:
+                    raise WireError(f"{path}:{number}: cannot read '{line[:80]}' as a node")
+            if unit is None:
+                raise WireError(f"{path}:{number}: a place before Magic's scale line")
+            if head == "device":
+                bipolars.append((db.DPoint(int(found[2]) * unit, int(found[3]) * unit), names[1], names[3]))
+                continue
+            kind, name, x, y, tile = found.groups()
+            spot = db.DPoint(int(x) * unit, int(y) * unit)
+            table = rnodes if kind == "rnode" else nodes
+            key = magic_name(name)
+            if key in table and table[key][0] != spot:
+                raise WireError(f"{path}:{number}: {name} has two places")
+            table[key] = (spot, None if kind == "rnode" else tile)
+    if not nodes and not rnodes:
+        raise WireError(f"{', '.join(map(str, paths))} hold no node of Magic's")
+    spots = {key: (rnodes.get(key, nodes.get(key))[0], nodes[key][1] if key in nodes else None)
+             for key in {*nodes, *rnodes}}
+    return Places(", ".join(map(str, paths)), spots, bipolars)
+
+
+def magic_files(gds, extracted, cell):
+    """Magic's .ext and .res.ext of the run that wrote the netlist: CELL.ext and CELL.res.ext beside it,
+    else those that signoff extract leaves in build/signoff/*.extract.CELL, whose copy of the netlist
+    must equal it."""
+    extracted, gds = Path(extracted), Path(gds)
+    beside = [extracted.parent / f"{cell}{suffix}" for suffix in (".ext", ".res.ext")]
+    if any(path.is_file() for path in beside):
+        return [path for path in beside if path.is_file()]
+    text = extracted.read_bytes()
+    looked = []
+    for build in dict.fromkeys(path.resolve().parent.parent / "signoff" for path in (extracted, gds)):
+        for folder in sorted(build.glob(f"*.extract.{cell}")):
+            looked.append(str(folder))
+            written = folder / "netlists" / f"{cell}.spice"
+            if written.is_file() and written.read_bytes() == text:
+                return [folder / "cells" / cell / "rc" / name for name in ("flat.ext", "flat.res.ext")]
+    raise WireError(f"no Magic extraction of {cell} wrote {extracted}: none beside it"
+                    + (f", none of {', '.join(looked)} (run signoff extract again)" if looked else ""))
+
+
 # LAYOUT
 
 @dataclass
@@ -242,6 +348,8 @@ class Device:
     terminals: list
     where: db.Point
     emitters: int = 0
+    body: db.Polygon = None   # npn13G2 only
+    area: list = field(default_factory=list)   # channel and diffusions, resistor body and heads, MIM plate
 
 
 class Layout:
@@ -276,6 +384,7 @@ class Layout:
         self.l2n.extract_netlist()
         self.circuit = self.l2n.netlist().circuit_by_name(self.top.name)
         self.nets = {net.cluster_id: net for net in self.circuit.each_net()} if self.circuit else {}
+        self.net_shapes = {}
 
     def _labels(self):
         """Top-cell texts on a metal's label or pin purpose, as (text, conductor, point)."""
@@ -316,7 +425,53 @@ class Layout:
         return grid(value * self.dbu * 1e-6)
 
     def shapes(self, net_id, name):
-        return self.l2n.shapes_of_net(self.nets[net_id], self.net_layers[name], True)
+        if (net_id, name) not in self.net_shapes:
+            self.net_shapes[net_id, name] = self.l2n.shapes_of_net(self.nets[net_id], self.net_layers[name], True)
+        return self.net_shapes[net_id, name]
+
+    def point(self, place):
+        """A place in um as a point in database units."""
+        return db.Point(round(place.x / self.dbu), round(place.y / self.dbu))
+
+    def conductors_at(self, net_id, point):
+        """The conductors of a net that hold a point, from the bottom up."""
+        probe = db.Region(db.Box(point, point).enlarged(1))
+        return [name for name in CONDUCTORS
+                if any(polygon.inside(point) for polygon in self.shapes(net_id, name).interacting(probe).each())]
+
+    def nearest_metal(self, net_id, point, limit):
+        """(conductor, point) of the net's metal nearest to a point, at most limit away, else None."""
+        window = db.Region(db.Box(point, point).enlarged(limit))
+        best = None
+        for name in CONDUCTORS:
+            for polygon in self.shapes(net_id, name).interacting(window).each():
+                for edge in polygon.each_edge():
+                    gap = edge.euclidian_distance(point)
+                    if best is None or gap < best[0]:
+                        best = (gap, name, polygon, edge)
+        if best is None or best[0] > limit:
+            return None
+        _, name, polygon, edge = best
+        # The point on the edge, rounded to the grid, may lie just outside.
+        spot = closest(edge, point)
+        inside = [spot + db.Vector(*step) for step in itertools.product(range(-2, 3), repeat=2)
+                  if polygon.inside(spot + db.Vector(*step))]
+        return (name, min(inside, key=lambda moved: (moved.distance(point), moved.x, moved.y))) if inside else None
+
+
+def closest(edge, point):
+    """The point of an edge nearest to a point."""
+    run = edge.p2 - edge.p1
+    length = run.sq_length()
+    share = 0.0 if length == 0 else min(1.0, max(0.0, (point - edge.p1).sprod(run) / length))
+    return db.Point(round(edge.p1.x + share * run.x), round(edge.p1.y + share * run.y))
+
+
+def distance(polygons, point):
+    """From a point to the nearest of some polygons, 0 inside one, in database units."""
+    gaps = [0.0 if polygon.inside(point) else min(edge.euclidian_distance(point) for edge in polygon.each_edge())
+            for polygon in polygons]
+    return min(gaps) if gaps else math.inf
 
 
 def grid(metres):
@@ -352,7 +507,7 @@ def bipolars(layout):
             Terminal("b", "Metal1", list(contacts.inside(base).each())),
             Terminal("e", "Metal1", emitters),
         ]
-        devices.append(Device(BIPOLAR, (len(emitters),), terminals, where, len(emitters)))
+        devices.append(Device(BIPOLAR, (len(emitters),), terminals, where, len(emitters), body))
     return devices
 
 
@@ -374,7 +529,7 @@ def resistors(layout):
             raise WireError(f"the {model} at {layout.where(where)} has {len(ends)} heads, expected 2")
         width = min(body.bbox().width(), body.bbox().height())
         terminals = [Terminal("end", "Metal1", list(contacts.inside(db.Region(end)).each())) for end in ends]
-        devices.append(Device(model, (layout.nm(width),), terminals, where))
+        devices.append(Device(model, (layout.nm(width),), terminals, where, area=[body, *ends]))
     return devices
 
 
@@ -386,7 +541,7 @@ def capacitors(layout):
         terminals = [Terminal("top", "TopMetal1", list(cuts.inside(db.Region(plate)).each())),
                      Terminal("bottom", "Metal5", [plate])]
         size = tuple(sorted((layout.nm(extent.width()), layout.nm(extent.height()))))
-        devices.append(Device(CAPACITOR, size, terminals, extent.center()))
+        devices.append(Device(CAPACITOR, size, terminals, extent.center(), area=[plate]))
     return devices
 
 
@@ -412,7 +567,8 @@ def transistors(layout):
         ends = [Terminal("sd", "Metal1", list(contacts.inside(db.Region(piece)).each())) for piece in touching]
         ties = contacts.inside(db.Region(gate)).not_interacting(layout.region("Activ"))
         devices.append(Device(model, (layout.nm(width), layout.nm(length)),
-                              [ends[0], Terminal("g", "Metal1", list(ties.each())), ends[1]], where))
+                              [ends[0], Terminal("g", "Metal1", list(ties.each())), ends[1]], where,
+                              area=[channel, *touching]))
     return devices
 
 
@@ -529,8 +685,11 @@ def size_of(element):
     raise WireError(f"{element.name}: no size for {element.model}")
 
 
-def pair_devices(layout, devices, netlist, mapping, colour):
-    """Magic element index -> (device, [terminal for each of its metal roles]) for the devices on HBT nets."""
+def pair_devices(layout, devices, netlist, mapping, colour, spot, report=None):
+    """Magic element index -> (device, [terminal for each of its metal roles]) for the devices on HBT nets.
+    Identical devices go by the places that Magic's extraction gives their terminals; spot(node) is the
+    place of a node in database units, None where it has none. report, if given, gets model -> (largest
+    distance of a place from the contacts it is given, least lead of those over any other), in um."""
     hbt_nets = set(mapping.values())
     groups = defaultdict(lambda: ([], []))
 
@@ -557,19 +716,107 @@ def pair_devices(layout, devices, netlist, mapping, colour):
             raise WireError(f"{len(ours)} {model} of size {size} on HBT nets in the layout"
                             f"{' near ' + layout.where(sample) if sample else ''} against {len(theirs)} in the netlist")
         ours = sorted(ours, key=lambda device: (device.where.y, device.where.x))
-        for device, index in zip(ours, theirs):
-            paired[index] = (device, orient(device, netlist.elements[index], colour))
+        fits = [[fit(device, netlist.elements[index], colour, spot) for device in ours] for index in theirs]
+        for row, index in zip(fits, theirs):
+            element = netlist.elements[index]
+            if all(found is None for found in row):
+                raise WireError(f"{element.name}: its terminals fit no {model} drawn on its nets")
+            if len(ours) > 1 and all(found is None or found[2] is None for found in row):
+                raise WireError(f"{element.name}: Magic's extraction gives none of its terminals a place, "
+                                f"so which of {len(ours)} drawn {model} it is cannot be told")
+        cost = np.array([[math.inf if found is None else found[0] for found in row] for row in fits])
+        rows, columns = linear_sum_assignment(np.where(np.isinf(cost), 1e18, cost))
+        chosen = []
+        for row, column in zip(rows, columns):
+            element, found = netlist.elements[theirs[row]], fits[row][column]
+            if found is None:
+                raise WireError(f"{element.name}: its terminals fit no {model} drawn on its nets that is left")
+            chosen.append((element, ours[column], found[1]))
+            paired[theirs[row]] = (ours[column], found[1])
+        largest, least = check_places(layout, chosen, ours, colour, spot)
+        if report is not None:
+            before = report.get(model, (0.0, math.inf))
+            report[model] = (max(before[0], largest), min(before[1], least))
     return paired
 
 
-def orient(device, element, colour):
-    """The device's terminals in the order of the element's metal roles."""
-    wanted = [(role, colour.get(("found", net_of(node)), "?")) for role, node in magic_terminals(element)]
+def fit(device, element, colour, spot):
+    """(sum, order, largest) of the distances from Magic's places of the element's terminals to the contacts
+    of the device's terminals, in their best order; None where no order fits the element's roles and nets."""
+    wanted = [(role, colour.get(("found", net_of(node)), "?"), spot(node)) for role, node in magic_terminals(element)]
+    best = None
     for order in itertools.permutations(device.terminals):
-        if all(terminal.role == role and colour.get(("drawn", terminal.net), "?") == value
-               for terminal, (role, value) in zip(order, wanted)):
-            return list(order)
-    raise WireError(f"{element.name}: its terminals do not fit the {device.model} drawn at {device.where}")
+        if not all(terminal.role == role and colour.get(("drawn", terminal.net), "?") == value
+                   for terminal, (role, value, _) in zip(order, wanted)):
+            continue
+        gaps = [distance(terminal.polygons, point) for terminal, (_, _, point) in zip(order, wanted)
+                if point is not None and terminal.polygons]
+        found = (sum(gaps), list(order), max(gaps) if gaps else None)
+        if best is None or found[0] < best[0]:
+            best = found
+    return best
+
+
+def check_places(layout, chosen, ours, colour, spot):
+    """Refuses a pairing that Magic's places leave in doubt. chosen: (element, device, order) of one group of
+    identical devices, ours. Each place of a terminal lies MARGIN nearer the contacts that its node is given
+    than those of any other terminal of the group with its role and net, and within BESIDE of a device its
+    node is given. A terminal without a place must be the only one of its role and net on its device.
+    Returns the largest distance from a place to the contacts it is given and the least lead, in um."""
+    keys = {id(terminal): terminal.key() for device in ours for terminal in device.terminals}
+    given = defaultdict(list)          # Magic node -> (device, terminal)
+    for element, device, order in chosen:
+        for (_, node), terminal in zip(magic_terminals(element), order):
+            given[node].append((device, terminal))
+
+    def rivals(terminal, devices, taken):
+        value = colour.get(("drawn", terminal.net), "?")
+        return [(device, other) for device in devices for other in device.terminals
+                if other.role == terminal.role and colour.get(("drawn", other.net), "?") == value
+                and keys[id(other)] not in taken]
+
+    largest, least = 0.0, math.inf
+    for element, device, order in chosen:
+        model, drawn = device.model, layout.where(device.where)
+        for (role, node), terminal in zip(magic_terminals(element), order):
+            point = spot(node)
+            if point is None:
+                if rivals(terminal, [device], {keys[id(terminal)]}):
+                    raise WireError(f"{element.name}: Magic's extraction gives its {role} terminal {node} no place, so "
+                                    f"which {role} terminal on {net_of(node)} of the {model} drawn at {drawn} it is "
+                                    f"cannot be told")
+                continue
+            holders = given[node]
+            if not all(held.polygons for _, held in holders):
+                raise WireError(f"{element.name}: its {role} terminal has no contact to measure Magic's place of "
+                                f"{node} against")
+            near = min(distance(held.polygons, point) for _, held in holders)
+            lead = math.inf
+            others = rivals(terminal, ours, {keys[id(held)] for _, held in holders})
+            if others:
+                gap, other = min(((distance(held.polygons, point), rival) for rival, held in others),
+                                 key=lambda item: item[0])
+                lead = gap - near
+                if lead < MARGIN / layout.dbu:
+                    raise WireError(f"{element.name}: Magic puts its {role} terminal {node} at {layout.where(point)}, "
+                                    f"{near * layout.dbu:.3f} um from the contacts it is given on the {model} drawn "
+                                    f"at {drawn} and {gap * layout.dbu:.3f} um from those of the {model} drawn at "
+                                    f"{layout.where(other.where)}, less than {MARGIN} um nearer, so which it is "
+                                    f"cannot be told")
+            off = min(off_device(held_device, point) for held_device, _ in holders)
+            if off > BESIDE / layout.dbu:
+                raise WireError(f"{element.name}: Magic puts its {role} terminal {node} at {layout.where(point)}, "
+                                f"{off * layout.dbu:.3f} um off the {model} drawn at {drawn}, more than {BESIDE} um")
+            largest, least = max(largest, near * layout.dbu), min(least, lead * layout.dbu)
+    return largest, least
+
+
+def off_device(device, point):
+    """From a point to a device's area or its contacts, in database units."""
+    gap = distance(device.area, point)
+    if gap > 0:
+        gap = min(gap, distance([polygon for terminal in device.terminals for polygon in terminal.polygons], point))
+    return gap
 
 
 # NETWORKS
@@ -717,6 +964,8 @@ class Result:
     netlist: Netlist
     wires: list               # (a, b, ohms), the HBT nets' new resistors
     nets: dict                # Magic name -> NetReport
+    places: str = ""          # Magic's extraction that gave the places of its nodes
+    devices: dict = field(default_factory=dict)   # model -> (largest place to contacts, least lead), um
 
 
 @dataclass
@@ -725,13 +974,19 @@ class NetReport:
     ports: int
     resistors: int
     terminals: dict           # HBT terminal node -> Ohm to the net's bare node
+    moves: dict = field(default_factory=dict)   # capacitor node -> Ohm off Magic's resistance from the root
+    root: str = None          # the node at Magic's root of the net
 
 
 def safe(text):
     return re.sub(r"\W+", "_", text).strip("_").lower()
 
 
-def annotate(gds, extracted, cell, tech=None):
+WIRE_NODE = re.compile(r"__.+n\d+$")    # Magic's node on a wire, not at a device terminal
+
+
+def annotate(gds, extracted, cell, tech=None, magic=None):
+    """magic: Magic's .ext and .res.ext of the run that wrote the netlist (default: magic_files)."""
     tech = tech or read_itf()
     layout = Layout(gds, cell)
     netlist = read_netlist(extracted, cell)
@@ -740,11 +995,22 @@ def annotate(gds, extracted, cell, tech=None):
         raise WireError(f"{gds} holds no npn13G2")
     mapping, colour = match_nets(layout, devices, netlist)
     hbt_nets = set(mapping.values())
+    inverse = {name: net_id for net_id, name in mapping.items()}
     strangers = [element for element in netlist.elements if element.model and element.model not in SUPPORTED
                  and any(net_of(node) in hbt_nets for node in element.nodes)]
     if strangers:
         raise WireError(f"{strangers[0].name} is a {strangers[0].model} on an HBT net, which the stand-in cannot place")
-    paired = pair_devices(layout, devices, netlist, mapping, colour)
+    for element in netlist.elements:
+        if magic_wire(element, hbt_nets) and net_of(element.nodes[1]) != net_of(element.nodes[0]):
+            raise WireError(f"{element.name} joins {element.nodes[0]} and {element.nodes[1]} of two nets")
+    places = read_places(magic if magic else magic_files(gds, extracted, cell))
+
+    def spot(node):
+        found = places.spots.get(node.partition("__")[2]) if "__" in node else None
+        return layout.point(found[0]) if found else None
+
+    device_places = {}
+    paired = pair_devices(layout, devices, netlist, mapping, colour, spot, device_places)
 
     # PORT NODES
     ports = defaultdict(dict)          # Magic net -> port node -> [(conductor, polygon)]
@@ -833,16 +1099,135 @@ def annotate(gds, extracted, cell, tech=None):
         if net not in anchors:
             anchors[net] = anchor_of(ports[net], net)
 
-    # WIRES
-    wires, reports = [], {}
-    inverse = {name: net_id for net_id, name in mapping.items()}
+    def at(net, conductor, point):
+        """The node of a net's network at a point: a label, a port that holds it, else a place of its own."""
+        for node, spots in points[net].items():
+            if (conductor, point) in spots:
+                return node
+        for node, pieces in ports[net].items():
+            if any(layer == conductor and polygon.inside(point) for layer, polygon in pieces):
+                return node
+        return ("place", conductor, point.x, point.y)
+
+    # ROOTS
+    # Magic hangs every HBT terminal of a net on one node, the net's root, which keeps its bare name.
+    named = magic_roots(layout, devices, netlist, mapping, places)
+    roots = {}
     for net in sorted(hbt_nets):
-        found = extract_network(layout, tech, inverse[net], ports[net], points[net])
-        kept = set(ports[net]) | set(points[net])
+        found = sorted(named[net])
+        if len(found) > 1:
+            raise WireError(f"Magic's extraction gives {net} several roots: {', '.join(found[:3])}")
+        if not found:
+            if len(points[net].get(net, [])) != 1:
+                raise WireError(f"the place of the root of {net} cannot be read: {places.source} names none, "
+                                f"and {net} has {len(points[net].get(net, []))} labels")
+            roots[net] = net
+            continue
+        if found[0] not in places.spots:
+            raise WireError(f"the place of the root of {net}, Magic's {found[0]}, is not in {places.source}")
+        place, tile = places.spots[found[0]]
+        point = layout.point(place)
+        if tile is not None and tile.lower() not in METALS:
+            # Magic puts the one node of a net that it leaves whole at a corner of its first tile, on a device.
+            gap, nearest = min((distance([polygon for _, polygon in pieces], point), node)
+                               for node, pieces in ports[net].items())
+            if gap > SNAP / layout.dbu:
+                raise WireError(f"the root of {net}, Magic's {found[0]} on {tile} at {layout.where(point)}, lies "
+                                f"{gap * layout.dbu:.2f} um from the nearest terminal of {net}, more than {SNAP} um")
+            roots[net] = nearest
+            continue
+        cover = layout.conductors_at(inverse[net], point)
+        if tile is not None:
+            conductor = METALS[tile.lower()]
+        else:
+            labelled = [layer for spots in points[net].values() for layer, spot in spots if spot == point]
+            conductor = (labelled or cover)[0] if len(labelled or cover) == 1 else None
+        if conductor not in cover:
+            raise WireError(f"the root of {net}, Magic's {found[0]} at {layout.where(point)}, is not on "
+                            f"{conductor or 'one conductor'} of {net}")
+        roots[net] = at(net, conductor, point)
+
+    # MAGIC'S NODES
+    # Every other node of an HBT net that an element keeps goes where Magic's extraction puts it.
+    magic_nodes = defaultdict(dict)    # net -> Magic node -> whether a capacitor holds it
+    root_used = set()
+    for index, element in enumerate(elements):
+        if magic_wire(element, hbt_nets):
+            continue
+        for written in bipolar_lines.get(index, [element]):
+            nodes = written.nodes[3:] if written.model == BIPOLAR else written.nodes
+            for node in nodes:
+                net = net_of(node)
+                if net not in hbt_nets or node in ports[net] or node in renamed:
+                    continue
+                if node == net:
+                    root_used.add(net)
+                elif node not in points[net]:
+                    magic_nodes[net][node] = magic_nodes[net].get(node, False) or is_capacitor(written)
+    candidates = {}                    # Magic node -> network nodes at its place, from the bottom up
+    for net, nodes in sorted(magic_nodes.items()):
+        for node, capacitor in sorted(nodes.items()):
+            point = spot(node)
+            if point is None:
+                raise WireError(f"the place of {node} cannot be read from {places.source}")
+            cover = layout.conductors_at(inverse[net], point)
+            if not cover and capacitor:
+                raise WireError(f"{node}, which holds a capacitor, lies at {layout.where(point)}, off the metal of {net}")
+            if not cover:
+                near = layout.nearest_metal(inverse[net], point, SNAP / layout.dbu)
+                if near is None:
+                    raise WireError(f"{node}, a bulk terminal at {layout.where(point)}, lies more than {SNAP} um "
+                                    f"from the metal of {net}")
+                cover, point = [near[0]], near[1]
+            candidates[node] = list(dict.fromkeys(at(net, conductor, point) for conductor in cover))
+
+    # WIRES
+    wires, reports, target = [], {}, {}
+    for net in sorted(hbt_nets):
+        own = {node: names for node, names in candidates.items() if net_of(node) == net}
+        vertex = dict(points[net])
+        for name in [roots[net], *(name for names in own.values() for name in names)]:
+            if isinstance(name, tuple):
+                vertex[name] = [(name[1], db.Point(name[2], name[3]))]
+        found = extract_network(layout, tech, inverse[net], ports[net], vertex)
+        kept = set(ports[net]) | set(vertex)
         links = reduce(found, kept)
-        lost = sorted(kept - connected(links, anchors[net]))
+        lost = sorted(shown(node, layout) for node in kept - connected(links, anchors[net]))
         if lost:
             raise WireError(f"on {net}, {', '.join(lost[:3])} are not joined to {anchors[net]} by metal")
+
+        # CONDUCTOR AT A VIA STACK
+        # Magic gives a node on a via stack no conductor: it is the one whose resistance from the
+        # root agrees with Magic's resistors, which also bound how far a capacitor moves.
+        chosen = {node: names[0] for node, names in own.items()}
+        checked = sorted(node for node in own if magic_nodes[net][node] and WIRE_NODE.search(node))
+        moves = {}
+        if checked:
+            theirs = magic_distances(netlist, net)
+            ours = to_ground(links, [roots[net]])
+            for node in checked:
+                if node not in theirs:
+                    raise WireError(f"Magic's resistors do not join {node} to {net}")
+                chosen[node] = min(own[node], key=lambda name: abs(ours[name] - theirs[node]))
+                moves[node] = abs(ours[chosen[node]] - theirs[node])
+                if moves[node] > MOVE:
+                    raise WireError(f"{node} would move {moves[node]:.2f} Ohm of wire from where Magic has it: "
+                                    f"{ours[chosen[node]]:.2f} Ohm from the root of {net} here, {theirs[node]:.2f} "
+                                    f"in Magic's netlist, more than {MOVE} Ohm")
+        # A place of its own keeps the name of Magic's node there.
+        called = {}
+        for node in sorted(chosen):
+            if isinstance(chosen[node], tuple):
+                called.setdefault(chosen[node], node)
+        if isinstance(roots[net], tuple):
+            called[roots[net]] = f"{net}__root"
+        target.update({node: called.get(name, name) for node, name in chosen.items()})
+        target[net] = called.get(roots[net], roots[net])
+        keep = set(ports[net]) | set(points[net]) | {target[node] for node in chosen}
+        if net in root_used:
+            keep.add(target[net])
+        links = reduce(wires_of(links, called), keep)
+
         inner = {}
         for a, around in sorted(links.items(), key=lambda item: str(item[0])):
             for b, siemens in sorted(around.items(), key=lambda item: str(item[0])):
@@ -852,23 +1237,19 @@ def annotate(gds, extracted, cell, tech=None):
                     wires.append((*ends, 1 / siemens))
         distances = to_ground(links, [anchors[net]])
         terminals = {node: distances[node] for node in ports[net] if node != anchors[net] and is_bipolar_node(node)}
-        reports[net] = NetReport(net, len(kept), sum(len(around) for around in links.values()) // 2, terminals)
+        reports[net] = NetReport(net, len(keep), sum(len(around) for around in links.values()) // 2, terminals, moves,
+                                 target[net] if target[net] in links else None)
 
     # REST OF THE NETLIST
-    kept = {node for net in hbt_nets for node in ports[net]} | {node for net in hbt_nets for node in points[net]}
-    rename = rehome(netlist, hbt_nets, renamed, kept, anchors)
+    rename = {**renamed, **target}
     final = []
     for index, element in enumerate(elements):
-        if index in bipolar_lines:
-            final += bipolar_lines[index]
+        if magic_wire(element, hbt_nets):
             continue
-        if element.model is None and element.name.lower().startswith("rw") and net_of(element.nodes[0]) in hbt_nets:
-            if net_of(element.nodes[1]) != net_of(element.nodes[0]):
-                raise WireError(f"{element.name} joins {element.nodes[0]} and {element.nodes[1]} of two nets")
-            continue
-        nodes = [rename.get(node, node) if net_of(node) in hbt_nets else node for node in element.nodes]
-        final.append(Element(element.name, nodes, element.model, element.value, element.params, element.line,
-                             element.raw))
+        for written in bipolar_lines.get(index, [element]):
+            nodes = [rename.get(node, node) if net_of(node) in hbt_nets else node for node in written.nodes]
+            final.append(Element(written.name, nodes, written.model, written.value, written.params, written.line,
+                                 written.raw))
 
     # BARE NAMES
     # An unlabelled net's bare name, which benches probe, goes to the HBT terminal chosen as its anchor.
@@ -878,8 +1259,70 @@ def annotate(gds, extracted, cell, tech=None):
     wires = [(bare.get(a, a), bare.get(b, b), ohms) for a, b, ohms in wires]
     for report in reports.values():
         report.terminals = {bare.get(node, node): ohms for node, ohms in report.terminals.items()}
+        report.root = bare.get(report.root, report.root)
     result = Netlist(netlist.name, netlist.ports, final, netlist.cards, netlist.path)
-    return Result(result, wires, reports)
+    return Result(result, wires, reports, places.source, device_places)
+
+
+def magic_wire(element, hbt_nets):
+    """One of Magic's wire resistors on an HBT net, which the new wires replace."""
+    return element.model is None and element.name.lower().startswith("rw") and net_of(element.nodes[0]) in hbt_nets
+
+
+def is_capacitor(element):
+    return element.model is None and element.name[0].lower() == "c"
+
+
+def magic_distances(netlist, net):
+    """Ohm from the net's bare node to each of its nodes along Magic's own resistors."""
+    found = [(*element.nodes, element.value) for element in netlist.elements
+             if magic_wire(element, {net})]
+    links = defaultdict(dict)
+    for a, b, ohms in found:
+        if a != b:
+            links[a][b] = links[b][a] = links[a].get(b, 0.0) + 1 / max(ohms, 1e-6)
+    return to_ground(links, [net]) if net in links else {}
+
+
+def magic_roots(layout, devices, netlist, mapping, places):
+    """HBT net -> Magic's names of its root, from the names of its pieces and from the base and collector
+    of each npn13G2 of Magic's."""
+    hbt_nets = set(mapping.values())
+    names = defaultdict(set)
+    for element in netlist.elements:
+        for node in element.nodes:
+            net, _, rest = node.partition("__")
+            piece = re.fullmatch(r"(.+?)[nt]\d+", rest)
+            if net in hbt_nets and piece:
+                names[net].add(piece[1])
+    units = [device for device in devices if device.model == BIPOLAR]
+    for place, base, collector in places.bipolars:
+        point = layout.point(place)
+        unit = min(units, key=lambda unit: (distance([unit.body], point), unit.where.y, unit.where.x))
+        if distance([unit.body], point) > NEAR / layout.dbu:
+            raise WireError(f"the npn13G2 of {places.source} at ({place.x:.3f}, {place.y:.3f}) is drawn nowhere")
+        collector_terminal, base_terminal, _ = unit.terminals
+        for terminal, name in ((base_terminal, base), (collector_terminal, collector)):
+            names[mapping[terminal.net]].add(magic_name(name))
+    return names
+
+
+def wires_of(links, names=None):
+    """(a, b, ohms) of each resistor of a network, with some nodes renamed."""
+    names, done, found = names or {}, set(), []
+    for a, around in links.items():
+        done.add(a)
+        for b, siemens in around.items():
+            if b not in done:
+                found.append((names.get(a, a), names.get(b, b), 1 / siemens))
+    return found
+
+
+def shown(node, layout):
+    """A node of a network, for a message."""
+    if isinstance(node, tuple) and node[0] == "place":
+        return f"the place on {node[1]} at {layout.where(db.Point(node[2], node[3]))}"
+    return str(node)
 
 
 def anchor_of(ports, net):
@@ -910,45 +1353,12 @@ def connected(links, start):
     return seen
 
 
-def rehome(netlist, hbt_nets, renamed, kept, anchors):
-    """Every node of an HBT net that the new wires do not hold moves to the nearest kept node along
-    Magic's own resistors, so a capacitor stays about where Magic put it. Magic's root, where it hung
-    every HBT terminal, goes to the net's anchor."""
-    start = {node: node for node in kept}
-    start.update({net: anchors[net] for net in hbt_nets})
-    links = defaultdict(list)
-    for element in netlist.elements:
-        if element.model is None and element.name.lower().startswith("rw") and net_of(element.nodes[0]) in hbt_nets:
-            a, b = (renamed.get(node, node) for node in element.nodes)
-            links[a].append((b, element.value))
-            links[b].append((a, element.value))
-    distance = {node: 0.0 for node in start}
-    nearest = dict(start)
-    queue = [(0.0, str(node), node) for node in start]
-    heapq.heapify(queue)
-    while queue:
-        length, _, node = heapq.heappop(queue)
-        if length > distance.get(node, math.inf):
-            continue
-        for other, ohms in links.get(node, ()):
-            if length + ohms < distance.get(other, math.inf):
-                distance[other], nearest[other] = length + ohms, nearest[node]
-                heapq.heappush(queue, (length + ohms, str(other), other))
-    rename = {}
-    for element in netlist.elements:
-        for node in element.nodes:
-            net = net_of(node)
-            if net in hbt_nets:
-                moved = renamed.get(node, node)
-                rename[node] = nearest.get(moved, anchors[net])
-    return rename
-
-
 def write(result, path, gds, extracted, tech):
     netlist = result.netlist
     lines = [f"* {netlist.name}, extracted by Magic, with the wire resistance of its HBT nets from the layout",
              f"* written by {COMMAND} from {gds} and {extracted}",
              f"* sheet and via resistance: {tech.source} (RPSQ of each CONDUCTOR, RPV times AREA of each VIA)",
+             f"* places of Magic's nodes: {result.places}",
              *netlist.cards, f".subckt {netlist.name} {' '.join(netlist.ports)}"]
     lines += [element.text() for element in netlist.elements]
     lines += [f"Rh{index} {a} {b} {max(ohms, 1e-3):.6g}" for index, (a, b, ohms) in enumerate(result.wires)]
@@ -958,13 +1368,17 @@ def write(result, path, gds, extracted, tech):
 
 
 def summary(result):
-    lines = [f"{'net':<10} {'ports':>5} {'resistors':>9}  worst HBT terminal to the net's bare node"]
+    lines = [f"{'net':<10} {'ports':>5} {'resistors':>9} {'move':>6}  worst HBT terminal to the net's bare node"]
     for net, report in sorted(result.nets.items()):
         text = "-"
         if report.terminals:
             node, ohms = worst(report.terminals)
             text = f"{node} {ohms:.3f} Ohm"
-        lines.append(f"{net:<10} {report.ports:>5} {report.resistors:>9}  {text}")
+        move = f"{worst(report.moves)[1]:.3f}" if report.moves else "-"
+        lines.append(f"{net:<10} {report.ports:>5} {report.resistors:>9} {move:>6}  {text}")
+    for model, (largest, least) in sorted(result.devices.items()):
+        lead = "no other" if math.isinf(least) else f"{least:.3f} um nearer than any other"
+        lines.append(f"{model}: terminal places up to {largest:.3f} um from the contacts they are given, {lead}")
     return "\n".join(lines)
 
 
@@ -976,11 +1390,14 @@ def main(argv=None):
     parser.add_argument("--cell", help="top cell and subcircuit name (default: the GDS file's name)")
     parser.add_argument("--out", required=True, help="annotated netlist to write")
     parser.add_argument("--itf", help="parasitics file (default: the kit's typical ITF)")
+    parser.add_argument("--magic", action="append", help="Magic's .ext or .res.ext of the run that wrote the netlist, "
+                        "once for each (default: CELL.ext and CELL.res.ext beside the netlist, else those that "
+                        "signoff extract left in build/signoff)")
     arguments = parser.parse_args(argv)
     cell = arguments.cell or Path(arguments.gds).stem
     try:
         tech = read_itf(arguments.itf)
-        result = annotate(arguments.gds, arguments.extracted, cell, tech)
+        result = annotate(arguments.gds, arguments.extracted, cell, tech, arguments.magic)
         write(result, arguments.out, arguments.gds, arguments.extracted, tech)
     except WireError as error:
         print(f"wire_resistance: {error}", file=sys.stderr)

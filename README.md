@@ -43,7 +43,7 @@ over the reference, and `tests/test_mirror_ratio.py` holds both mirrors within 2
 `make cells` writes `build/cells/CELL.gds`, `CELL.spice` (the LVS reference of a primitive) and `CELL.straps.json`. `make checks` runs the two own checks on them:
 
 - `python -m kimtrimbias.layout.current_density CELL.gds CELL.straps.json ...` measures each strap's drawn width or cut count in the GDS and compares the stated current with the SG13G2 Process Specification, Section 2.15 and Section 3.1.
-- `python -m kimtrimbias.layout.rules CELL.gds ...` fails on a guard ring that is open, missing or not on its tie net (VSS for a ptap ring, the labelled bulk net for an ntap ring around HV PMOS), and on a row of matched HBTs, resistors or HV MOS units without a shorted dummy at each end. LVS drops shorted dummies and RC extraction cannot see a ring, so this check is their only guard.
+- `python -m kimtrimbias.layout.rules CELL.gds ...` fails on a guard ring that is open, missing or not on its tie net (VSS for a ptap ring, the labelled bulk net for an ntap ring around HV PMOS), and on a row of matched HBTs, resistors or HV MOS units without a shorted dummy at each end. It also compares every npn13G2 with a fresh kit PCell of the same parameters, read from the PCell variant or, where the device was flattened, from its emitter count. Within the PCell's outline every layer must hold all of the kit's shapes and, but for metals and vias, no others, so a cut in or a missing p+ ring around an HBT fails. klayout draws the kit PCells (`klayout` on PATH, or `KLAYOUT`, and `PDK_ROOT`), about two seconds for each cell that needs a PCell not yet drawn in the run; without them a cell that holds an npn13G2 fails. LVS drops shorted dummies and sees an HBT only by its emitter, base and collector, and RC extraction cannot see a ring, so this check is their only guard.
 
 ## Wire resistance of the HBT nets
 
@@ -54,8 +54,7 @@ that touches an HBT terminal, and extracts that net's metal and via network with
 counting). Sheet and via resistance are the typical values of the kit's
 `libs.tech/parasitics/itf/sg13g2_typ.itf` (RPSQ of each conductor, RPV times AREA of each via). The
 netlist is then written again with each HBT terminal on its own node and every other device of those
-nets on the node of its own contacts. Every capacitor of Magic's netlist is kept, moved to the nearest
-remaining node along Magic's resistors.
+nets on the node of its own contacts.
 
 ```
 make annotated     # signoff extract, then the stand-in, for each cell that holds an npn13G2
@@ -67,13 +66,64 @@ python -m kimtrimbias.layout.wire_paths build/annotated/tia_core.spice   # gain-
 `tia_core`, so that signoff compares it with the schematic and simulates it. `make` passes
 `-D CELL_extracted=` to `signoff extract` to get Magic's own netlist. The pending rows
 `tia:pex:tia_core` and `tia:pex:npn_pair` stay while signoff's extraction leaves these wires out.
+`make annotated` takes about 6 s for both cells once they are extracted.
+
+Every other node of those nets stays where Magic's extraction puts it. The stand-in reads the places of
+Magic's nodes from the `.ext` (`node` lines: name, place and tile type) and the `.res.ext` (`rnode` lines:
+the places of the pieces that the netlist names `NET__label0xn18` and the like) of the run that wrote the
+netlist: `CELL.ext` and `CELL.res.ext` beside the netlist, the files given with `--magic`, or else the
+`rc/flat.ext` and `rc/flat.res.ext` that `signoff extract` leaves in `build/signoff/*.extract.CELL/cells/CELL`,
+whose copy of the netlist in `netlists/` must equal it. `make` copies them beside the netlist as
+`build/extracted/CELL.ext` and `CELL.res.ext` when it extracts, because a later `signoff extract` of the cell
+elsewhere (`tests/test_core_wires.py` runs one) replaces signoff's own.
+
+- A port is tied where its labels are. The core labels VSS, VCC and VCCR on the trunks of both sides, where the
+  block's supply grid will meet them, and every label of a port is one node of the port, so the stand-in joins
+  the two ends as the level above will. A port labelled at one place (each signal and bias port) is tied there.
+- The root of a net is the node on which Magic hangs its HBT terminals: its label, or the emitter label that
+  signoff adds for an unlabelled emitter net. A net that Magic leaves whole (no resistor: Q1's and Q4's
+  collectors and the gain nodes) has one node, at a corner of its first tile on a collector's diffusion, a
+  base or a resistor's head, and goes to the nearest terminal of the net within 5 um. Magic's capacitors to
+  the substrate stay on the root of VSS, its label, and so do the HBT substrates.
+- Each other capacitor goes to a port of the net's own extraction at its node's place, which keeps Magic's name.
+  At a via stack, where Magic gives no conductor, it takes the conductor whose resistance from the root agrees
+  with Magic's own resistors.
+- A capacitor may move at most 1 Ohm of wire: its resistance from the root in the new wires may differ from that
+  along Magic's resistors by at most 1 Ohm. On the core the largest difference is 0.6 Ohm, on the emitter nets
+  of Q1, whose root is the whole emitter port here and one emitter's centre in Magic. A capacitor on one of
+  Magic's device terminal nodes (`NET__label0xt1`) goes to that terminal's port, or, for a bulk terminal, to
+  its place, and is not measured so, since Magic hangs those nodes 6 to 41 Ohm off its wires.
+- Identical devices on an HBT net (mirror fingers, dummies) are paired by the places that Magic gives their
+  terminals, the least sum of distances from the places to the contacts that they are given. A pairing stands
+  only where it cannot be mistaken:
+  - each place lies at least 0.25 um nearer the contacts it is given than those of any other terminal of its
+    role on its net in the group: another finger's, or the other drain or source of its own finger;
+  - and it lies on its device or within 0.5 um of it: its channel and diffusions, resistor body and heads, MIM
+    plate, or its own contacts;
+  - where Magic gives several terminals one node (a dummy's drains and sources, the gate of both fingers of a
+    sink), the place is measured from the nearest of their contacts and may lie on any of their devices;
+  - a terminal without a place must be the only one of its role on its net on its device.
+
+  Magic puts a place on the device, not always on the contacts. A one-finger `sg13_hv_pmos w=2u l=0.4u` has
+  its gate's place at the centre of its channel, 1.305 um from its gate contact (half the 2 um width, then
+  0.305 um on to the contact), and 0.714 um nearer it than the gate contact of the next unit. The sinks'
+  places lie on their contacts, the gate of both fingers on their one gate contact, and lead by 0.76 um at
+  least; a VSS dummy's one node for its tied diffusions lies on the contacts of one of them, 0.75 um from
+  those of the other. The rppd ends' places lie on their heads, 0.2 um from the contacts. The stand-in prints,
+  for each model, the largest distance of a place from the contacts it is given and the least lead.
+- A bulk terminal (MOS bulk, resistor body) goes to its place, or, off the metal, to the nearest metal of its
+  net within 5 um: the HV NMOS bulks lie 0.34 um from the tap's Metal1, the rppd bodies 2.4 to 3.9 um from the
+  VSS metal over them.
 
 The stand-in fails, and writes nothing, on a missing or unreadable GDS or netlist, an unparsed netlist line,
 an HBT terminal without metal, an HBT net of the netlist that the layout lacks, an emitter count that
-differs, a device on an HBT net that it cannot place, and a port that the net's metal does not reach.
-A net is matched between the layout and the netlist by colouring both from the port labels out through
-the devices. Identical devices in parallel on an HBT net (the fingers of a mirror) are paired in the
-order of their place, so which of Magic's pieces of their other nets goes with which finger is not kept.
+differs, a device on an HBT net that it cannot place, and a port that the net's metal does not reach. It
+also fails on missing or garbled Magic files, a node whose place they do not give, a net whose root they do
+not give or give twice, an npn13G2 of Magic's more than 1 um from every drawn one, a capacitor off its net's
+metal or more than 1 Ohm from where Magic has it, a device terminal whose place does not make its pairing
+certain (above), and a bulk terminal or the root of a whole net more than 5 um from its net's metal or terminals.
+A net is matched between the layout and the netlist by colouring both from the port labels out through the
+devices.
 
 ## Hand analysis
 
