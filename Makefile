@@ -4,7 +4,7 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS := npn_pair res_array_rppd res_array_rsil guard_ring cmim_array hv_mirror_nmos hv_mirror_pmos tia_core
 CELL_GDS := $(CELLS:%=build/cells/%.gds)
-LAYOUT_SOURCES := $(filter-out %/current_density.py %/rules.py %/wire_resistance.py %/wire_paths.py,$(wildcard kimtrimbias/layout/*.py))
+LAYOUT_SOURCES := $(wildcard kimtrimbias/layout/*.py)
 PLAN := build/cells/tia_core.plan.json
 
 # Magic gives the wires of an npn13G2 no resistance. Each cell that holds one is extracted by signoff
@@ -28,14 +28,14 @@ build/cells/%.gds: $(LAYOUT_SOURCES)
 	status=$$?; rm -rf $$scratch; exit $$status
 
 # The core is drawn from the plan that the generator reads out of the schematic.
-$(PLAN): schematics/tia_core.spice schematics/tia_core.currents.json kimtrimbias/generate.py
-	$(PYTHON) -m kimtrimbias.generate --out $@
+$(PLAN): schematics/tia_core.spice schematics/tia_core.currents.json kimtrimbias/generate/core_plan.py
+	$(PYTHON) -m kimtrimbias.generate.core_plan --out $@
 
-build/cells/tia_core.gds: $(PLAN)
+build/cells/tia_core.gds: $(PLAN) kimtrimbias/generate/core_layout.py
 
 checks: cells
-	$(PYTHON) -m kimtrimbias.layout.current_density $(foreach cell,$(CELLS),build/cells/$(cell).gds build/cells/$(cell).straps.json)
-	$(PYTHON) -m kimtrimbias.layout.rules $(CELL_GDS)
+	$(PYTHON) -m kimtrimbias.checks.current_density $(foreach cell,$(CELLS),build/cells/$(cell).gds build/cells/$(cell).straps.json)
+	$(PYTHON) -m kimtrimbias.checks.rules $(CELL_GDS)
 
 # -D empties the cell's extracted entry, so that signoff extract writes Magic's own netlist.
 # The stand-in reads Magic's node places from the files of this extraction, which a later signoff extract
@@ -45,8 +45,8 @@ build/extracted/%.spice: build/cells/%.gds
 	cp build/signoff/tia.extract.$*/cells/$*/rc/flat.ext build/extracted/$*.ext
 	cp build/signoff/tia.extract.$*/cells/$*/rc/flat.res.ext build/extracted/$*.res.ext
 
-build/annotated/%.spice: build/extracted/%.spice build/cells/%.gds kimtrimbias/layout/wire_resistance.py
-	$(PYTHON) -m kimtrimbias.layout.wire_resistance build/cells/$*.gds build/extracted/$*.spice --out $@
+build/annotated/%.spice: build/extracted/%.spice build/cells/%.gds kimtrimbias/extract/wire_resistance.py
+	$(PYTHON) -m kimtrimbias.extract.wire_resistance build/cells/$*.gds build/extracted/$*.spice --out $@
 
 annotated: $(ANNOTATED)
 

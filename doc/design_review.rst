@@ -8,7 +8,8 @@ and mode changes and one at budgets. Where a number was needed they reran the ex
 in rows R1 to R9 belong to that circuit and not to a sized core. The plan was changed for each of those findings, as
 recorded in the design review of the plan. Rows S1 and S2 come from a second reading of the plan with nothing
 simulated. Both hold for the plan as written, and their fixes are not yet in the architecture plan. Row R10 comes
-from a review of the first landing, rows T1 to T3 and L1 from the design steps that found them, and rows R12 to
+from a review of the first landing, rows T1 to T3 and L1 from the design steps that found them, row L2 from a
+layout-mutation probe of the drawn core, and rows R12 to
 R14, R16 and R18 from a review of the drawn core and of the next steps, with nothing simulated beyond one
 measurement of the core's wire resistance and one study of its wiring. Each row keeps
 the failing case, its severity, the fix or the reason for none, and the test or run that covers it, and says which
@@ -210,7 +211,7 @@ of those is not built yet.
    * - R12
      - Wire resistance of the HBT nets (step 3, core layout). Magic gives the wires of an npn13G2 no resistance, so in
        the core's extracted netlist every net that touches an HBT terminal is one node and Q2's emitters sit directly
-       on VSS. Measured on the drawn core (``python -m kimtrimbias.layout.wire_paths build/annotated/tia_core.spice``),
+       on VSS. Measured on the drawn core (``python -m kimtrimbias.extract.wire_paths build/annotated/tia_core.spice``),
        Q2P's emitters reach the VSS label through 3.5 Ohm, close to Q2's own 1/gm of about 5 Ohm, and Q2N's through
        5.1 Ohm because VSS is labelled on the left only. Q1's emitter reaches the RE head through 19.2 Ohm and the Q2
        bases through 16.4 to 16.9 Ohm, and the RF head reaches Q1's base through 26.0 Ohm, the Q3 collectors through
@@ -222,14 +223,24 @@ of those is not built yet.
        Magic's netlist.
      - high
      - A 'tool:' row for each cell with an HBT (``tia:pex:tia_core``, ``tia:pex:npn_pair``) and an own stand-in,
-       ``kimtrimbias.layout.wire_resistance``. It extracts the metal and via network of every HBT net from the layout
+       ``kimtrimbias.extract.wire_resistance``. It extracts the metal and via network of every HBT net from the layout
        with ``klayout.pex`` (square counting, RPSQ and RPV of the kit's typical ITF file), puts each HBT terminal on its
        own node and each other device of those nets on its own contacts, and keeps every capacitor of Magic's netlist.
        signoff compares that netlist with the schematic and simulates it as the cell's extraction. The characterisation
        and the currents bench run on it. The redraw must join Q5's emitter to Y where Q3's emitters join it, since the
-       steering ratio follows the voltage between them exponentially.
+       steering ratio follows the voltage between them exponentially. The first stand-in moved every capacitor of an
+       HBT net to the node nearest Magic's root, so whole nets (INP, YP, OUTP, VCAS, VST) ended on one node and a
+       capacitor of the Q1P base pad sat 16.5 Ohm of wire from that base. It now puts each capacitor and each device
+       terminal at the place that Magic's ``.ext`` and ``.res.ext`` give it, fails when a capacitor would move more
+       than 1 Ohm of wire, and pairs identical fingers only where each place lies at least 0.25 um nearer its own
+       contacts than any other's. VSS, VCC and VCCR are labelled on both sides of the core, where the block's supply
+       grid will meet them, so that half N's Q2 emitters see 3.33 Ohm against 3.11 Ohm for half P (5.08 against 3.50
+       with VSS labelled on the left only). With the repair the extracted core peaks 0.6 to 0.7 dB more at tt and
+       slow_cold (3.18 to 3.86 dB and 2.70 to 3.29 dB) at the same bandwidth (22.8 to 22.7 GHz, 21.2 GHz).
      - ``tests/test_wire_resistance.py`` (strips, via arrays and a two-layer path against hand values, refusals of
-       missing or garbled input). ``tests/test_core_wires.py`` (Q2P unit 0 emitter to the VSS label, 4.19 Ohm against
+       missing or garbled input, two capacitors at known places on one net and one moved past the bound, the
+       capacitor of the Q1P base pad within 2.5 Ohm of that base on the built core, no net with more than half its
+       capacitance on one node unless Magic put it there, the finger pairing just inside and past its margin). ``tests/test_core_wires.py`` (Q2P unit 0 emitter to the VSS label, 4.19 Ohm against
        a hand square count of 4.30 Ohm). signoff ``pex`` on the annotated netlists. The table of wire resistance in
        the hand-analysis report (``python -m kimtrimbias.hand.characterise --extracted build/annotated/tia_core.spice
        --plain build/extracted/tia_core.spice``).
@@ -278,7 +289,8 @@ of those is not built yet.
      - The schematic column and the margins of the hand-analysis report: at least 30.84 GHz (slow_cold) and at
        most 1.51 dB of peaking (passive_fast_cold), noise at most 18.69 pA/rtHz, power at most 32.99 mW and VCE at
        most 1.384 V. ``tests/test_budget.py`` for the table. The extracted column of the present layout, a column
-       of primitives with the new units, reaches 21.2 to 23.1 GHz with 2.1 to 4.2 dB of peaking. Meeting the rows
+       of primitives with the new units, reaches 21.2 to 23.0 GHz with 2.8 to 4.8 dB of peaking once each
+       capacitor sits at its own place (R12). Meeting the rows
        after extraction waits for the redraw.
    * - R16
      - Replica bias (step 3b, the core's ports). The replica's sinks hung on VBN and its cascode and steering bases
@@ -295,3 +307,16 @@ of those is not built yet.
      - The hand-analysis report: power with CAL_EN low at most 32.99 mW (fast_hot at 2.625 V), and with it high
        50.6 to 65.2 mW and a replica error of +0.091 to +0.174 dB. signoff's ``lvs`` on ``tia_core`` with its 18
        ports. The switch itself is step 4, bias, and not built yet.
+   * - L2
+     - An HBT whose own substrate tie is cut passes every check (review of the drawn core by layout mutation). A
+       seeded draw cut 2 um out of the uncontacted p+ ring that the npn13G2 PCell draws around itself, at the bottom of
+       a Q2P unit. Extraction and LVS know the device by its emitter, base and collector, the kit's npnG2.b rule still
+       passed because the cell's guard ring 0.7 um below also encloses TRANS, and the layout check looked only at
+       contacted taps. Deleting the unit's whole ring also passed.
+     - medium
+     - The layout check compares every npn13G2 in a cell with a fresh kit PCell of the same parameters, layer by
+       layer within the PCell's outline: every kit shape must be there, and no other shape but metals and vias. An
+       emitter window in no npn13G2 fails too.
+     - ``tests/test_layout_rules.py`` (the 2 um cut and the deleted ring in the variant cell, in a flattened unit and
+       in a flattened top cell of ``npn_pair`` and ``tia_core``, a 1 nm cut, the unmodified cells). The signoff
+       fault ``hbt_ring_cut`` in CI.

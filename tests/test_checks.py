@@ -23,6 +23,6 @@ def test_make_checks_passes_with_one_worst_line_per_cell():
 
 def test_check_without_its_straps_file_fails():
     gds = ROOT / "build" / "cells" / "npn_pair.gds"
-    result = subprocess.run(["python3", "-m", "kimtrimbias.layout.current_density", str(gds)], cwd=ROOT,
+    result = subprocess.run(["python3", "-m", "kimtrimbias.checks.current_density", str(gds)], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode != 0

@@ -8,7 +8,7 @@ import pytest
 
 from kimtrimbias import ngspice
 from kimtrimbias.layout import cmim_array
-from kimtrimbias.layout.current_density import check
+from kimtrimbias.checks.current_density import check
 from kimtrimbias.layout.kit import LAYERS, KitError, check_kit
 
 from connectivity import Connectivity

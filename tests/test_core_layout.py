@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from kimtrimbias.layout import core
+from kimtrimbias.generate import core_layout
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "build" / "cells"
@@ -105,21 +105,21 @@ def test_straps_carry_the_plan_currents():
 
 def test_port_current_of_each_builder():
     pair = {"name": "q3", "builder": "npn_pair", "params": {"ic_ma": 3.0, "beta": 100.0}}
-    assert core.port_current(pair, "CA") == 3.0
-    assert core.port_current(pair, "EB") == pytest.approx(3.03)
-    assert core.port_current(pair, "VSS") == 0.0
+    assert core_layout.port_current(pair, "CA") == 3.0
+    assert core_layout.port_current(pair, "EB") == pytest.approx(3.03)
+    assert core_layout.port_current(pair, "VSS") == 0.0
     mirror = {"name": "mi", "builder": "hv_mirror",
               "params": {"legs": [["YP", 14, 1.4]], "source": "VCC", "bulk": "VCC", "gate": "VBP"}}
-    assert core.port_current(mirror, "YP") == 1.4 and core.port_current(mirror, "VBP") == 0.0
-    with pytest.raises(core.CoreError):
-        core.port_current({"name": "x", "builder": "nothing", "params": {}}, "A")
+    assert core_layout.port_current(mirror, "YP") == 1.4 and core_layout.port_current(mirror, "VBP") == 0.0
+    with pytest.raises(core_layout.CoreError):
+        core_layout.port_current({"name": "x", "builder": "nothing", "params": {}}, "A")
 
 
 def test_piece_current_is_the_least_side():
     points = [(0.0, 1.0), (10.0, 3.0), (20.0, 0.5)]
-    assert core.piece_currents(points, 10.0) == [1.0, 1.0, 0.5]
-    assert core.piece_currents(list(reversed(points)), 10.0) == [0.5, 1.0, 1.0]
-    assert core.piece_currents(points, 0.8) == [0.8, 0.8, 0.5]
+    assert core_layout.piece_currents(points, 10.0) == [1.0, 1.0, 0.5]
+    assert core_layout.piece_currents(list(reversed(points)), 10.0) == [0.5, 1.0, 1.0]
+    assert core_layout.piece_currents(points, 0.8) == [0.8, 0.8, 0.5]
 
 
 # PINS
@@ -139,11 +139,11 @@ def pin_cell(with_box=True):
 
 def test_edge_pins_taken_and_labels_removed():
     loaded, cell = pin_cell()
-    assert core.take_pins(loaded, cell) == [("GP", "Metal3", (0.0, 0.0, 1.0, 1.0))]
+    assert core_layout.take_pins(loaded, cell) == [("GP", "Metal3", (0.0, 0.0, 1.0, 1.0))]
     assert cell.shapes(loaded.layer(30, 25)).is_empty() and cell.shapes(loaded.layer(8, 25)).is_empty()
 
 
 def test_text_without_pin_box_fails():
     loaded, cell = pin_cell(with_box=False)
-    with pytest.raises(core.CoreError, match="pin boxes"):
-        core.take_pins(loaded, cell)
+    with pytest.raises(core_layout.CoreError, match="pin boxes"):
+        core_layout.take_pins(loaded, cell)

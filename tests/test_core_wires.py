@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from kimtrimbias.layout import wire_paths, wire_resistance as wires
+from kimtrimbias.extract import wire_paths, wire_resistance as wires
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "cells" / "tia_core.gds"

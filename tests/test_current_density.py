@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from kimtrimbias.layout import kit
-from kimtrimbias.layout.current_density import DensityError, check, check_files, main, worst
+from kimtrimbias.checks.current_density import DensityError, check, check_files, main, worst
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "current_density"
@@ -38,7 +38,7 @@ def strap(case, current, name="strap"):
 
 def run(*arguments):
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    return subprocess.run([sys.executable, "-m", "kimtrimbias.layout.current_density", *map(str, arguments)],
+    return subprocess.run([sys.executable, "-m", "kimtrimbias.checks.current_density", *map(str, arguments)],
                           cwd=ROOT, env=environment, capture_output=True, text=True)
 
 

@@ -23,8 +23,8 @@ def test_patch_applies_to_this_tree(fault):
 
 def test_stale_patch_is_refused(tmp_path):
     stale = tmp_path / "stale.patch"
-    stale.write_text("--- a/kimtrimbias/layout/core.py\n+++ b/kimtrimbias/layout/core.py\n@@ -1,1 +1,1 @@\n"
-                     "-no such line in the file\n+a planted line\n")
+    stale.write_text("--- a/kimtrimbias/generate/core_layout.py\n+++ b/kimtrimbias/generate/core_layout.py\n"
+                     "@@ -1,1 +1,1 @@\n-no such line in the file\n+a planted line\n")
     result = subprocess.run(["patch", "--dry-run", "-p1", "-i", str(stale)], cwd=ROOT, capture_output=True,
                             text=True)
     assert result.returncode != 0

@@ -3,10 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from kimtrimbias import generate
+from kimtrimbias.generate import core_layout, core_plan
+from kimtrimbias.generate.core_plan import GenerateError
 from kimtrimbias.hand.core import SINK
-from kimtrimbias.generate import GenerateError
-from kimtrimbias.layout import core
 
 ROOT = Path(__file__).resolve().parents[1]
 SCHEMATIC = ROOT / "schematics" / "tia_core.spice"
@@ -15,7 +14,7 @@ CURRENTS = ROOT / "schematics" / "tia_core.currents.json"
 
 @pytest.fixture(scope="module")
 def plan():
-    return generate.plan(SCHEMATIC, CURRENTS)
+    return core_plan.plan(SCHEMATIC, CURRENTS)
 
 
 def edited(tmp_path, old, new):
@@ -61,19 +60,19 @@ def test_size_change_reaches_the_plan(tmp_path):
     currents = json.loads(CURRENTS.read_text())
     out = tmp_path / "currents.json"
     out.write_text(json.dumps(currents))
-    assert cell(generate.plan(path, out), "core_rf")["params"]["length"] == 4.905
+    assert cell(core_plan.plan(path, out), "core_rf")["params"]["length"] == 4.905
 
 
 def test_unequal_halves_fail(tmp_path):
     path = edited(tmp_path, "XRFN GN INN VSS rppd w=2u l=4.7050u", "XRFN GN INN VSS rppd w=2u l=4.9050u")
     with pytest.raises(GenerateError, match="unequal size"):
-        generate.plan(path, CURRENTS)
+        core_plan.plan(path, CURRENTS)
 
 
 def test_missing_unit_fails(tmp_path):
     path = edited(tmp_path, f"XMSN_5 OUTN VBN VSS VSS sg13_hv_nmos {SINK}\n", "")
     with pytest.raises(GenerateError, match="devices in one half"):
-        generate.plan(path, CURRENTS)
+        core_plan.plan(path, CURRENTS)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -83,23 +82,23 @@ def test_missing_unit_fails(tmp_path):
 ])
 def test_bad_schematic_fails(tmp_path, old, new, message):
     with pytest.raises(GenerateError, match=message):
-        generate.plan(edited(tmp_path, old, new), CURRENTS)
+        core_plan.plan(edited(tmp_path, old, new), CURRENTS)
 
 
 def test_missing_or_garbled_currents_fail(tmp_path):
     with pytest.raises(GenerateError, match="no currents file"):
-        generate.plan(SCHEMATIC, tmp_path / "none.json")
+        core_plan.plan(SCHEMATIC, tmp_path / "none.json")
     garbled = tmp_path / "garbled.json"
     garbled.write_text('{"devices": [1, 2]}')
     with pytest.raises(GenerateError, match="not a currents file"):
-        generate.plan(SCHEMATIC, garbled)
+        core_plan.plan(SCHEMATIC, garbled)
     partial = json.loads(CURRENTS.read_text())
     partial["devices"] = {name: entry for name, entry in partial["devices"].items()
                           if sorted(entry["nets"]) != ["gp", "inp", "vss"]}
     short = tmp_path / "short.json"
     short.write_text(json.dumps(partial))
     with pytest.raises(GenerateError, match="XRFP"):
-        generate.plan(SCHEMATIC, short)
+        core_plan.plan(SCHEMATIC, short)
 
 
 # NET CURRENTS
@@ -108,7 +107,7 @@ def test_port_net_carries_whole_sum_and_inner_net_half():
     devices = [{"name": "XR1P", "model": "rppd", "nodes": ["VCC", "MID", "VSS"], "params": {}},
                {"name": "XR2P", "model": "rppd", "nodes": ["MID", "VSS", "VSS"], "params": {}}]
     currents = {("rppd", ("MID", "VCC", "VSS")): {"i_ma": 2.0}, ("rppd", ("MID", "VSS", "VSS")): {"i_ma": 3.0}}
-    totals = generate.net_currents(devices, currents, ["VCC", "VSS"])
+    totals = core_plan.net_currents(devices, currents, ["VCC", "VSS"])
     assert totals["VCC"] == 2.0
     assert totals["MID"] == 2.5
     assert totals["VSS"] == 3.0
@@ -119,9 +118,9 @@ def test_fingers_of_one_unit_add_up():
     for first, second in ((0.04, 0.06), (0.06, 0.04)):
         table = {"x0": {"model": "sg13_hv_pmos", "nets": ["vcc", "vbp", "yp", "vcc"], "i_ma": first},
                  "x1": {"model": "sg13_hv_pmos", "nets": ["yp", "vbp", "vcc", "vcc"], "i_ma": second}}
-        assert generate.by_nets(table, [unit])[("sg13_hv_pmos", ("VCC", "VBP", "YP", "VCC"))]["i_ma"] == \
+        assert core_plan.by_nets(table, [unit])[("sg13_hv_pmos", ("VCC", "VBP", "YP", "VCC"))]["i_ma"] == \
             pytest.approx(0.1)
-        assert generate.by_nets(table, [unit, dict(unit, name="XMIP_1")])[
+        assert core_plan.by_nets(table, [unit, dict(unit, name="XMIP_1")])[
             ("sg13_hv_pmos", ("VCC", "VBP", "YP", "VCC"))]["i_ma"] == pytest.approx(0.05)
 
 
@@ -133,10 +132,10 @@ def test_dummies_dropped_and_ports_mapped():
                "XQA1 CA BA EA VSS npn13G2 Nx=2",
                ".ends npn_pair"]
     ports = {"CA": "YP", "BA": "XP", "EA": "VSS", "CB": "YN", "BB": "XN", "EB": "VSS", "VSS": "VSS"}
-    assert core.drawn_devices(netlist, ports) == [("npn13g2", ("YP", "XP", "VSS", "VSS"), (("nx", 2.0),))]
+    assert core_layout.drawn_devices(netlist, ports) == [("npn13g2", ("YP", "XP", "VSS", "VSS"), (("nx", 2.0),))]
 
 
 def test_unknown_port_fails():
     netlist = [".subckt pair A1 A2 VSS", "XR0 A1 A3 VSS rppd w=2u l=4u", ".ends pair"]
-    with pytest.raises(core.CoreError, match="no port"):
-        core.drawn_devices(netlist, {"A1": "GP", "A2": "INP", "VSS": "VSS"})
+    with pytest.raises(core_layout.CoreError, match="no port"):
+        core_layout.drawn_devices(netlist, {"A1": "GP", "A2": "INP", "VSS": "VSS"})

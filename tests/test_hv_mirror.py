@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from kimtrimbias.layout import current_density
+from kimtrimbias.checks import current_density
 from kimtrimbias.layout.hv_mirror import arrange, build, centroids, check_centroids, unit_current
 from kimtrimbias.layout.kit import LAYERS, new_layout
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from kimtrimbias.layout import rules
+from kimtrimbias.checks import rules
 from kimtrimbias.layout.kit import DBU, LAYERS, KitError, box, layer, pdk_klayout_path, um
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -917,7 +917,7 @@ def test_top_cell_count(tmp_path, tops):
 # COMMAND LINE
 
 def run_rules(*paths):
-    return subprocess.run([sys.executable, "-m", "kimtrimbias.layout.rules", *map(str, paths)],
+    return subprocess.run([sys.executable, "-m", "kimtrimbias.checks.rules", *map(str, paths)],
                           cwd=ROOT, capture_output=True, text=True, timeout=300)
 
 
@@ -1296,7 +1296,7 @@ def test_built_npn_extra_active_at_its_outline(built_cells, overlap, failing, tm
 
 def test_command_line_without_the_kit_fails(built_cells):
     environment = dict(os.environ, KLAYOUT="/nonexistent/klayout")
-    run = subprocess.run([sys.executable, "-m", "kimtrimbias.layout.rules", str(built_cells["npn_pair"]),
+    run = subprocess.run([sys.executable, "-m", "kimtrimbias.checks.rules", str(built_cells["npn_pair"]),
                           str(built_cells["guard_ring"])], cwd=ROOT, env=environment, capture_output=True,
                          text=True, timeout=300)
     assert run.returncode == 1

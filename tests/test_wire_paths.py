@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from kimtrimbias.layout.wire_paths import half_paths, main
-from kimtrimbias.layout.wire_resistance import WireError, read_netlist
+from kimtrimbias.extract.wire_paths import half_paths, main
+from kimtrimbias.extract.wire_resistance import WireError, read_netlist
 
 CASES = Path(__file__).resolve().parent / "cases" / "wire_resistance"
 HALF = CASES / "half_p.spice"

@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from kimtrimbias.layout.kit import LABEL_PURPOSE, box, new_layout, um
-from kimtrimbias.layout.wire_resistance import (BESIDE, BIPOLAR, LAYERS, MARGIN, MOVE, NEAR, SNAP, Device, Element,
+from kimtrimbias.extract.wire_resistance import (BESIDE, BIPOLAR, LAYERS, MARGIN, MOVE, NEAR, SNAP, Device, Element,
                                                 Layout, Netlist, Terminal, WireError, annotate, distance, effective,
                                                 extract_network, itf_path, magic_files, main, match_nets, net_of,
                                                 pair_devices, read_devices, read_itf, read_netlist, read_places,

@@ -5,7 +5,8 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from .. import generate, ngspice
+from .. import ngspice
+from ..generate import core_plan
 from . import budget, core, figures
 from .half import HandError
 
@@ -31,13 +32,13 @@ ROWS = (
 # The hand column is computed on the halves that core.py builds from core.SIZES, so the hand-written
 # schematic must hold exactly those devices.
 
-KIT_DEVICES = generate.KIT
+KIT_DEVICES = core_plan.KIT
 
 
 def number(text):
     try:
-        return generate.number(text)
-    except generate.GenerateError as error:
+        return core_plan.number(text)
+    except core_plan.GenerateError as error:
         raise HandError(f"schematic: {error}") from None
 
 
@@ -50,8 +51,8 @@ def device(nodes, model, parameters):
 def schematic_devices(path=SCHEMATIC):
     """The schematic's devices by instance, read as the layout generator reads them."""
     try:
-        _, found = generate.read(path)
-    except generate.GenerateError as error:
+        _, found = core_plan.read(path)
+    except core_plan.GenerateError as error:
         raise HandError(f"schematic: {error}") from None
     return {entry["name"].lower(): device(entry["nodes"], entry["model"], entry["params"]) for entry in found}
 
@@ -231,7 +232,7 @@ def report(results, extracted=None, plain=None, run=None):
             f"The extracted column runs `{extracted}` in the same bench with the same ideal bias sources. It is",
             "the RC extraction of the drawn `tia_core` that `signoff extract` writes, with the metal and via",
             "resistance of every net that touches an HBT terminal added from the layout by",
-            "`kimtrimbias.layout.wire_resistance`, because Magic gives those wires none. The extraction",
+            "`kimtrimbias.extract.wire_resistance`, because Magic gives those wires none. The extraction",
             "holds the wiring, so this bench adds no budget of its own. Its code is the one the same criterion",
             "picks on the extracted core. The extraction splits each sink unit into its two fingers, which",
             "the kit model then simulates with their drawn junctions, so against the bench's reference diodes",

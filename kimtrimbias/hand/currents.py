@@ -5,7 +5,8 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from .. import generate, ngspice
+from .. import ngspice
+from ..generate import core_plan
 from . import core
 from .half import HandError
 
@@ -50,7 +51,7 @@ def devices(path):
         if not inside or words[0][0].lower() != "x":
             continue
         split = next((index for index, word in enumerate(words)
-                      if "=" not in word and word.lower() in generate.KIT), None)
+                      if "=" not in word and word.lower() in core_plan.KIT), None)
         if split is None:
             raise HandError(f"{path.name}: {words[0]} is not a kit device")
         nets = tuple(re.sub(r"__.*$", "", net).lower() for net in words[1:split])

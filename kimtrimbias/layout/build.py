@@ -5,7 +5,8 @@ import sys
 here = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.dirname(os.path.dirname(here)))
 
-from kimtrimbias.layout import cmim_array, core, guard_ring, hv_mirror, npn_pair, res_array  # noqa: E402
+from kimtrimbias.generate import core_layout  # noqa: E402
+from kimtrimbias.layout import cmim_array, guard_ring, hv_mirror, npn_pair, res_array  # noqa: E402
 from kimtrimbias.layout.kit import KitError, check_kit, new_layout  # noqa: E402
 
 
@@ -37,7 +38,7 @@ CELLS = {
                                                   columns=2, ripple_ma=1.0),
     "hv_mirror_nmos": _mirror("nmos", "VBN", "VSS", w=4.0, l=0.45, ng=2, units=6, columns=7),
     "hv_mirror_pmos": _mirror("pmos", "VBP", "VCC", w=2.0, l=0.4, ng=1, units=14, columns=5),
-    "tia_core": lambda layout: core.build(layout, PLAN),
+    "tia_core": lambda layout: core_layout.build(layout, PLAN),
 }
 
 

@@ -3,7 +3,7 @@ import re
 
 import klayout.db as db
 
-from .current_density import LIMITS
+from ..checks.current_density import LIMITS
 from .draw import CUT_SIZE, CUT_SPACE, cut_array, label, rect, snap, via_stack
 from .guard_ring import draw_ring, tie_straps
 from .kit import DBU, USE, layer, pcell, um

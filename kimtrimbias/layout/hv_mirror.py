@@ -2,7 +2,7 @@ import math
 
 import klayout.db as db
 
-from .current_density import LIMITS
+from ..checks.current_density import LIMITS
 from .draw import CUT_ENCLOSURE, CUT_SIZE, CUT_SPACE, cut_array, label, rect, snap
 from .guard_ring import NTAP_WIDTH, OVERHANG, PSD_ENCLOSURE, RING_WIDTH, draw_ntap_ring, draw_ring
 from .kit import DBU, USE, box, pcell, um

@@ -2,7 +2,7 @@ import math
 
 import klayout.db as db
 
-from .current_density import LIMITS
+from ..checks.current_density import LIMITS
 from .draw import cut_array, label, rect, snap
 from .guard_ring import OVERHANG, draw_ring, tie_track
 from .kit import DBU, USE, layer, pcell, um

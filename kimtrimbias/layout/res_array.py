@@ -4,7 +4,7 @@ import klayout.db as db
 
 from .draw import cut_array, label, rect, snap
 from .guard_ring import OVERHANG, draw_ring, tie_track
-from .current_density import LIMITS
+from ..checks.current_density import LIMITS
 from .kit import DBU, USE, pcell, um
 
 # SHEET MODELS

@@ -4,10 +4,10 @@ import re
 
 import klayout.db as db
 
-from . import npn_pair, res_array
-from .current_density import LIMITS
-from .draw import cut_array, label, rect, snap
-from .kit import DBU, LABEL_PURPOSE, LAYERS, METALS, PIN_PURPOSE, USE, KitError, um
+from ..checks.current_density import LIMITS
+from ..layout import npn_pair, res_array
+from ..layout.draw import cut_array, label, rect, snap
+from ..layout.kit import DBU, LABEL_PURPOSE, LAYERS, METALS, PIN_PURPOSE, USE, KitError, um
 
 CELL_GAP = 2.0        # between stacked cells
 ROW_GAP = 3.0         # between the two cells of a row
@@ -28,13 +28,13 @@ class CoreError(KitError):
 # PRIMITIVES
 
 def _hv_mirror(layout, name, params):
-    from . import hv_mirror
+    from ..layout import hv_mirror
     legs = [tuple(leg) for leg in params["legs"]]
     return hv_mirror.build(layout, name, **dict(params, legs=legs))
 
 
 def _cmim_array(layout, name, params):
-    from . import cmim_array
+    from ..layout import cmim_array
     units = [tuple(unit) for unit in params["units"]]
     return cmim_array.build(layout, name, **dict(params, units=units))
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .kit import LABEL_PURPOSE, LAYERS, PIN_PURPOSE, KitError, pdk_klayout_path
+from ..layout.kit import LABEL_PURPOSE, LAYERS, PIN_PURPOSE, KitError, pdk_klayout_path
 
 ROW_TOLERANCE = 0.05  # um, spread of device centres in y within one row
 RING_FILL = 0.5       # a contacted tap shape filling less of its box is taken as an open ring
@@ -747,7 +747,7 @@ def inspect(layout, top=None, kit=None):
 
 def main(argv=None):
     codes = "\n".join(f"  {code:13} {meaning}" for code, meaning in CODES.items())
-    parser = argparse.ArgumentParser(prog="python -m kimtrimbias.layout.rules",
+    parser = argparse.ArgumentParser(prog="python -m kimtrimbias.checks.rules",
                                      description="Guard ring, VSS tie, end dummy and kit npn13G2 check of SG13G2 "
                                                  "primitive cells.",
                                      epilog=f"finding codes:\n{codes}",

@@ -4,7 +4,7 @@ from collections import defaultdict
 
 from .wire_resistance import BIPOLAR, WireError, effective, net_of, read_netlist
 
-COMMAND = "python -m kimtrimbias.layout.wire_paths"
+COMMAND = "python -m kimtrimbias.extract.wire_paths"
 HALVES = {"P": ("INP", "p"), "N": ("INN", "n"), "RP": ("RINP", "rp"), "RN": ("RINN", "rn")}
 SUPPLY = "VSS"
 
@@ -95,7 +95,7 @@ def table(netlist, halves=tuple(HALVES)):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="Wire resistance of the gain-setting paths of "
-                                     "each core half, from a netlist that kimtrimbias.layout.wire_resistance wrote.")
+                                     "each core half, from a netlist that kimtrimbias.extract.wire_resistance wrote.")
     parser.add_argument("netlist")
     parser.add_argument("--cell", default="tia_core")
     arguments = parser.parse_args(argv)

@@ -8,11 +8,11 @@ from pathlib import Path
 
 from spicelib import SpiceEditor
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 SCHEMATIC = ROOT / "schematics" / "tia_core.spice"
 CURRENTS = ROOT / "schematics" / "tia_core.currents.json"
 PLAN = ROOT / "build" / "cells" / "tia_core.plan.json"
-COMMAND = "python -m kimtrimbias.generate"
+COMMAND = "python -m kimtrimbias.generate.core_plan"
 
 KIT = {"npn13g2", "rppd", "cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos"}
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .kit import CUTS, LAYERS, METALS
+from ..layout.kit import CUTS, LAYERS, METALS
 
 # DC LIMITS
 # Maximum DC current for 11 years at 105 C, from the SG13G2 Process Specification, Section 2.15 (metals,
@@ -295,7 +295,7 @@ def format_result(result):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        prog="python -m kimtrimbias.layout.current_density",
+        prog="python -m kimtrimbias.checks.current_density",
         description="Check the DC current of every strap against its drawn width or cut count.")
     parser.add_argument("files", nargs="+", metavar="CELL.gds CELL.straps.json",
                         help="one or more pairs of a GDS file and its straps file")

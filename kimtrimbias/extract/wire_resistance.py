@@ -14,9 +14,9 @@ import klayout.db as db
 import klayout.pex as pex
 from scipy.optimize import linear_sum_assignment
 
-from .kit import KIT, LAYERS as KIT_LAYERS, LABEL_PURPOSE, PIN_PURPOSE
+from ..layout.kit import KIT, LAYERS as KIT_LAYERS, LABEL_PURPOSE, PIN_PURPOSE
 
-COMMAND = "python -m kimtrimbias.layout.wire_resistance"
+COMMAND = "python -m kimtrimbias.extract.wire_resistance"
 ITF = ("libs.tech", "parasitics", "itf", "sg13g2_typ.itf")
 
 LAYERS = dict(KIT_LAYERS, **{

@@ -42,13 +42,13 @@ over the reference, and `tests/test_mirror_ratio.py` holds both mirrors within 2
 
 `make cells` writes `build/cells/CELL.gds`, `CELL.spice` (the LVS reference of a primitive) and `CELL.straps.json`. `make checks` runs the two own checks on them:
 
-- `python -m kimtrimbias.layout.current_density CELL.gds CELL.straps.json ...` measures each strap's drawn width or cut count in the GDS and compares the stated current with the SG13G2 Process Specification, Section 2.15 and Section 3.1.
-- `python -m kimtrimbias.layout.rules CELL.gds ...` fails on a guard ring that is open, missing or not on its tie net (VSS for a ptap ring, the labelled bulk net for an ntap ring around HV PMOS), and on a row of matched HBTs, resistors or HV MOS units without a shorted dummy at each end. It also compares every npn13G2 with a fresh kit PCell of the same parameters, read from the PCell variant or, where the device was flattened, from its emitter count. Within the PCell's outline every layer must hold all of the kit's shapes and, but for metals and vias, no others, so a cut in or a missing p+ ring around an HBT fails. klayout draws the kit PCells (`klayout` on PATH, or `KLAYOUT`, and `PDK_ROOT`), about two seconds for each cell that needs a PCell not yet drawn in the run; without them a cell that holds an npn13G2 fails. LVS drops shorted dummies and sees an HBT only by its emitter, base and collector, and RC extraction cannot see a ring, so this check is their only guard.
+- `python -m kimtrimbias.checks.current_density CELL.gds CELL.straps.json ...` measures each strap's drawn width or cut count in the GDS and compares the stated current with the SG13G2 Process Specification, Section 2.15 and Section 3.1.
+- `python -m kimtrimbias.checks.rules CELL.gds ...` fails on a guard ring that is open, missing or not on its tie net (VSS for a ptap ring, the labelled bulk net for an ntap ring around HV PMOS), and on a row of matched HBTs, resistors or HV MOS units without a shorted dummy at each end. It also compares every npn13G2 with a fresh kit PCell of the same parameters, read from the PCell variant or, where the device was flattened, from its emitter count. Within the PCell's outline every layer must hold all of the kit's shapes and, but for metals and vias, no others, so a cut in or a missing p+ ring around an HBT fails. klayout draws the kit PCells (`klayout` on PATH, or `KLAYOUT`, and `PDK_ROOT`), about two seconds for each cell that needs a PCell not yet drawn in the run; without them a cell that holds an npn13G2 fails. LVS drops shorted dummies and sees an HBT only by its emitter, base and collector, and RC extraction cannot see a ring, so this check is their only guard.
 
 ## Wire resistance of the HBT nets
 
 Magic gives every net that touches an npn13G2 terminal one node and no wire resistance, so in its
-netlist Q2's emitters sit directly on VSS. `kimtrimbias.layout.wire_resistance` stands in for that part
+netlist Q2's emitters sit directly on VSS. `kimtrimbias.extract.wire_resistance` stands in for that part
 of the extraction. It reads a cell's GDS and the netlist that `signoff extract` writes, finds every net
 that touches an HBT terminal, and extracts that net's metal and via network with `klayout.pex` (square
 counting). Sheet and via resistance are the typical values of the kit's
@@ -58,8 +58,8 @@ nets on the node of its own contacts.
 
 ```
 make annotated     # signoff extract, then the stand-in, for each cell that holds an npn13G2
-python -m kimtrimbias.layout.wire_resistance build/cells/CELL.gds build/extracted/CELL.spice --out build/annotated/CELL.spice
-python -m kimtrimbias.layout.wire_paths build/annotated/tia_core.spice   # gain-setting paths of each half
+python -m kimtrimbias.extract.wire_resistance build/cells/CELL.gds build/extracted/CELL.spice --out build/annotated/CELL.spice
+python -m kimtrimbias.extract.wire_paths build/annotated/tia_core.spice   # gain-setting paths of each half
 ```
 
 `signoff/tia.toml` names `build/annotated/CELL.spice` as the `extracted` netlist of `npn_pair` and
@@ -167,7 +167,7 @@ exactly the devices that `SIZES` gives, which a test checks.
 
 ## Core layout
 
-`tia_core` is drawn from its schematic, never by hand. `python -m kimtrimbias.generate` reads
+`tia_core` is drawn from its schematic, never by hand. `python -m kimtrimbias.generate.core_plan` reads
 `schematics/tia_core.spice` with spicelib and writes a plan (`build/cells/tia_core.plan.json`): each role of
 the two halves becomes one primitive cell, with half P (and RP) on its left and half N (and RN) on its right.
 
@@ -195,8 +195,10 @@ build/annotated/tia_core.spice` writes it from the extracted core.
 ## Layout
 
 ```
-kimtrimbias/layout/   primitives, drawing helpers, the core's drawing, the two checks and the HBT wire stand-in
-kimtrimbias/generate.py  the core's plan from its schematic
+kimtrimbias/layout/   primitives and drawing helpers
+kimtrimbias/generate/ block generators: the core's plan from its schematic and the core's drawing
+kimtrimbias/checks/   the two own checks
+kimtrimbias/extract/  the HBT wire stand-in and its path report
 kimtrimbias/hand/     hand analysis, sizing, trim study and benches of the core
 schematics/           hand-written SPICE of the cells
 kimtrimbias/ngspice.py  corners from the limits file and the ngspice runner

@@ -14,7 +14,7 @@ VCE covers every HBT of the core and the replica at both supply ends and both CA
 hand DC estimate solves one half with the VBEs of the operating point, and its power counts the bias
 references, the DAC and the cascode base currents as the bench draws them.
 
-The figures below come from one run on commit f6289e0, 6 workers of one ngspice thread each, in 13 minutes.
+The figures below come from one run on commit b57fbf0, 6 workers of one ngspice thread each, in 17 minutes.
 
 ## Wiring budget
 
@@ -51,7 +51,7 @@ The worst corner of each row on the schematic with the budget:
 The extracted column runs `build/annotated/tia_core.spice` in the same bench with the same ideal bias sources. It is
 the RC extraction of the drawn `tia_core` that `signoff extract` writes, with the metal and via
 resistance of every net that touches an HBT terminal added from the layout by
-`kimtrimbias.layout.wire_resistance`, because Magic gives those wires none. The extraction
+`kimtrimbias.extract.wire_resistance`, because Magic gives those wires none. The extraction
 holds the wiring, so this bench adds no budget of its own. Its code is the one the same criterion
 picks on the extracted core. The extraction splits each sink unit into its two fingers, which
 the kit model then simulates with their drawn junctions, so against the bench's reference diodes
@@ -59,40 +59,40 @@ the sinks carry a few percent less current than the schematic's.
 
 | figure | unit | tt hand | tt schematic | tt extracted | slow_cold hand | slow_cold schematic | slow_cold extracted |
 |---|---|---|---|---|---|---|---|
-| transimpedance at 1 GHz | dBOhm | 60.10 | 60.10 | 60.03 | 60.19 | 60.19 | 60.31 |
-| bandwidth | GHz | 33.2 | 33.2 | 22.8 | 30.9 | 30.8 | 21.2 |
-| peaking | dB | 0.77 | 0.76 | 3.18 | 0.35 | 0.35 | 2.70 |
-| input noise, average | pA/rtHz | 18.2 | 18.2 | 16.6 | 16.6 | 16.6 | 14.9 |
-| power, worst supply end | mW | 29.1 | 29.1 | 27.7 | 25.6 | 25.6 | 24.5 |
-| largest HBT VCE, both supply ends | V | 1.286 | 1.286 | 1.251 | 1.202 | 1.202 | 1.164 |
+| transimpedance at 1 GHz | dBOhm | 60.10 | 60.10 | 60.04 | 60.19 | 60.19 | 60.31 |
+| bandwidth | GHz | 33.2 | 33.2 | 22.7 | 30.9 | 30.8 | 21.2 |
+| peaking | dB | 0.77 | 0.76 | 3.86 | 0.35 | 0.35 | 3.29 |
+| input noise, average | pA/rtHz | 18.2 | 18.2 | 16.4 | 16.6 | 16.6 | 14.8 |
+| power, worst supply end | mW | 29.1 | 29.1 | 27.9 | 25.6 | 25.6 | 24.7 |
+| largest HBT VCE, both supply ends | V | 1.286 | 1.286 | 1.248 | 1.202 | 1.202 | 1.167 |
 
 | figure | unit | fast_hot hand | fast_hot schematic | fast_hot extracted | passive_slow_hot hand | passive_slow_hot schematic | passive_slow_hot extracted |
 |---|---|---|---|---|---|---|---|
-| transimpedance at 1 GHz | dBOhm | 60.06 | 60.06 | 60.09 | 60.11 | 60.11 | 60.23 |
-| bandwidth | GHz | 33.7 | 33.7 | 23.1 | 31.5 | 31.5 | 21.9 |
-| peaking | dB | 0.97 | 0.97 | 3.66 | 0.00 | 0.00 | 2.09 |
-| input noise, average | pA/rtHz | 18.6 | 18.6 | 17.1 | 18.7 | 18.7 | 17.3 |
-| power, worst supply end | mW | 33.1 | 33.0 | 31.5 | 28.2 | 28.0 | 27.0 |
-| largest HBT VCE, both supply ends | V | 1.366 | 1.366 | 1.345 | 1.384 | 1.384 | 1.345 |
+| transimpedance at 1 GHz | dBOhm | 60.06 | 60.06 | 60.11 | 60.11 | 60.11 | 60.24 |
+| bandwidth | GHz | 33.7 | 33.7 | 23.0 | 31.5 | 31.5 | 22.0 |
+| peaking | dB | 0.97 | 0.97 | 4.33 | 0.00 | 0.00 | 2.76 |
+| input noise, average | pA/rtHz | 18.6 | 18.6 | 16.9 | 18.7 | 18.7 | 17.1 |
+| power, worst supply end | mW | 33.1 | 33.0 | 31.7 | 28.2 | 28.0 | 27.2 |
+| largest HBT VCE, both supply ends | V | 1.366 | 1.366 | 1.325 | 1.384 | 1.384 | 1.348 |
 
 | figure | unit | passive_fast_cold hand | passive_fast_cold schematic | passive_fast_cold extracted |
 |---|---|---|---|---|
-| transimpedance at 1 GHz | dBOhm | 60.09 | 60.09 | 60.07 |
-| bandwidth | GHz | 33.4 | 33.4 | 22.8 |
-| peaking | dB | 1.52 | 1.51 | 4.22 |
-| input noise, average | pA/rtHz | 17.2 | 17.2 | 15.3 |
-| power, worst supply end | mW | 29.7 | 29.7 | 28.2 |
-| largest HBT VCE, both supply ends | V | 1.246 | 1.251 | 1.263 |
+| transimpedance at 1 GHz | dBOhm | 60.09 | 60.09 | 60.08 |
+| bandwidth | GHz | 33.4 | 33.4 | 22.6 |
+| peaking | dB | 1.52 | 1.51 | 4.81 |
+| input noise, average | pA/rtHz | 17.2 | 17.2 | 15.1 |
+| power, worst supply end | mW | 29.7 | 29.7 | 28.4 |
+| largest HBT VCE, both supply ends | V | 1.246 | 1.251 | 1.236 |
 
 ## Schematic to extracted
 
 | corner | schematic code | schematic Zt, dBOhm | extracted Zt at that code, dBOhm | extracted code | extracted Zt, dBOhm | schematic bandwidth, GHz | extracted bandwidth, GHz |
 |---|---|---|---|---|---|---|---|
-| tt | 8 | 60.10 | 59.50 | 10 | 60.03 | 33.2 | 22.8 |
+| tt | 8 | 60.10 | 59.50 | 10 | 60.04 | 33.2 | 22.7 |
 | slow_cold | 5 | 60.19 | 59.64 | 7 | 60.31 | 30.8 | 21.2 |
-| fast_hot | 12 | 60.06 | 59.69 | 15 | 60.09 | 33.7 | 23.1 |
-| passive_slow_hot | 1 | 60.11 | 59.46 | 3 | 60.23 | 31.5 | 21.9 |
-| passive_fast_cold | 23 | 60.09 | 59.75 | 26 | 60.07 | 33.4 | 22.8 |
+| fast_hot | 12 | 60.06 | 59.71 | 15 | 60.11 | 33.7 | 23.0 |
+| passive_slow_hot | 1 | 60.11 | 59.48 | 3 | 60.24 | 31.5 | 22.0 |
+| passive_fast_cold | 23 | 60.09 | 59.76 | 26 | 60.08 | 33.4 | 22.6 |
 
 ## Calibration
 
