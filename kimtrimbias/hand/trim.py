@@ -428,11 +428,12 @@ def work(job):
         return job[:5], {"error": f"{type(error).__name__}: {str(error)[-300:]}"}
 
 
-def pool(jobs, workers=WORKERS, progress=None):
+def pool(jobs, workers=WORKERS, progress=None, task=None):
+    """Results by key of task(job) -> (key, result) over the jobs, each worker one ngspice thread."""
     results = {}
     context = multiprocessing.get_context("fork")
     with ProcessPoolExecutor(max_workers=workers, mp_context=context) as executor:
-        futures = [executor.submit(work, job) for job in jobs]
+        futures = [executor.submit(task or work, job) for job in jobs]
         for count, future in enumerate(as_completed(futures), 1):
             key, result = future.result()
             results[key] = result

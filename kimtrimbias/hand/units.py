@@ -1,18 +1,17 @@
 import argparse
 import hashlib
 import math
-import multiprocessing
 import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from .. import ngspice
 from . import characterise, core
 from .figures import REFERENCE, bandwidth, peaking, rms_average, spot
 from .half import NOISE_STEP, HandError
+from .trim import pool
 
 COMMAND = "python -m kimtrimbias.hand.units"
 REPORT = ngspice.ROOT / "doc" / "bias_units.md"
@@ -305,16 +304,7 @@ def run_job(job):
 def run_jobs(jobs, workers=WORKERS, progress=None):
     if not isinstance(workers, int) or not 1 <= workers <= WORKERS:
         raise HandError(f"workers must be 1 to {WORKERS}, got {workers!r}")
-    results = {}
-    context = multiprocessing.get_context("fork")
-    with ProcessPoolExecutor(max_workers=workers, mp_context=context) as executor:
-        futures = [executor.submit(run_job, job) for job in jobs]
-        for count, future in enumerate(as_completed(futures), 1):
-            job, result = future.result()
-            results[job] = result
-            if progress:
-                progress(count, len(jobs), job, result)
-    return results
+    return pool(jobs, workers, progress, task=run_job)
 
 
 # FIGURES
