@@ -513,6 +513,18 @@ def test_bench_state_with_a_changed_file_alone(monkeypatch):
                                    "kimtrimbias/hand/core.py")
 
 
+def test_bench_state_asks_git_about_the_files_given(monkeypatch):
+    asked = []
+
+    def run(root, *arguments):
+        asked.append(arguments)
+        return "0cded98\n" if arguments[0] == "rev-parse" else " M kimtrimbias/hand/trim.py\n"
+    monkeypatch.setattr(units, "git", run)
+    state = units.bench_state(files=units.BENCH_FILES + ("kimtrimbias/hand/trim.py",))
+    assert state.endswith("uncommitted changes to kimtrimbias/hand/trim.py")
+    assert asked[-1][-1] == "kimtrimbias/hand/trim.py"
+
+
 def test_bench_state_from_a_garbled_status_fails(monkeypatch):
     monkeypatch.setattr(units, "git", fake_git("Mkimtrimbias/hand/core.py\n"))
     with pytest.raises(HandError, match="not 'XY path'"):

@@ -297,7 +297,7 @@ def main(argv=None):
     if arguments.plain and unknown:
         raise HandError(f"no corner named {', '.join(unknown)}")
     plains = [arguments.plain if name in wanted else None for name in names]
-    from .units import bench_state
+    from .units import bench_state  # units imports this module
     state = bench_state()
     start = time.monotonic()
     with ProcessPoolExecutor(arguments.workers) as pool:

@@ -837,8 +837,8 @@ def main(argv=None):
         state = "failed" if "error" in result else "done"
         print(f"{count}/{total} {state} {' '.join(str(item) for item in key)}", file=sys.stderr, flush=True)
 
-    from .units import bench_state
-    state = bench_state()
+    from .units import BENCH_FILES, bench_state  # units imports this module
+    state = bench_state(files=BENCH_FILES + ("kimtrimbias/hand/trim.py",))
     settings, results = study(candidates, workers=arguments.workers, progress=progress)
     text, all_figures = report(candidates, settings, results, command, state)
     Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)

@@ -122,13 +122,13 @@ def listing(paths):
     return paths[0] if len(paths) == 1 else ", ".join(paths[:-1]) + " and " + paths[-1]
 
 
-def bench_state(root=ngspice.ROOT):
+def bench_state(root=ngspice.ROOT, files=BENCH_FILES):
     """Which tree the benches ran: a commit, or the working tree on top of one with its bench files named."""
     commit = git(root, "rev-parse", "--short", "HEAD").strip()
     if not re.fullmatch(r"[0-9a-f]{7,40}", commit):
         raise HandError(f"no commit for the core bench: git gave {commit!r}")
     changed, new = [], []
-    for line in git(root, "status", "--porcelain", "--untracked-files=all", "--", *BENCH_FILES).split("\n"):
+    for line in git(root, "status", "--porcelain", "--untracked-files=all", "--", *files).split("\n"):
         if not line.strip():
             continue
         if len(line) < 4 or line[2] != " ":
