@@ -74,21 +74,57 @@ def differences(path=SCHEMATIC, sizes=None):
     return [(name, drawn.get(name), built.get(name)) for name in names if drawn.get(name) != built.get(name)]
 
 
-def trim_code(sizes, corner, schematic, wiring=core.WIRING):
-    """Least code whose 1 GHz transimpedance reaches the target, the comparator's criterion."""
+def least_code(figure, target=TARGET_DB):
+    """Least code whose figure reaches the target, by bisection over the codes, and the figure at every
+    code it ran. The code above the crossing runs too, and the figures must rise with the code."""
+    found = {}
+
+    def at(code):
+        if code not in found:
+            value = figure(code)
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise HandError(f"code search: figure {value!r} at code {code}")
+            found[code] = float(value)
+        return found[code]
+
     low, high = 0, core.CODES - 1
     while low < high:
         middle = (low + high) // 2
-        if core.spot_zt(sizes, corner, middle, schematic=schematic, wiring=wiring) >= TARGET_DB:
+        if at(middle) >= target:
             high = middle
         else:
             low = middle + 1
-    return low
+    if at(low) < target:
+        raise HandError(f"code search: no code reaches {target:g} dBOhm, {found[low]:.3f} at code {low}")
+    if low + 1 < core.CODES:
+        at(low + 1)
+    codes = sorted(found)
+    for before, after in zip(codes, codes[1:]):
+        if found[after] < found[before]:
+            raise HandError(f"code search: the figure falls from {found[before]:.3f} at code {before} to "
+                            f"{found[after]:.3f} at code {after}, so the least code is undecided")
+    return low, found
 
 
-def measured(sizes, corner, code, netlist, wiring=core.WIRING):
+def trim_code(sizes, corner, schematic, wiring=core.WIRING):
+    """Least code whose 1 GHz transimpedance reaches the target."""
+    return least_code(lambda code: core.spot_zt(sizes, corner, code, schematic=schematic, wiring=wiring))[0]
+
+
+def replica_figure(sizes, corner, code, netlist, wiring=core.WIRING):
+    """The replica's DC transimpedance from ICAL less the replica scale, the calibration's figure."""
+    return (core.replica_zt(sizes, corner, code, ICAL, schematic=netlist, wiring=wiring)
+            - 20 * math.log10(sizes["replica_scale"]))
+
+
+def replica_code(sizes, corner, netlist, wiring=core.WIRING):
+    """The code the calibration picks, with the replica figure at every code the search ran."""
+    return least_code(lambda code: replica_figure(sizes, corner, code, netlist, wiring))
+
+
+def measured(sizes, corner, code, netlist, wiring=core.WIRING, replica=None):
     """Every row with CAL_EN low, as in normal operation, and the calibration figures with it high.
-    The largest VCE covers both."""
+    The largest VCE covers both. replica is the replica figure at this code where it is known."""
     bench = core.characterise(sizes, corner, code, wiring=wiring, schematic=netlist)
     ends = {calibrating: [core.operating(sizes, corner.at(vdd), code, schematic=netlist, wiring=wiring,
                                          calibrating=calibrating) for vdd in SUPPLIES]
@@ -96,18 +132,22 @@ def measured(sizes, corner, code, netlist, wiring=core.WIRING):
     bench["power_mw"] = max(end["power_mw"] for end in ends[False])
     bench["power_calibrating_mw"] = max(end["power_mw"] for end in ends[True])
     bench["vce_max_v"] = max(end["vce_max_v"] for end in ends[False] + ends[True])
-    bench["replica_error_db"] = (core.replica_zt(sizes, corner, code, ICAL, schematic=netlist, wiring=wiring)
-                                 - 20 * math.log10(sizes["replica_scale"]) - bench["zt_db"])
+    if replica is None:
+        replica = replica_figure(sizes, corner, code, netlist, wiring)
+    bench["replica_db"] = replica
+    bench["replica_error_db"] = replica - bench["zt_db"]
     return bench
 
 
-def extracted_figures(sizes, corner, netlist, code):
-    """An extraction at the code the criterion picks on it and at the schematic's code. The extraction
-    holds the wiring, so its bench adds no allowance of its own."""
-    own = trim_code(sizes, corner, netlist, wiring=0)
-    result = measured(sizes, corner, own, netlist, wiring=0)
+def extracted_figures(sizes, corner, netlist, code, wiring=0):
+    """A netlist at the code the calibration picks on it from the replica. Beside it, the code the 1 GHz
+    criterion picks and the 1 GHz transimpedance at the schematic's code. An extraction holds the wiring,
+    so its bench adds no allowance of its own."""
+    own, replica = replica_code(sizes, corner, netlist, wiring)
+    result = measured(sizes, corner, own, netlist, wiring, replica[own])
     result["code"] = own
-    result["zt_same_code_db"] = core.spot_zt(sizes, corner, code, wiring=0, schematic=netlist)
+    result["spot_code"] = trim_code(sizes, corner, netlist, wiring)
+    result["zt_same_code_db"] = core.spot_zt(sizes, corner, code, wiring=wiring, schematic=netlist)
     return result
 
 
@@ -191,9 +231,9 @@ def report(results, extracted=None, plain=None, run=None):
         "",
         "Each corner runs `schematics/tia_core.spice` in the core bench of `kimtrimbias.hand.core`. The bench",
         "holds ideal PTAT reference currents into HV MOS mirror diodes, an ideal cascode bias, the trim DAC",
-        "and the photodiode and load, and every half and replica half carries the wiring budget below. At",
-        "each corner the trim code is the least code whose 1 GHz transimpedance reaches 60 dBOhm, as the",
-        f"calibration's comparator would pick it ({codes}). The hand column is the nodal model of",
+        "and the photodiode and load, and every half and replica half carries the wiring budget below. In",
+        "the schematic column each corner's trim code is the least code whose 1 GHz transimpedance reaches",
+        f"60 dBOhm ({codes}), the code an ideal calibration would pick. The hand column is the nodal model of",
         "`kimtrimbias.hand`, with the same budget, at the operating point of the same code.",
         "",
         "Every row runs with CAL_EN low, as in normal operation: the replica's supply and its cascode base,",
@@ -226,15 +266,19 @@ def report(results, extracted=None, plain=None, run=None):
         shifts = "\n".join(
             f"| {result['corner']} | {result['code']} | {result['schematic']['zt_db']:.2f} "
             f"| {result['extracted']['zt_same_code_db']:.2f} | {result['extracted']['code']} "
-            f"| {result['extracted']['zt_db']:.2f} | {result['schematic']['bw_ghz']:.1f} "
+            f"| {result['extracted']['spot_code']} | {result['extracted']['zt_db']:.2f} "
+            f"| {result['extracted']['replica_error_db']:+.3f} | {result['schematic']['bw_ghz']:.1f} "
             f"| {result['extracted']['bw_ghz']:.1f} |" for result in results)
         lines += [
             f"The extracted column runs `{extracted}` in the same bench with the same ideal bias sources. It is",
             "the RC extraction of the drawn `tia_core` that `signoff extract` writes, with the metal and via",
             "resistance of every net that touches an HBT terminal added from the layout by",
             "`kimtrimbias.extract.wire_resistance`, because Magic gives those wires none. The extraction",
-            "holds the wiring, so this bench adds no budget of its own. Its code is the one the same criterion",
-            "picks on the extracted core. The extraction splits each sink unit into its two fingers, which",
+            "holds the wiring, so this bench adds no budget of its own. Its code is the one the calibration",
+            f"picks on the extracted core: the least code whose replica DC transimpedance from ICAL ({ICAL * 1e6:g} uA),",
+            "less the replica scale, reaches 60 dBOhm. Its transimpedance row is therefore the 1 GHz",
+            "transimpedance of the calibrated block, and the code that the 1 GHz criterion would pick stands",
+            "beside it below. The extraction splits each sink unit into its two fingers, which",
             "the kit model then simulates with their drawn junctions, so against the bench's reference diodes",
             "the sinks carry a few percent less current than the schematic's.",
             "",
@@ -244,8 +288,9 @@ def report(results, extracted=None, plain=None, run=None):
     if extracted:
         lines += [table(results[4:]), "", "## Schematic to extracted", "",
                   "| corner | schematic code | schematic Zt, dBOhm | extracted Zt at that code, dBOhm "
-                  "| extracted code | extracted Zt, dBOhm | schematic bandwidth, GHz | extracted bandwidth, GHz |",
-                  "|---|---|---|---|---|---|---|---|", shifts, ""]
+                  "| extracted code, replica | extracted code, 1 GHz | extracted Zt at the replica's code, dBOhm "
+                  "| extracted replica error, dB | schematic bandwidth, GHz | extracted bandwidth, GHz |",
+                  "|---|---|---|---|---|---|---|---|---|---|", shifts, ""]
     if plain:
         rows = "\n".join(
             f"| {result['corner']} | {result['plain']['code']} | {result['plain']['zt_db']:.2f} "
@@ -256,7 +301,7 @@ def report(results, extracted=None, plain=None, run=None):
         lines += [
             "## Wire resistance of the HBT nets", "",
             f"Magic's own netlist (`{plain}`), with no resistance in the wires to the HBTs, against the",
-            "extracted column, each at the code the criterion picks on it:", "",
+            "extracted column, each at the code the replica picks on it:", "",
             "| corner | code, no HBT wire resistance | Zt, dBOhm | bandwidth, GHz | peaking, dB "
             "| code, with it | Zt, dBOhm | bandwidth, GHz | peaking, dB |",
             "|---|---|---|---|---|---|---|---|---|", rows, ""]
