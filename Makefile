@@ -31,7 +31,7 @@ build/cells/%.gds: $(LAYOUT_SOURCES)
 $(PLAN): schematics/tia_core.spice schematics/tia_core.currents.json kimtrimbias/generate/core_plan.py
 	$(PYTHON) -m kimtrimbias.generate.core_plan --out $@
 
-build/cells/tia_core.gds: $(PLAN) kimtrimbias/generate/core_layout.py
+build/cells/tia_core.gds: $(PLAN) kimtrimbias/generate/core_layout.py kimtrimbias/generate/core_half.py
 
 checks: cells
 	$(PYTHON) -m kimtrimbias.checks.current_density $(foreach cell,$(CELLS),build/cells/$(cell).gds build/cells/$(cell).straps.json)
