@@ -63,6 +63,8 @@ class Hbt:
         self.centre = snap((self.emitter[0] + self.emitter[2]) / 2)
         self.windows = [shift(place((b.left * DBU, b.bottom * DBU, b.right * DBU, b.top * DBU)), 0, 0)
                         for b in (s.bbox() for s in device.shapes(layout.layer(33, 0)).each())]
+        self.via1 = [place((b.left * DBU, b.bottom * DBU, b.right * DBU, b.top * DBU))
+                     for b in (s.bbox() for s in device.shapes(layout.layer(19, 0)).each())]
         self.flip = flip
 
 
@@ -428,17 +430,29 @@ class Half:
         rect(cell, "Metal2", *re_link)
 
         # VSS AT THE Q2 EMITTERS
-        # Every Q2 plate stacks up to one TopMetal1 strap that runs from the axis to the outer edge.
-        strap = (ring_x1 - 1.0, snap(q2[0].emitter[1] - 0.6), 0.0, snap(q2[0].emitter[3] + 0.3))
-        rect(cell, "TopMetal1", *strap)
+        # One plate over both Q2 units from Metal1 to Metal5, between their collector and base bars, more
+        # Via1 beside the kit's own, and a TopVia1 array under a strap as tall as the units' bars.
+        q2_ma = ma["Q2"]
+        plate = (q2[-1].emitter[0], q2[0].emitter[1], q2[0].emitter[2], q2[0].emitter[3])
+        rect(cell, "Metal1", *plate)
+        added = self._fill_via1(plate, [box for unit in q2 for box in unit.via1])
+        self.stack("q2_e", "Metal2", "Metal4", plate, q2_ma * len(q2))
+        rect(cell, "Metal5", *plate)
+        cut_array(cell, "Via4", *plate)
+        self.via("q2_e_via4", "Via4", plate, q2_ma * len(q2))
+        cut_array(cell, "TopVia1", *plate)
+        self.via("q2_e_topvia1", "TopVia1", plate, q2_ma * len(q2))
         for index, unit in enumerate(q2):
-            self.stack(f"q2_{index}_e", "Metal2", "Metal5", unit.emitter, ma["Q2"] / len(q2))
-            self.top_vias(f"q2_{index}_e_topvia1", unit.emitter, ma["Q2"] / len(q2))
             self.straps.append({"name": f"q2_{index}_emitters", "kind": "emitter",
-                                "box": [round(v, 4) for v in unit.emitter], "current_ma": round(ma["Q2"] / len(q2), 5)})
+                                "box": [round(v, 4) for v in unit.emitter], "current_ma": round(q2_ma, 5)})
+        self.q2_via1_added = added
+        strap = (ring_x1 - 1.0, q2[0].base[1], 0.0, q2[0].collector[3])
+        rect(cell, "TopMetal1", *strap)
         self.metal("vss_strap", "TopMetal1", [[strap[0] + 1.5, strap[1] - 0.1], [strap[0] + 1.5, strap[3] + 0.1]],
                    ma["VSS"])
-        self.pins["VSS"] = ("TopMetal1", (strap[0], strap[1], strap[0] + 1.7, strap[3]))
+        middle = snap((plate[0] + plate[2]) / 2)
+        self.pins["VSS"] = ("TopMetal1", (snap(middle - 0.85), strap[1], snap(middle + 0.85), strap[3]))
+        self.vss_end = (strap[0], strap[1], snap(strap[0] + 1.7), strap[3])
         # RE's foot and the sink sources reach the strap through branches
         rect(cell, "Metal1", *re.low)
         self.stack("re_low", "Metal1", "Metal5", re.low, ma["RE"])
@@ -535,10 +549,31 @@ class Half:
             self.pins[name] = ("Metal3", (-1.0, stub[1], 0.0, stub[3]))
 
         # RING TO VSS
-        vss_y = (strap[1] + strap[3]) / 2
+        vss_y = snap(strap[1] + 0.85)
         side = (ring_x1, snap(vss_y - 0.85), snap(ring_x1 + 0.5), snap(vss_y + 0.85))
         self.stack("ring_vss", "Metal1", "Metal5", side)
         self.top_via("ring_vss_topvia1", ring_x1 + 0.25, vss_y)
+
+    def _fill_via1(self, box, taken):
+        """Via1 cuts on a grid over the box, each at least a cut space from the kit's own; returns the count."""
+        size, space, enclosure = CUT_SIZE["Via1"], CUT_SPACE["Via1"], CUT_ENCLOSURE["Via1"]
+        pitch = size + space
+        count = 0
+        y = snap(box[1] + enclosure)
+        while y + size <= box[3] - enclosure + 1e-9:
+            x = snap(box[0] + enclosure)
+            while x + size <= box[2] - enclosure + 1e-9:
+                cut = (x, y, snap(x + size), snap(y + size))
+                if all(cut[0] >= t[2] + space - 1e-9 or cut[2] <= t[0] - space + 1e-9 or
+                       cut[1] >= t[3] + space - 1e-9 or cut[3] <= t[1] - space + 1e-9 for t in taken):
+                    rect(self.cell, "Via1", *cut)
+                    taken = taken + [cut]
+                    count += 1
+                    x = snap(x + pitch)
+                else:
+                    x = snap(x + 0.05)
+            y = snap(y + pitch)
+        return count
 
     def _tie_dummies(self):
         """Each dummy plate runs out on Metal2 to the ring's outer side."""

@@ -170,9 +170,8 @@ def draw(layout, plan):
         label(top, metal, out, *moved(trans, box))
         metal, box = half.pins["VCC"]
         label(top, metal, supply, *moved(trans, box))
-        if section == "core":
-            metal, box = half.pins["VSS"]
-            label(top, metal, "VSS", *moved(trans, box))
+        metal, box = half.pins["VSS"]
+        label(top, metal, "VSS", *moved(trans, box))
         if name in ("P", "RP"):
             for pin, net in BIAS[section].items():
                 metal, box = half.pins[pin]
@@ -187,7 +186,7 @@ def draw(layout, plan):
 
     # VSS OF THE REPLICA
     # The replica's strap meets the core's at both outer ends.
-    _, box = half.pins["VSS"]
+    box = half.vss_end
     for name, other in (("P", "RP"), ("N", "RN")):
         a, b = moved(transforms[name], box), moved(transforms[other], box)
         rect(top, "TopMetal1", min(a[0], b[0]), min(a[1], b[1]), max(a[2], b[2]), max(a[3], b[3]))

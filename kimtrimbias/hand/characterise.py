@@ -291,6 +291,8 @@ def report(results, extracted=None, plain=None, run=None):
                   "| extracted code, replica | extracted code, 1 GHz | extracted Zt at the replica's code, dBOhm "
                   "| extracted replica error, dB | schematic bandwidth, GHz | extracted bandwidth, GHz |",
                   "|---|---|---|---|---|---|---|---|---|---|", shifts, ""]
+        from ..extract import node_table
+        lines += node_table.section(extracted)
     if plain:
         rows = "\n".join(
             f"| {result['corner']} | {result['plain']['code']} | {result['plain']['zt_db']:.2f} "

@@ -8,11 +8,13 @@ from .kit import box, um
 VERTICAL_GAP = 0.6    # from the end dummy to a vertical beside the row
 RAIL_GAP = 0.3        # from the Activ bottom to the source rail
 ROW_SPACE = 0.4       # from a gate bar's Metal1 to the next row's source rail
+PAD_HEIGHT = 0.5      # Metal2 landing of a drain strip, above the Metal2 least area
 
 
 class Block:
     """Rows of repeated kit units, each row between two shorted dummies. Sources meet a Metal1 rail under
-    the row, drains a Metal2 bus over the fingers, so that no source metal runs beside the drain bus.
+    the row, drains a Metal3 bus over the fingers on Metal2 landings, so that no source metal runs beside
+the drain bus and the bus keeps two levels above the source strips and the gates.
     Rows are joined by Metal3 verticals. The compact core draws its injection and sink units with it."""
 
     def __init__(self, layout, device, w, l, ng, units, rows, unit_ma):
@@ -25,7 +27,7 @@ class Block:
         self.rows = rows
         self.unit_ma = unit_ma
         self.row_ma = self.per_row * unit_ma
-        self.bus = metal_width("Metal2", self.row_ma, BUS_MIN)
+        self.bus = metal_width("Metal3", self.row_ma, BUS_MIN)
         self.rail = metal_width("Metal1", self.row_ma, 0.3)
         need = cuts_needed("Via2", self.row_ma)
         self.vertical = {"D": box_width("Via2", need, self.bus, VERTICAL_MIN),
@@ -87,15 +89,19 @@ class Block:
                         continue
                     centre = x + (strip_x1 + strip_x2) / 2
                     pad = (centre - STRIP_PAD, y + bus_y[0], centre + STRIP_PAD, y + bus_y[1])
-                    rect(cell, "Metal1", *pad)
+                    landing = (pad[0], snap(y + middle - PAD_HEIGHT / 2), pad[2], snap(y + middle + PAD_HEIGHT / 2))
+                    rect(cell, "Metal1", *landing)
+                    rect(cell, "Metal2", *landing)
                     cut_array(cell, "Via1", *pad)
-                    straps.append(_via(f"r{row}c{column}_d{index}_via1", "Via1", pad,
-                                       self.unit_ma / ((self.ng + 1) // 2)))
+                    cut_array(cell, "Via2", *pad)
+                    for cut in ("Via1", "Via2"):
+                        straps.append(_via(f"r{row}c{column}_d{index}_{cut.lower()}", cut, pad,
+                                           self.unit_ma / ((self.ng + 1) // 2)))
 
             # ROW BUSES
             first = column_x[0] + sum(unit.strips[0]) / 2 - STRIP_PAD
             last = column_x[-1] + sum(unit.strips[-1]) / 2 + STRIP_PAD
-            lines = {"D": ("Metal2", bus_y), "S": ("Metal1", rail_y), "G": ("Metal2", (unit.top + GATE_BUS[0],
+            lines = {"D": ("Metal3", bus_y), "S": ("Metal1", rail_y), "G": ("Metal2", (unit.top + GATE_BUS[0],
                                                                                       unit.top + GATE_BUS[1]))}
             for key, (metal, (b1, b2)) in lines.items():
                 y1, y2 = snap(y + b1), snap(y + b2)
@@ -104,15 +110,18 @@ class Block:
                     rect(cell, "Metal1", min(column_x[0] + unit.strips[0][0], v1), y1, max(last, v2), y2)
                     rect(cell, "Metal2", v1, y1, v2, y2)
                     cut_array(cell, "Via1", v1, y1, v2, y2)
-                else:
+                elif key == "G":
                     rect(cell, "Metal2", min(first, v1), y1, max(last, v2), y2)
-                rect(cell, "Metal3", v1, y1, v2, y2)
-                cut_array(cell, "Via2", v1, y1, v2, y2)
+                if key == "D":
+                    rect(cell, "Metal3", min(first, v1), y1, max(last, v2), y2)
+                else:
+                    rect(cell, "Metal3", v1, y1, v2, y2)
+                    cut_array(cell, "Via2", v1, y1, v2, y2)
                 spans[key] += [y1, y2]
                 if key != "G":
                     if key == "S":
                         straps.append(_via(f"r{row}_s_via1", "Via1", (v1, y1, v2, y2), self.row_ma))
-                    straps.append(_via(f"r{row}_{key.lower()}_via2", "Via2", (v1, y1, v2, y2), self.row_ma))
+                        straps.append(_via(f"r{row}_s_via2", "Via2", (v1, y1, v2, y2), self.row_ma))
                     edge = v2 + 0.1 if v1 < first else v1 - 0.1
                     straps.append(_metal(f"r{row}_{key.lower()}_{'rail' if key == 'S' else 'bus'}", metal,
                                          [[edge, y1 - 0.1], [edge, y2 + 0.1]], self.row_ma))
