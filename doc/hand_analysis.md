@@ -3,9 +3,9 @@
 
 Each corner runs `schematics/tia_core.spice` in the core bench of `kimtrimbias.hand.core`. The bench
 holds ideal PTAT reference currents into HV MOS mirror diodes, an ideal cascode bias, the trim DAC
-and the photodiode and load, and every half and replica half carries the wiring budget below. At
-each corner the trim code is the least code whose 1 GHz transimpedance reaches 60 dBOhm, as the
-calibration's comparator would pick it (tt 8, slow_cold 5, fast_hot 12, passive_slow_hot 1, passive_fast_cold 23). The hand column is the nodal model of
+and the photodiode and load, and every half and replica half carries the wiring budget below. In
+the schematic column each corner's trim code is the least code whose 1 GHz transimpedance reaches
+60 dBOhm (tt 8, slow_cold 5, fast_hot 12, passive_slow_hot 1, passive_fast_cold 23), the code an ideal calibration would pick. The hand column is the nodal model of
 `kimtrimbias.hand`, with the same budget, at the operating point of the same code.
 
 Every row runs with CAL_EN low, as in normal operation: the replica's supply and its cascode base,
@@ -14,7 +14,7 @@ VCE covers every HBT of the core and the replica at both supply ends and both CA
 hand DC estimate solves one half with the VBEs of the operating point, and its power counts the bias
 references, the DAC and the cascode base currents as the bench draws them.
 
-The figures below come from one run on commit b57fbf0, 6 workers of one ngspice thread each, in 17 minutes.
+The figures below come from one run on commit d8bfe1f, 5 workers of one ngspice thread each, in 14 minutes.
 
 ## Wiring budget
 
@@ -52,47 +52,81 @@ The extracted column runs `build/annotated/tia_core.spice` in the same bench wit
 the RC extraction of the drawn `tia_core` that `signoff extract` writes, with the metal and via
 resistance of every net that touches an HBT terminal added from the layout by
 `kimtrimbias.extract.wire_resistance`, because Magic gives those wires none. The extraction
-holds the wiring, so this bench adds no budget of its own. Its code is the one the same criterion
-picks on the extracted core. The extraction splits each sink unit into its two fingers, which
+holds the wiring, so this bench adds no budget of its own. Its code is the one the calibration
+picks on the extracted core: the least code whose replica DC transimpedance from ICAL
+(10 uA), less the replica scale, reaches 60 dBOhm. Its transimpedance row is therefore
+the 1 GHz transimpedance of the calibrated block, and the code that the 1 GHz criterion would pick
+stands beside it below. The extraction splits each sink unit into its two fingers, which
 the kit model then simulates with their drawn junctions, so against the bench's reference diodes
 the sinks carry a few percent less current than the schematic's.
 
 | figure | unit | tt hand | tt schematic | tt extracted | slow_cold hand | slow_cold schematic | slow_cold extracted |
 |---|---|---|---|---|---|---|---|
-| transimpedance at 1 GHz | dBOhm | 60.10 | 60.10 | 60.04 | 60.19 | 60.19 | 60.31 |
-| bandwidth | GHz | 33.2 | 33.2 | 22.7 | 30.9 | 30.8 | 21.2 |
-| peaking | dB | 0.77 | 0.76 | 3.86 | 0.35 | 0.35 | 3.29 |
-| input noise, average | pA/rtHz | 18.2 | 18.2 | 16.4 | 16.6 | 16.6 | 14.8 |
-| power, worst supply end | mW | 29.1 | 29.1 | 27.9 | 25.6 | 25.6 | 24.7 |
-| largest HBT VCE, both supply ends | V | 1.286 | 1.286 | 1.248 | 1.202 | 1.202 | 1.167 |
+| transimpedance at 1 GHz | dBOhm | 60.10 | 60.10 | 60.02 | 60.19 | 60.19 | 60.14 |
+| bandwidth | GHz | 33.2 | 33.2 | 34.3 | 30.9 | 30.8 | 32.0 |
+| peaking | dB | 0.77 | 0.76 | 1.07 | 0.35 | 0.35 | 0.63 |
+| input noise, average | pA/rtHz | 18.2 | 18.2 | 19.1 | 16.6 | 16.6 | 17.3 |
+| power, worst supply end | mW | 29.1 | 29.1 | 28.5 | 25.6 | 25.6 | 25.1 |
+| largest HBT VCE, both supply ends | V | 1.286 | 1.286 | 1.272 | 1.202 | 1.202 | 1.188 |
 
 | figure | unit | fast_hot hand | fast_hot schematic | fast_hot extracted | passive_slow_hot hand | passive_slow_hot schematic | passive_slow_hot extracted |
 |---|---|---|---|---|---|---|---|
-| transimpedance at 1 GHz | dBOhm | 60.06 | 60.06 | 60.11 | 60.11 | 60.11 | 60.24 |
-| bandwidth | GHz | 33.7 | 33.7 | 23.0 | 31.5 | 31.5 | 22.0 |
-| peaking | dB | 0.97 | 0.97 | 4.33 | 0.00 | 0.00 | 2.76 |
-| input noise, average | pA/rtHz | 18.6 | 18.6 | 16.9 | 18.7 | 18.7 | 17.1 |
-| power, worst supply end | mW | 33.1 | 33.0 | 31.7 | 28.2 | 28.0 | 27.2 |
-| largest HBT VCE, both supply ends | V | 1.366 | 1.366 | 1.325 | 1.384 | 1.384 | 1.348 |
+| transimpedance at 1 GHz | dBOhm | 60.06 | 60.06 | 60.01 | 60.11 | 60.11 | 60.04 |
+| bandwidth | GHz | 33.7 | 33.7 | 34.8 | 31.5 | 31.5 | 32.7 |
+| peaking | dB | 0.97 | 0.97 | 1.21 | 0.00 | 0.00 | 0.00 |
+| input noise, average | pA/rtHz | 18.6 | 18.6 | 19.5 | 18.7 | 18.7 | 19.7 |
+| power, worst supply end | mW | 33.1 | 33.0 | 32.3 | 28.2 | 28.0 | 27.5 |
+| largest HBT VCE, both supply ends | V | 1.366 | 1.366 | 1.352 | 1.384 | 1.384 | 1.372 |
 
 | figure | unit | passive_fast_cold hand | passive_fast_cold schematic | passive_fast_cold extracted |
 |---|---|---|---|---|
-| transimpedance at 1 GHz | dBOhm | 60.09 | 60.09 | 60.08 |
-| bandwidth | GHz | 33.4 | 33.4 | 22.6 |
-| peaking | dB | 1.52 | 1.51 | 4.81 |
-| input noise, average | pA/rtHz | 17.2 | 17.2 | 15.1 |
-| power, worst supply end | mW | 29.7 | 29.7 | 28.4 |
-| largest HBT VCE, both supply ends | V | 1.246 | 1.251 | 1.236 |
+| transimpedance at 1 GHz | dBOhm | 60.09 | 60.09 | 59.95 |
+| bandwidth | GHz | 33.4 | 33.4 | 34.5 |
+| peaking | dB | 1.52 | 1.51 | 1.94 |
+| input noise, average | pA/rtHz | 17.2 | 17.2 | 17.9 |
+| power, worst supply end | mW | 29.7 | 29.7 | 29.1 |
+| largest HBT VCE, both supply ends | V | 1.246 | 1.251 | 1.261 |
 
 ## Schematic to extracted
 
-| corner | schematic code | schematic Zt, dBOhm | extracted Zt at that code, dBOhm | extracted code | extracted Zt, dBOhm | schematic bandwidth, GHz | extracted bandwidth, GHz |
+| corner | schematic code | schematic Zt, dBOhm | extracted Zt at that code, dBOhm | extracted code, replica | extracted code, 1 GHz | extracted Zt at the replica's code, dBOhm | extracted replica error, dB | schematic bandwidth, GHz | extracted bandwidth, GHz |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 8 | 60.10 | 60.02 | 8 | 8 | 60.02 | +0.122 | 33.2 | 34.3 |
+| slow_cold | 5 | 60.19 | 60.14 | 5 | 5 | 60.14 | +0.173 | 30.8 | 32.0 |
+| fast_hot | 12 | 60.06 | 60.01 | 12 | 12 | 60.01 | +0.091 | 33.7 | 34.8 |
+| passive_slow_hot | 1 | 60.11 | 60.04 | 1 | 1 | 60.04 | +0.113 | 31.5 | 32.7 |
+| passive_fast_cold | 23 | 60.09 | 60.05 | 22 | 23 | 59.95 | +0.098 | 33.4 | 34.5 |
+
+## Wiring per node
+
+The drawn core's wiring, read from `build/annotated/tia_core.spice` by `python -m kimtrimbias.extract.node_table`, is set beside the
+budget node by node. A node's capacitance is the sum of the extraction's capacitors with one end
+on it. A capacitor to any other net counts in full, because the budget lumps it to VSS, and one
+between two pieces of the node does not count. Device models are left out, the Cf MIM among them.
+A resistance is the effective resistance of the wire resistors between two groups of terminals,
+each group shorted:
+
+- Q2 emitters to VSS runs from both Q2 units' emitters to the VSS port. The port is the node of the
+  extraction that joins every VSS label of the core, as the level above connects them.
+- Q1 emitter runs to the RE head and the Q2 bases.
+- RF to the gain node runs to the Q3 collector, the RC head, the Q4 base and the Cf plate.
+- RF to the input runs to the Q1 base, the Q5 collector and the Cf plate, without the input
+  label. With the label in the group the figures are P 3.64, N 3.64, RP 3.64, RN 3.64 Ohm.
+
+Capacitance is in fF and resistance in Ohm. The worst column names the half with the largest
+figure, the first in table order among equal ones.
+
+| node | budget | P | N | RP | RN | worst | met by |
 |---|---|---|---|---|---|---|---|
-| tt | 8 | 60.10 | 59.50 | 10 | 60.04 | 33.2 | 22.7 |
-| slow_cold | 5 | 60.19 | 59.64 | 7 | 60.31 | 30.8 | 21.2 |
-| fast_hot | 12 | 60.06 | 59.71 | 15 | 60.11 | 33.7 | 23.0 |
-| passive_slow_hot | 1 | 60.11 | 59.48 | 3 | 60.24 | 31.5 | 22.0 |
-| passive_fast_cold | 23 | 60.09 | 59.76 | 26 | 60.08 | 33.4 | 22.6 |
+| X (Q1 emitter, RE, Q2 bases) | 8.00 fF | 7.62 | 7.62 | 7.62 | 7.62 | P | all |
+| Y (Q2 collectors, Q3 and Q5 emitters, injection drains) | 14.00 fF | 21.08 | 21.08 | 21.08 | 21.08 | P | none |
+| gain node (Q3 collector, RC, RF, Cf, Q4 base) | 7.50 fF | 8.13 | 8.13 | 8.13 | 8.13 | P | none |
+| input | 5.50 fF | 5.12 | 5.12 | 5.12 | 5.12 | P | all |
+| output | 6.50 fF | 7.08 | 7.08 | 7.08 | 7.08 | P | none |
+| Q2 emitters to the VSS port | 0.50 Ohm | 0.62 | 0.62 | 0.62 | 0.62 | N | none |
+| Q1 emitter to RE and the Q2 bases | 3.50 Ohm | 2.35 | 2.33 | 2.33 | 2.35 | RN | all |
+| RF head to the gain node | 2.50 Ohm | 1.61 | 1.61 | 1.61 | 1.61 | N | all |
+| RF head to the input | 3.00 Ohm | 4.28 | 4.28 | 4.28 | 4.28 | N | none |
 
 ## Calibration
 
