@@ -269,29 +269,60 @@ of those is not built yet.
        end-to-end case of ``tests/test_wire_resistance.py`` on a drawn HBT cell. ``tia_bias`` and ``tia`` are not
        drawn yet.
    * - R13
-     - Wiring of the drawn core (step 3, core layout, and the budget of step 3b). The drawn core is a tall column of
-       primitive cells routed on long trunks, and its extraction puts about 86 fF on Y, 28 fF on X and 33 fF on the
-       gain node of each half, and 24 to 29 fF on each input and output. It reached 20.5 to 22.6 GHz with 3.1 to
-       5.5 dB of peaking over the five corners, against 31.1 to 33.7 GHz and at most 1.6 dB on the schematic with
-       its 5 fF allowance. The 14 injection units of w=10u l=1u alone put 44.5 fF of drain capacitance on Y, and the
-       6 sink units 30.0 fF on each output (``python -m kimtrimbias.hand.units``).
+     - Wiring of the drawn core (step 3, core layout, and the budget of step 3b). The first drawn core was a tall
+       column of primitive cells routed on long trunks (236 x 557 um), and its extraction put about 86 fF on Y, 28 fF
+       on X and 33 fF on the gain node of each half, and 24 to 29 fF on each input and output. With the new units it
+       reached 21.2 to 23.0 GHz with 2.8 to 4.8 dB of peaking over the five corners, against at least 30.84 GHz and
+       at most 1.51 dB on the schematic with the wiring budget.
      - high
      - The schematic bench carries a wiring budget per node, kept once in ``kimtrimbias/hand/budget.toml``: 8 fF on
        X, 14 fF on Y, 7.5 fF on the gain node, 5.5 fF on the input and 6.5 fF on the output, 0.5 Ohm from Q2's
-       emitters to VSS, 3.5 Ohm at Q1's emitter, 2.5 Ohm at RF's gain end and 3 Ohm at its input end. Each value is
-       the floor that a compact half drawn with the kit's PCells reached in the study "TIA core: floors of the wiring budget",
-       with about a fifth added for routing. The unit study chose injection units of w=2u l=0.4u ng=1 and sinks of
-       w=4u l=0.45u ng=2, which cut the drain capacitance to 13.4 fF on Y and 12.0 fF on each output. Q3 is one
-       Nx=2 device, which the floor study found worth 0.9 fF on the gain node. Cf was run at 7.5, 8.0 and 8.5 fF
-       with the budget at all five corners (a sweep over ``core.characterise``, not kept) and set to 8.25 fF, which
-       balances the bandwidth at slow_cold against the peaking at passive_fast_cold. The compact redraw that must
-       meet the budget node by node is the next step.
-     - The schematic column and the margins of the hand-analysis report: at least 30.84 GHz (slow_cold) and at
-       most 1.51 dB of peaking (passive_fast_cold), noise at most 18.69 pA/rtHz, power at most 32.99 mW and VCE at
-       most 1.384 V. ``tests/test_budget.py`` for the table. The extracted column of the present layout, a column
-       of primitives with the new units, reaches 21.2 to 23.0 GHz with 2.8 to 4.8 dB of peaking once each
-       capacitor sits at its own place (R12). Meeting the rows
-       after extraction waits for the redraw.
+       emitters to VSS, 3.5 Ohm at Q1's emitter, 2.5 Ohm at RF's gain end and 3 Ohm at its input end, each the
+       floor of the study "TIA core: floors of the wiring budget" with about a fifth added for routing. The core is
+       redrawn as one compact half cell, ``tia_core_half``, placed four times: half P, half N mirrored about the
+       axis, and the replica halves below, upside down. In each half X, Y, the gain node, the input and the output
+       stay inside the cell; the injection units sit beside the Q2 collectors, the sinks beside Q4, the bypass
+       capacitors above the ring on the collector nodes. Three recorded attempts, read from the annotated
+       extraction by ``python -m kimtrimbias.extract.node_table`` (X, Y, gain, input, output in fF; Q2 emitters,
+       Q1 emitter, RF gain end, RF input end in Ohm; half P):
+
+       1. The half cell as first drawn, with each MOS row's source bus beside its drain bus: 6.86, 23.70, 8.12, 5.05, 10.70; 1.42, 2.35,
+          1.61, 4.28.
+       2. MOS sources on a Metal1 rail under each row, so no source metal runs beside the drain bus: Y 20.42,
+          output 8.10, the rest unchanged.
+       3. MOS drain buses on Metal3 over Metal2 landings, one Q2 emitter plate from Metal1 to Metal5 over both
+          units with Via1 beside the kit's own and a row of TopVia1, a VSS strap as tall as the Q2 bars, VSS
+          labelled over Q2 in every half: 7.62, 21.08, 8.13, 5.12, 7.08; 0.62, 2.35, 1.61, 4.28. Within it, a
+          1.4 um input line with stacks over the whole Q1 base and Q5 collector bars gave 4.07 Ohm at the RF input
+          end but 6.54 fF on the input and 8.15 fF on X, and was dropped; the Q2 plate without its Metal1 gave
+          0.79 Ohm with 0.46 fF less on Y.
+
+       X, the input, Q1's emitter and RF's gain end meet the budget; Y, the gain node, the output, the Q2
+       emitters and RF's input end do not. Cutting shapes out of the flat extraction and rerunning Magic put 8.0 fF
+       of Y (then 19.4 fF) on the injection units: the Metal1 drain strips of the kit's w=2u ng=1 units beside
+       their source strips (4.5 fF), their wells (1.6 fF) and gates. Q2's collectors and the run to them carry
+       4.4 fF, Q3's and Q5's emitters and their link 7.0 fF. A Y within 14 fF needs fewer drain strips, for
+       example w=4u ng=2 units that share a drain, which changes the injection mirror's unit against its
+       reference and is left open.
+     - The extracted column of the hand-analysis report on the redrawn core (run on commit d8bfe1f, annotated
+       netlist, ideal bias, code picked by the replica's DC criterion): 32.0 to 34.8 GHz (slow_cold lowest) and
+       at most 1.94 dB of peaking (passive_fast_cold), zt_trim 59.95 to 60.14 dBOhm, noise at most
+       19.7 pA/rtHz, power at most 32.3 mW, VCE at most 1.372 V. Before the redraw (run on commit b57fbf0):
+       tt 60.04 dBOhm, 22.7 GHz, 3.86 dB; slow_cold 60.31 dBOhm, 21.2 GHz, 3.29 dB. The per-node table of the
+       same report. The rows themselves wait for the block.
+   * - R19
+     - The replica halves moved out of the signal cells would carry their own wire resistance at DC, where it acts,
+       while the replica already read 0.09 to 0.20 dB high, and the core benches picked the code by the core's
+       1 GHz transimpedance rather than by the replica's DC criterion.
+     - medium
+     - The replica halves are the same half cell as the core halves, so their supply, bias and signal wiring is the
+       core's, node by node; each is labelled VSS over its own Q2 strap and joins the core's VSS strap at both outer
+       ends. The extracted column picks the code by the replica's DC criterion and gives the 1 GHz criterion's code
+       beside it, with the replica error read on the annotated netlist.
+     - The hand-analysis report (run on commit d8bfe1f): the node table gives the same figures in P, N, RP and RN
+       but for 0.02 Ohm at Q1's emitter; the replica's code equals the 1 GHz code at four corners and is one lower
+       at passive_fast_cold (22 against 23, 59.95 dBOhm); the replica error on the annotated netlist is +0.091 to
+       +0.173 dB.
    * - R16
      - Replica bias (step 3b, the core's ports). The replica's sinks hung on VBN and its cascode and steering bases
        on VCAS and VST. With VCCR open alone, the sinks still drew about 1.2 mA through forward-biased base-collector
