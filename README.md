@@ -77,8 +77,8 @@ whose copy of the netlist in `netlists/` must equal it. `make` copies them besid
 `build/extracted/CELL.ext` and `CELL.res.ext` when it extracts, because a later `signoff extract` of the cell
 elsewhere (`tests/test_core_wires.py` runs one) replaces signoff's own.
 
-- A port is tied where its labels are. The core labels VSS, VCC and VCCR on the trunks of both sides, where the
-  block's supply grid will meet them, and every label of a port is one node of the port, so the stand-in joins
+- A port is tied where its labels are. The core labels VSS over each half's Q2 strap and VCC and VCCR at the
+  outer end of each half's supply strap, where the block's supply grid will meet them, and every label of a port is one node of the port, so the stand-in joins
   the two ends as the level above will. A port labelled at one place (each signal and bias port) is tied there.
 - The root of a net is the node on which Magic hangs its HBT terminals: its label, or the emitter label that
   signoff adds for an unlabelled emitter net. A net that Magic leaves whole (no resistor: Q1's and Q4's
@@ -168,25 +168,25 @@ exactly the devices that `SIZES` gives, which a test checks.
 ## Core layout
 
 `tia_core` is drawn from its schematic, never by hand. `python -m kimtrimbias.generate.core_plan` reads
-`schematics/tia_core.spice` with spicelib and writes a plan (`build/cells/tia_core.plan.json`): each role of
-the two halves becomes one primitive cell, with half P (and RP) on its left and half N (and RN) on its right.
+`schematics/tia_core.spice` with spicelib and writes a plan (`build/cells/tia_core.plan.json`) with every
+device, its role, its half and the currents of each role. `kimtrimbias.generate.core_layout` takes each role's
+size from the plan, fails if the four halves differ or a role is missing or repeated where the half draws one,
+and draws one half cell, `tia_core_half` (`kimtrimbias/generate/core_half.py`), with the kit's PCells:
 
-| role | cell | arrangement |
+| part of the half | devices | where |
 |---|---|---|
-| Q2 | `npn_pair` | two units a side in common centroid (DABBAD) |
-| Q1, Q3, Q4, Q5 | `npn_pair` | one unit a side (DABD), each side wired to its own edge |
-| RF, RC, RE, R1C, R4C | `res_array` | one segment a side (DABD), mirrored |
-| injection and sink units | `hv_mirror` | one cell a half, the two side by side |
-| Cf | `cmim_array` | one unit a side |
-| bypass capacitors | `cmim_array` | one unit a cell, in the outer columns |
+| row 1 | Q5, Q3, Q4 (Nx from the schematic), the sink units, dummies | Q5 over Q1, Q3 and Q4 inward, sinks at the axis |
+| row 2 | Q1, the Q2 units, the injection units, one dummy | Q2 between Q1 and the injection units |
+| top tier | RF (turned), RC, R4C, R1C, Cf on RF's input head, resistor dummies | over row 1 |
+| bottom tier | RE and its dummy | under Q1 and Q2 |
+| MOS blocks | `kimtrimbias/layout/mos_row.py`: rows of kit units between shorted dummies | sources on a Metal1 rail under each row, drains on a Metal3 bus over Metal2 landings |
+| bypass cell | CB1 and CB4 above the half's ring, on the collector lines | outside the signal cell |
 
-The build (`make build/cells/tia_core.gds`) stacks the cells in one centre column, core over replica, and
-routes every net on Metal4 trunks in a channel on each side. The right channel is the left one mirrored. The
-input, gain and output nodes take the trunks nearest the cells, and each trunk sits as close to the cells
-beside it as the other trunks allow. A trunk of an inner net is only as wide, piece by piece, as the current
-that can cross it. The bypass capacitors sit in outer columns whose trunks join the main ones through straps
-above or below the stack. The build fails when the drawn devices, dummies left out, differ from the
-schematic's.
+X, Y, the gain node, the input and the output never leave the half. Q2's emitters share one plate from Metal1
+to Metal5 under a TopMetal1 VSS strap as tall as the Q2 bars; VCC runs on a TopMetal1 strap along the top.
+The top cell places the half four times: P, N mirrored about the axis, and the replica halves RP and RN below,
+upside down, so the replica carries the core's own wiring. The build fails when a size does not fit, and
+`tests/test_generate.py` checks that a size changed in the schematic reaches the layout.
 
 Wires are sized from `schematics/tia_core.currents.json`, the largest DC current of every device over the
 corners, both supply ends, codes 0 and 31 and both CAL_EN states. `python -m kimtrimbias.hand.currents --netlist
