@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from kimtrimbias.layout.kit import LABEL_PURPOSE, box, new_layout, um
-from kimtrimbias.extract.wire_resistance import (BESIDE, BIPOLAR, LAYERS, MARGIN, MOVE, NEAR, SNAP, Device, Element,
+from kimtrimbias.extract.wire_resistance import (BESIDE, BIPOLAR, LAYERS, MARGIN, MOVE, NEAR, RESISTORS, SNAP, Device, Element,
                                                 Layout, Netlist, Terminal, WireError, annotate, distance, effective,
                                                 extract_network, itf_path, magic_files, main, match_nets, net_of,
                                                 pair_devices, read_devices, read_itf, read_netlist, read_places,
@@ -883,7 +883,7 @@ def test_report_over_groups(moved):
 
 ROOT = Path(__file__).resolve().parents[1]
 CORE = ROOT / "build" / "cells" / "tia_core.gds"
-PAD = 2.5            # Ohm, from the Q1P base to the capacitor on Magic's node at its base pad
+PAD = 2.5            # Ohm, from RF's input head to the capacitor on Magic's node at the head
 
 
 @pytest.fixture(scope="module")
@@ -898,15 +898,17 @@ def core(tmp_path_factory):
     return read_netlist(magic, "tia_core"), result, places
 
 
-def test_capacitor_at_the_q1p_base_pad(core):
+def test_capacitor_at_the_rfp_input_head(core):
+    # In the compact half Magic puts every node of INP at RF's input head, where Cf stacks on it.
     magic, result, places = core
     layout = Layout(CORE, "tia_core")
     devices = read_devices(layout)
     mapping, _ = match_nets(layout, devices, magic)
-    units = [device for device in devices if device.model == BIPOLAR
-             and [mapping[terminal.net] for terminal in device.terminals] == ["c1p", "INP", "xp"]]
-    assert units
-    contacts = [polygon for unit in units for polygon in unit.terminals[1].polygons]
+    heads = [terminal for device in devices if device.model in RESISTORS
+             and sorted(mapping.get(terminal.net, "") for terminal in device.terminals) == ["INP", "gp"]
+             for terminal in device.terminals if mapping.get(terminal.net) == "INP"]
+    assert len(heads) == 1
+    contacts = heads[0].polygons
     capacitors = {element.name: element for element in magic.elements if element.name.startswith("Cw")}
     on_input = {node for element in capacitors.values() for node in element.nodes if net_of(node) == "INP"}
     gaps = {node: distance(contacts, layout.point(places.spots[node.partition("__")[2]][0])) * layout.dbu
@@ -914,12 +916,14 @@ def test_capacitor_at_the_q1p_base_pad(core):
     pad = min(gaps, key=gaps.get)
     assert gaps[pad] < 10, gaps
     written = capacitor_nodes(result)
-    (base,) = {element.nodes[1] for element in result.netlist.elements if element.name == "XQ1P"}
+    (head,) = {node for element in result.netlist.elements if element.model in RESISTORS
+               and sorted(net_of(node) for node in element.nodes[:2]) == ["INP", "gp"]
+               for node in element.nodes[:2] if net_of(node) == "INP"}
     links = links_of(*result.wires)
     landed = {written[name][element.nodes.index(pad)] for name, element in capacitors.items() if pad in element.nodes}
     assert landed
     for node in landed:
-        assert effective(links, [node], [base]) <= PAD
+        assert effective(links, [node], [head]) <= PAD
 
 
 def test_no_net_piles_its_capacitance_on_one_node(core):

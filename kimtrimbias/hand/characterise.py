@@ -219,7 +219,7 @@ def margin_table(results, column="schematic"):
     return "\n".join(lines)
 
 
-def report(results, extracted=None, plain=None, run=None):
+def report(results, extracted=None, plain=None, run=None, nodes=()):
     codes = ", ".join(f"{result['corner']} {result['code']}" for result in results)
     calibration = "\n".join(
         f"| {result['corner']} | {result['code']} | {result['schematic']['power_calibrating_mw']:.1f} "
@@ -291,8 +291,7 @@ def report(results, extracted=None, plain=None, run=None):
                   "| extracted code, replica | extracted code, 1 GHz | extracted Zt at the replica's code, dBOhm "
                   "| extracted replica error, dB | schematic bandwidth, GHz | extracted bandwidth, GHz |",
                   "|---|---|---|---|---|---|---|---|---|---|", shifts, ""]
-        from ..extract import node_table
-        lines += node_table.section(extracted)
+        lines += list(nodes)
     if plain:
         rows = "\n".join(
             f"| {result['corner']} | {result['plain']['code']} | {result['plain']['zt_db']:.2f} "
@@ -344,6 +343,8 @@ def main(argv=None):
     if arguments.plain and unknown:
         raise HandError(f"no corner named {', '.join(unknown)}")
     plains = [arguments.plain if name in wanted else None for name in names]
+    from ..extract import node_table
+    nodes = node_table.section(arguments.extracted) if arguments.extracted else ()
     from .units import bench_state  # units imports this module
     state = bench_state()
     start = time.monotonic()
@@ -352,7 +353,7 @@ def main(argv=None):
                                 [arguments.extracted] * len(names), plains))
     run = (f"one run on {state}, {arguments.workers} workers of one ngspice thread each, in "
            f"{(time.monotonic() - start) / 60:.0f} minutes")
-    Path(arguments.out).write_text(report(results, arguments.extracted, arguments.plain, run))
+    Path(arguments.out).write_text(report(results, arguments.extracted, arguments.plain, run, nodes))
     print(f"wrote {arguments.out}")
     return 0
 
