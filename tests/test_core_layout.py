@@ -1,3 +1,4 @@
+import copy
 import json
 import subprocess
 from pathlib import Path
@@ -5,13 +6,15 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from kimtrimbias.generate import core_layout
+from kimtrimbias.generate import core_half, core_layout, core_plan
+from kimtrimbias.layout.kit import LABEL_PURPOSE, LAYERS, METALS, PIN_PURPOSE
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "build" / "cells"
 PORTS = "INP INN OUTP OUTN RINP RINN ROUTP ROUTN VCC VCCR VCAS VST VBP VBN VCASR VSTR VBNR VSS".split()
-DRAWN = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (19, 0), (29, 0), (49, 0), (66, 0), (125, 0)]
+SUPPLIES = ("VSS", "VCC", "VCCR")
 SLIVER = 5  # nm, the centring of a cell on the 5 nm grid
+HALF = "tia_core_half"
 
 
 @pytest.fixture(scope="module")
@@ -23,45 +26,87 @@ def layout():
     return loaded
 
 
-def bands(loaded, prefixes):
-    top = loaded.top_cell()
-    found = {}
-    for instance in top.each_inst():
-        name = instance.cell.name.split("$")[0]
-        if name in prefixes:
-            found[name] = (instance.bbox().bottom, instance.bbox().top)
+@pytest.fixture(scope="module")
+def plan():
+    return core_plan.plan()
+
+
+def drawn_layers(loaded):
+    """Every layer with shapes except the pin and label purposes."""
+    return [index for index in loaded.layer_indexes()
+            if loaded.get_info(index).datatype not in (PIN_PURPOSE, LABEL_PURPOSE)]
+
+
+def texts(loaded, cell):
+    """(text, metal, point) of every label in a cell, on any metal."""
+    found = []
+    for metal in METALS:
+        index = loaded.find_layer(LAYERS[metal][0], LABEL_PURPOSE)
+        if index is not None:
+            found += [(shape.text.string, metal, db.Point(shape.text.x, shape.text.y))
+                      for shape in cell.shapes(index).each() if shape.is_text()]
     return found
 
 
-def asymmetry(loaded, low, high, flip=None):
+# SYMMETRY
+# Each rppd of RF's and RE's size in the half cell, as the four placements put it in the top cell.
+
+def rppd_size(loaded, cell):
+    """(w, l) in nm of an rppd variant, from its PolyRes body."""
+    body = db.Region(cell.begin_shapes_rec(loaded.layer(*LAYERS["PolyRes"]))).bbox()
+    across = sorted((body.width(), body.height()))
+    return across[0], across[1]
+
+
+def bands(loaded, roles):
+    """{(role, placement): (bottom, top)} of the rppd units of each role in the top cell, nm."""
+    top = loaded.top_cell()
+    half = loaded.cell(HALF)
+    placements = [instance.trans for instance in top.each_inst() if instance.cell_index == half.cell_index()]
+    found = {}
+    for role in ("RF", "RE"):
+        size = (round(roles[role]["w"] * 1e9), round(roles[role]["l"] * 1e9))
+        units = [instance for instance in half.each_inst()
+                 if instance.cell.basic_name() == "rppd" and rppd_size(loaded, instance.cell) == size]
+        assert units, f"no rppd of {role}'s size in the half cell"
+        for number, placement in enumerate(placements):
+            boxes = [instance.bbox().transformed(placement) for instance in units]
+            found[role, number] = (min(box.bottom for box in boxes), max(box.top for box in boxes))
+    return found
+
+
+def asymmetry(loaded, low, high, edit=None):
     top = loaded.top_cell()
     total = 0
-    for layer in DRAWN:
-        index = loaded.find_layer(*layer)
-        if index is None:
-            continue
+    for index in drawn_layers(loaded):
         region = db.Region(top.begin_shapes_rec(index)).merged() & db.Region(db.Box(-10 ** 9, low, 10 ** 9, high))
-        if flip is not None:
-            region = flip(region)
+        if edit is not None:
+            region = edit(index, region)
         mirrored = region.transformed(db.Trans(db.Trans.M90))
         total += (region ^ mirrored).sized(-SLIVER).area()
     return total
 
 
-# SYMMETRY
+def test_feedback_and_emitter_resistors_routed_mirror_symmetric(layout, plan):
+    found = bands(layout, core_layout.roles_of(plan["devices"]))
+    assert len(found) == 8
+    # P and N share their bands, RP and RN theirs
+    assert len(set(found.values())) == 4
+    for (role, number), (low, high) in found.items():
+        assert asymmetry(layout, low, high) == 0, (role, number)
 
-def test_feedback_and_emitter_resistors_routed_mirror_symmetric(layout):
-    found = bands(layout, {"core_rf", "core_re", "replica_rf", "replica_re"})
-    assert len(found) == 4
-    for name, (low, high) in found.items():
-        assert asymmetry(layout, low, high) == 0, name
 
+def test_symmetry_check_sees_a_moved_wire(layout, plan):
+    low, high = bands(layout, core_layout.roles_of(plan["devices"]))["RF", 0]
+    metal2 = layout.find_layer(*LAYERS["Metal2"])
 
-def test_symmetry_check_sees_a_moved_wire(layout):
-    low, high = bands(layout, {"core_rf"})["core_rf"]
-
-    def moved(region):
-        return region + db.Region(db.Box(-40000, low + 100, -39000, low + 1100))
+    def moved(index, region):
+        if index != metal2:
+            return region
+        left = [polygon for polygon in region.each() if polygon.bbox().right < 0]
+        assert left
+        return (region - db.Region(left[0])) + db.Region(left[0].moved(200, 0))
+    assert asymmetry(layout, low, high) == 0
     assert asymmetry(layout, low, high, moved) > 0
 
 
@@ -69,81 +114,198 @@ def test_symmetry_check_sees_a_moved_wire(layout):
 
 def test_every_port_labelled_on_metal_in_the_top_cell(layout):
     top = layout.top_cell()
-    index = layout.find_layer(50, 25)
-    texts = [shape.text.string for shape in top.shapes(index).each() if shape.is_text()]
-    assert sorted(texts) == sorted(PORTS + ["VSS", "VCC", "VCCR"])
+    found = texts(layout, top)
+    assert sorted({text for text, _, _ in found}) == sorted(PORTS)
+    signals = sorted(text for text, _, _ in found if text not in SUPPLIES)
+    assert signals == sorted(port for port in PORTS if port not in SUPPLIES)
+    for text, metal, point in found:
+        drawn = db.Region(top.begin_shapes_rec(layout.find_layer(*LAYERS[metal])))
+        pins = db.Region(top.shapes(layout.find_layer(LAYERS[metal][0], PIN_PURPOSE)))
+        spot = db.Region(db.Box(point, point).enlarged(1))
+        assert not drawn.interacting(spot).is_empty(), (text, metal)
+        assert not pins.interacting(spot).is_empty(), (text, metal)
 
 
 def test_supplies_labelled_on_both_sides(layout):
     top = layout.top_cell()
-    index = layout.find_layer(50, 25)
-    for supply in ("VSS", "VCC", "VCCR"):
-        sides = sorted(shape.text.x for shape in top.shapes(index).each() if shape.is_text()
-                       and shape.text.string == supply)
-        assert len(sides) == 2 and sides[0] < 0 < sides[1], supply
-        assert sides[0] == -sides[1], supply
+    for supply in SUPPLIES:
+        spots = sorted((point.x, point.y) for text, _, point in texts(layout, top) if text == supply)
+        assert any(x < 0 for x, _ in spots) and any(x > 0 for x, _ in spots), supply
+        assert sorted((-x, y) for x, y in spots) == spots, supply
 
 
-def test_primitive_labels_removed(layout):
+def test_no_labels_below_the_top_cell(layout):
     top = layout.top_cell()
     for child in top.each_child_cell():
         cell = layout.cell(child)
-        for layer in ((30, 25), (67, 25), (30, 2), (67, 2)):
-            index = layout.find_layer(*layer)
-            if index is not None:
-                assert cell.shapes(index).is_empty(), cell.name
+        for metal in METALS:
+            for purpose in (PIN_PURPOSE, LABEL_PURPOSE):
+                index = layout.find_layer(LAYERS[metal][0], purpose)
+                if index is not None:
+                    assert cell.shapes(index).is_empty(), (cell.name, metal, purpose)
 
 
 # STRAPS
 
-def test_straps_carry_the_plan_currents():
+def test_straps_carry_the_plan_currents(layout, plan):
     straps = json.loads((CELLS / "tia_core.straps.json").read_text())["straps"]
+    currents = core_layout.role_currents(plan)
     assert all(strap["current_ma"] > 0 for strap in straps)
-    rc = [strap for strap in straps if strap["name"].startswith("core_rc/") and strap["kind"] == "rppd"]
-    assert rc and min(strap["current_ma"] for strap in rc) > 3.0
+    halves = {name.lower(): sorted(strap["name"].split("/", 1)[1] for strap in straps
+                                   if strap["name"].startswith(f"{name.lower()}/")) for name in core_layout.HALVES}
+    assert halves["p"] and all(names == halves["p"] for names in halves.values())
+    for half in halves:
+        rc = [strap for strap in straps if strap["name"] == f"{half}/rc_low_via1"]
+        assert len(rc) == 1 and rc[0]["current_ma"] == pytest.approx(currents["RC"], abs=1e-5)
+        assert rc[0]["current_ma"] > 3.0
+    # N is P mirrored about the axis
+    boxes = {strap["name"]: strap["box"] for strap in straps if "box" in strap}
+    for name, box in boxes.items():
+        if name.startswith("p/"):
+            x1, y1, x2, y2 = boxes["n/" + name[2:]]
+            assert [-x2, y1, -x1, y2] == pytest.approx(box, abs=1e-4), name
 
 
-def test_port_current_of_each_builder():
-    pair = {"name": "q3", "builder": "npn_pair", "params": {"ic_ma": 3.0, "beta": 100.0}}
-    assert core_layout.port_current(pair, "CA") == 3.0
-    assert core_layout.port_current(pair, "EB") == pytest.approx(3.03)
-    assert core_layout.port_current(pair, "VSS") == 0.0
-    mirror = {"name": "mi", "builder": "hv_mirror",
-              "params": {"legs": [["YP", 14, 1.4]], "source": "VCC", "bulk": "VCC", "gate": "VBP"}}
-    assert core_layout.port_current(mirror, "YP") == 1.4 and core_layout.port_current(mirror, "VBP") == 0.0
-    with pytest.raises(core_layout.CoreError):
-        core_layout.port_current({"name": "x", "builder": "nothing", "params": {}}, "A")
+# SIZING OF CUTS AND LINES
+
+@pytest.mark.parametrize("current, cuts", [(1.12, 1), (1.121, 2)])
+def test_top_via_count_just_past_its_rating(current, cuts):
+    assert core_half.cuts_for("TopVia1", current) == cuts
 
 
-def test_piece_current_is_the_least_side():
-    points = [(0.0, 1.0), (10.0, 3.0), (20.0, 0.5)]
-    assert core_layout.piece_currents(points, 10.0) == [1.0, 1.0, 0.5]
-    assert core_layout.piece_currents(list(reversed(points)), 10.0) == [0.5, 1.0, 1.0]
-    assert core_layout.piece_currents(points, 0.8) == [0.8, 0.8, 0.5]
+# A Via1 box holds one cut from 0.29 um and two from 0.77 um.
+@pytest.mark.parametrize("width, count", [(0.289, 0), (0.291, 1), (0.769, 1), (0.771, 2)])
+def test_cuts_that_fit_a_box(width, count):
+    assert core_half.fits("Via1", (0.0, 0.0, width, 0.3)) == count
 
 
-# PINS
+@pytest.mark.parametrize("current, width", [(0.96, 0.6), (0.961, 0.7)])
+def test_line_width_just_past_its_rating(current, width):
+    assert core_half.width_for("Metal2", current) == width
 
-def pin_cell(with_box=True):
+
+@pytest.mark.parametrize("current, refused", [(0.32, False), (0.321, True)])
+def test_via_refuses_too_few_cuts(current, refused):
     loaded = db.Layout()
-    loaded.dbu = 0.001
-    cell = loaded.create_cell("pins")
-    cell.shapes(loaded.layer(30, 0)).insert(db.Box(0, 0, 10000, 1000))
-    if with_box:
-        cell.shapes(loaded.layer(30, 2)).insert(db.Box(0, 0, 1000, 1000))
-    cell.shapes(loaded.layer(30, 25)).insert(db.Text("GP", db.Trans(db.Vector(500, 500))))
-    cell.shapes(loaded.layer(8, 25)).insert(db.Text("VSS", db.Trans(db.Vector(5000, 500))))
-    cell.shapes(loaded.layer(8, 2)).insert(db.Box(4000, 0, 6000, 1000))
-    return loaded, cell
+    half = core_half.Half(loaded, "half", {}, {})
+    if refused:
+        with pytest.raises(core_half.HalfError, match="too few"):
+            half.via("one", "Via1", (0.0, 0.0, 0.3, 0.3), current)
+    else:
+        half.via("one", "Via1", (0.0, 0.0, 0.3, 0.3), current)
+        assert half.straps[0]["current_ma"] == current
 
 
-def test_edge_pins_taken_and_labels_removed():
-    loaded, cell = pin_cell()
-    assert core_layout.take_pins(loaded, cell) == [("GP", "Metal3", (0.0, 0.0, 1.0, 1.0))]
-    assert cell.shapes(loaded.layer(30, 25)).is_empty() and cell.shapes(loaded.layer(8, 25)).is_empty()
+# ROLES OF THE SCHEMATIC
+
+def devices_without(plan, role):
+    return [device for device in plan["devices"] if core_layout.NAME.match(device["name"])["role"] != role]
 
 
-def test_text_without_pin_box_fails():
-    loaded, cell = pin_cell(with_box=False)
-    with pytest.raises(core_layout.CoreError, match="pin boxes"):
-        core_layout.take_pins(loaded, cell)
+def resized(plan, name, **params):
+    devices = copy.deepcopy(plan["devices"])
+    (device,) = [device for device in devices if device["name"] == name]
+    device["params"].update(params)
+    return devices
+
+
+def test_roles_of_the_schematic(plan):
+    roles = core_layout.roles_of(plan["devices"])
+    assert roles["Q2"] == {"nx": 2, "count": 2}
+    assert roles["MI"] == {"w": 2e-06, "l": 4e-07, "ng": 1, "count": 14}
+    assert roles["MS"]["count"] == 6
+    assert roles["RF"]["l"] == pytest.approx(4.705e-6)
+
+
+@pytest.mark.parametrize("device, message", [
+    ({"name": "XQ6P", "model": "npn13g2", "nodes": ["YP", "XP", "VSS", "VSS"], "params": {"nx": 2.0}},
+     "draws no npn13g2 as Q6"),
+    ({"name": "XRFP", "model": "cap_cmim", "nodes": ["GP", "INP"], "params": {"w": 2e-6, "l": 2e-6}},
+     "draws no cap_cmim as RF"),
+    ({"name": "XSPLITX", "model": "npn13g2", "nodes": ["YP", "XP", "VSS", "VSS"], "params": {"nx": 2.0}},
+     "no role and half"),
+])
+def test_role_the_half_does_not_draw_fails(plan, device, message):
+    with pytest.raises(core_layout.CoreError, match=message):
+        core_layout.roles_of(plan["devices"] + [device])
+
+
+def test_unequal_units_of_a_role_fail(plan):
+    with pytest.raises(core_layout.CoreError, match="units of MI differ"):
+        core_layout.roles_of(resized(plan, "XMIP_3", w=3e-6))
+
+
+@pytest.mark.parametrize("name, half", [("XRFN", "N"), ("XRFRN", "RN")])
+def test_halves_that_differ_fail(plan, name, half):
+    with pytest.raises(core_layout.CoreError, match=f"half {half} differs from half P"):
+        core_layout.roles_of(resized(plan, name, l=4.905e-6))
+
+
+# The roles drawn once are counted from the schematic, the others need a current from the plan; the
+# drawing stops before it places a PCell.
+@pytest.mark.parametrize("role, message", [("RE", "draws one RE, the schematic has 0"),
+                                           ("Q2", "no current for Q2"), ("MS", "no current for MS")])
+def test_missing_role_fails(plan, role, message):
+    edited = dict(plan, devices=devices_without(plan, role),
+                  cells=[cell for cell in plan["cells"] if cell["name"].split("_")[1] != role.lower()])
+    with pytest.raises(core_layout.CoreError, match=message):
+        core_layout.draw(db.Layout(), edited)
+
+
+def test_missing_half_fails(plan):
+    devices = [device for device in plan["devices"] if core_layout.NAME.match(device["name"])["half"] != "RN"]
+    with pytest.raises(core_layout.CoreError, match="halves"):
+        core_layout.roles_of(devices)
+
+
+# CURRENTS OF THE ROLES
+
+def current_plan(core, replica, vss=(20.0, 1.0), vcc=(10.0, 12.0)):
+    """A plan whose core and replica give each role the two currents, in mA."""
+    cells = []
+    for section, value in (("core", core), ("replica", replica)):
+        for role in ("q1", "q2", "q3", "q4", "q5"):
+            cells.append({"name": f"{section}_{role}", "builder": "npn_pair",
+                          "params": {"ic_ma": value, "beta": 100.0}})
+        for role in ("rc", "rf", "re", "r1c", "r4c"):
+            cells.append({"name": f"{section}_{role}", "builder": "res_array", "params": {"current_ma": value}})
+        for role in ("mi", "ms"):
+            for side in "ab":
+                cells.append({"name": f"{section}_{role}_{side}", "builder": "hv_mirror",
+                              "params": {"legs": [["Y", 14, value / 2], ["Z", 14, value / 2]]}})
+        cells.append({"name": f"{section}_cf", "builder": "cmim_array", "params": {"ripple_ma": 0.1}})
+    return {"cells": cells, "net_ma": {"VSS": vss[0], "VCC": vcc[0], "VCCR": vcc[1]}}
+
+
+@pytest.mark.parametrize("core, replica", [(1.0, 2.0), (2.0, 1.0)])
+def test_role_current_is_the_largest_over_halves(core, replica):
+    found = core_layout.role_currents(current_plan(core, replica))
+    assert found["Q1"] == pytest.approx(2.0 * 1.01)
+    assert found["RF"] == found["RE"] == 2.0
+    assert found["MI"] == found["MS"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("vss, q2, expected", [((20.0, 0.0), 1.0, 10.0), ((2.0, 0.0), 5.0, 5.05)])
+def test_vss_current_is_half_the_net_or_the_q2_current(vss, q2, expected):
+    found = core_layout.role_currents(current_plan(q2, q2, vss=vss))
+    assert found["VSS"] == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("vcc", [(10.0, 12.0), (12.0, 10.0)])
+def test_vcc_current_is_half_the_larger_supply(vcc):
+    assert core_layout.role_currents(current_plan(1.0, 1.0, vcc=vcc))["VCC"] == 6.0
+
+
+@pytest.mark.parametrize("role", ["re", "ms"])
+def test_missing_current_fails(role):
+    plan = current_plan(1.0, 1.0)
+    plan["cells"] = [cell for cell in plan["cells"] if cell["name"].split("_")[1] != role]
+    with pytest.raises(core_layout.CoreError, match=f"no current for {role.upper()}"):
+        core_layout.role_currents(plan)
+
+
+def test_role_currents_of_the_plan(plan):
+    found = core_layout.role_currents(plan)
+    by_name = {cell["name"]: cell["params"] for cell in plan["cells"]}
+    assert found["RC"] == max(by_name["core_rc"]["current_ma"], by_name["replica_rc"]["current_ma"])
+    assert found["VCC"] == pytest.approx(max(plan["net_ma"]["VCC"], plan["net_ma"]["VCCR"]) / 2)

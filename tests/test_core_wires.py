@@ -1,77 +1,100 @@
 import subprocess
+from collections import defaultdict
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from kimtrimbias.extract import wire_paths, wire_resistance as wires
+from kimtrimbias.layout.draw import CUT_SIZE
+
+from drawn_core import across, along, devices_of_p, span
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "cells" / "tia_core.gds"
-LABEL = db.Point(-64900, -6020)    # VSS label on Metal4
-Q2P_UNIT = db.Point(-13725, -143650)
 
 # HAND COUNT
-# Q2P unit 0 (the left unit) from its two emitter strips to the VSS label, read off the drawn core:
-# Via1 under the strips, the Metal2, Metal3 and Metal4 pads over the unit, a Metal5 strap to the left
-# VSS trunk (Metal4) and the trunk up to the label. A strap between two via arrays counts from edge to
-# edge plus a third of each array's length, as for current fed evenly along them. In um, y of array
-# centres, and the cut count of each array from the unit up.
-DRAWN = {
-    "cuts": (16, 24, 24, 48, 186),
-    "pad": (3.7, -143.88, -153.505),          # width, Via3 and Via4 array centres
-    "strap": (3.0, 42.105, 3.55, 14.59),      # width, gap between its via arrays, their lengths
-    "trunk": (15.1, -153.505, -6.02),         # width, strap centre, label
-}
+# Q2P emitters to the VSS labels over VSS as drawn: every cut from the emitter windows up to the TopMetal1
+# strap, each cut of a level beside the others of its unit, then the strap from over each unit to every VSS
+# label on it. A unit's plates are taken as one node at each level, and the Metal5 between its Via4 and
+# TopVia1 cuts is left out. Counts and lengths are read off the GDS, so that the count follows a redraw
+# of the plates and the strap.
+UP_TO_STRAP = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 
 
-def hand_count(tech):
-    cut = tech.via["Via1"] / 0.19 ** 2
-    vias = sum(cut / count for count in DRAWN["cuts"])
-    width, top, bottom = DRAWN["pad"]
-    pad = tech.sheet["Metal4"] * (top - bottom) / width
-    width, gap, near, far = DRAWN["strap"]
-    strap = tech.sheet["Metal5"] * (gap + (near + far) / 3) / width
-    width, start, end = DRAWN["trunk"]
-    trunk = tech.sheet["Metal4"] * (end - start) / width
-    return vias + pad + strap + trunk
+def q2_of_p(layout):
+    """The Q2 units of half P, the cuts of each between its emitters and the strap, the strap, and the x of
+    each VSS label on it, nm."""
+    _, _, _, q2 = devices_of_p(layout, GDS)
+    vss = q2[0].terminals[2].net
+    hull = db.Box()
+    for unit in q2:
+        hull += unit.body.bbox()
+    cuts = {unit.where.x: dict.fromkeys(wires.CUTS, 0) for unit in q2}
+    # a cut between two units counts with the nearer one
+    for cut in wires.CUTS:
+        for shape in (layout.shapes(vss, cut) & db.Region(hull)).each():
+            nearest = min(cuts, key=lambda x: abs(x - shape.bbox().center().x))
+            cuts[nearest][cut] += 1
+    strap = layout.shapes(vss, "TopMetal1").merged()
+    rows = {x: span(strap, along(x, hull.bottom, hull.top)) for x in cuts}
+    low, high = max(row[0] for row in rows.values()), min(row[1] for row in rows.values())
+    labels = sorted(point.x for text, conductor, point in layout.labels
+                    if text == "VSS" and conductor == "TopMetal1" and low <= point.y <= high
+                    and layout.net_at(conductor, point) == vss)
+    return {"units": q2, "net": vss, "cuts": cuts, "strap": strap, "labels": labels, "middle": (low + high) // 2}
+
+
+def hand_count(tech, drawn):
+    strap, middle = drawn["strap"], drawn["middle"]
+    links = defaultdict(dict)
+
+    def join(a, b, ohms):
+        links[a][b] = links[b][a] = links[a].get(b, 0.0) + 1 / ohms
+
+    for x, counts in drawn["cuts"].items():
+        join("emitters", ("unit", x), sum(tech.via[cut] / CUT_SIZE[cut] ** 2 / count
+                                          for cut, count in counts.items() if count))
+    stops = sorted([(x, ("unit", x)) for x in drawn["cuts"]] + [(x, ("label", x)) for x in drawn["labels"]])
+    for (x1, a), (x2, b) in zip(stops, stops[1:]):
+        low, high = span(strap, along((x1 + x2) // 2, middle - 10000, middle + 10000),
+                         db.Point((x1 + x2) // 2, middle))
+        join(a, b, tech.sheet["TopMetal1"] * (x2 - x1) / (high - low))
+    return wires.effective(links, ["emitters"], [("label", x) for x in drawn["labels"]])
 
 
 @pytest.fixture(scope="module")
 def core():
     layout = wires.Layout(GDS, "tia_core")
-    devices = wires.read_devices(layout)
-    return layout, devices
+    return layout, q2_of_p(layout)
 
 
 def test_hand_count_still_describes_the_drawing(core):
-    """The hand count holds for this drawing only: a redraw must redo it."""
-    layout, _ = core
-    vss = layout.net_at("Metal4", LABEL)
-    strap = [shape.bbox() for shape in layout.shapes(vss, "Metal5").merged().each()
-             if shape.bbox().contains(db.Point(-40000, -153500))]
-    trunk = [shape.bbox() for shape in layout.shapes(vss, "Metal4").merged().each()
-             if shape.bbox().contains(LABEL)]
-    assert [box.height() for box in strap] == [3000]
-    assert [box.width() for box in trunk] == [15100]
-    window = db.Region(db.Box(-16000, -156000, -11000, -142000))
-    counts = [(layout.shapes(vss, cut) & window).count() for cut in ("Via2", "Via3", "Via4")]
-    assert counts == list(DRAWN["cuts"][1:4])
+    """The hand count reads a via stack over each Q2 unit under one TopMetal1 strap: a redraw of another
+    shape must redo it."""
+    layout, drawn = core
+    assert len(drawn["units"]) == 2
+    for x, counts in drawn["cuts"].items():
+        assert [cut for cut, count in counts.items() if count] == UP_TO_STRAP, (x, counts)
+    assert drawn["labels"], "no VSS label on the strap over Q2P"
+    # one strap over every unit and label, unbroken between them
+    stops = sorted(list(drawn["cuts"]) + drawn["labels"])
+    pieces = (drawn["strap"] & db.Region(across(stops[0], stops[-1], drawn["middle"]))).merged()
+    assert pieces.count() == 1 and pieces.bbox().width() == stops[-1] - stops[0]
 
 
 def test_q2p_emitters_to_vss_against_the_hand_count(core):
-    layout, devices = core
+    layout, drawn = core
     tech = wires.read_itf()
-    unit = next(device for device in devices if device.model == wires.BIPOLAR and device.where == Q2P_UNIT)
-    emitter = unit.terminals[2]
-    vss = layout.net_at("Metal4", LABEL)
-    assert emitter.net == vss
-    found = wires.extract_network(layout, tech, vss, {"emitter": [(emitter.layer, polygon) for polygon in emitter.polygons]},
-                                  {"label": [("Metal4", LABEL)]})
-    links = wires.reduce(found, {"emitter", "label"})
-    ohms = wires.effective(links, ["emitter"], ["label"])
-    hand = hand_count(tech)
-    assert 4.0 < hand < 4.8
+    vss = drawn["net"]
+    emitters = [(unit.terminals[2].layer, polygon) for unit in drawn["units"] for polygon in unit.terminals[2].polygons]
+    assert all(unit.terminals[2].net == vss for unit in drawn["units"])
+    labels = [(conductor, point) for text, conductor, point in layout.labels
+              if text == "VSS" and conductor == "TopMetal1" and point.x in drawn["labels"]]
+    found = wires.extract_network(layout, tech, vss, {"emitters": emitters}, {"label": labels})
+    links = wires.reduce(found, {"emitters", "label"})
+    ohms = wires.effective(links, ["emitters"], ["label"])
+    hand = hand_count(tech, drawn)
     assert abs(ohms / hand - 1) < 0.15, (ohms, hand)
 
 
@@ -114,10 +137,11 @@ def test_each_hbt_terminal_has_its_own_node(annotated):
     assert len(set(signal)) > 50
 
 
-def test_halves_against_the_hand_count(annotated):
+def test_halves_against_the_hand_count(core, annotated):
     _, written, _ = annotated
     paths = wire_paths.half_paths(written, "P")
-    assert abs(paths["Q2 unit 0 emitter to the VSS label"] / hand_count(wires.read_itf()) - 1) < 0.15
+    hand = hand_count(wires.read_itf(), core[1])
+    assert abs(paths["Q2 emitters to the VSS label"] / hand - 1) < 0.15, (paths["Q2 emitters to the VSS label"], hand)
     # the halves are mirrored and VSS is labelled on both sides, so their paths agree
     mirrored = wire_paths.half_paths(written, "N")
     for name in ("RF head to the Q1 base", "RF head to the Q3 collectors", "RF head to the Q4 base",

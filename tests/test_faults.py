@@ -16,8 +16,9 @@ def test_faults_are_listed():
 def test_patch_applies_to_this_tree(fault):
     patch = ROOT / fault["patch"]
     assert patch.read_text().startswith("Deliberate test bug")
-    result = subprocess.run(["patch", "--dry-run", "-p1", "-i", str(patch)], cwd=ROOT, capture_output=True,
-                            text=True)
+    # Without fuzz, so that a stale patch cannot land on lines that merely look like its context.
+    result = subprocess.run(["patch", "--dry-run", "--fuzz=0", "-p1", "-i", str(patch)], cwd=ROOT,
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
 
 
@@ -25,6 +26,6 @@ def test_stale_patch_is_refused(tmp_path):
     stale = tmp_path / "stale.patch"
     stale.write_text("--- a/kimtrimbias/generate/core_layout.py\n+++ b/kimtrimbias/generate/core_layout.py\n"
                      "@@ -1,1 +1,1 @@\n-no such line in the file\n+a planted line\n")
-    result = subprocess.run(["patch", "--dry-run", "-p1", "-i", str(stale)], cwd=ROOT, capture_output=True,
-                            text=True)
+    result = subprocess.run(["patch", "--dry-run", "--fuzz=0", "-p1", "-i", str(stale)], cwd=ROOT,
+                            capture_output=True, text=True)
     assert result.returncode != 0

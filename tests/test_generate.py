@@ -1,6 +1,9 @@
 import json
+import os
+import subprocess
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from kimtrimbias.generate import core_layout, core_plan
@@ -126,16 +129,64 @@ def test_fingers_of_one_unit_add_up():
 
 # DRAWN AGAINST SCHEMATIC
 
-def test_dummies_dropped_and_ports_mapped():
-    netlist = [".subckt npn_pair CA BA EA CB BB EB VSS",
-               "XQD1 VSS VSS VSS VSS npn13G2 Nx=2",
-               "XQA1 CA BA EA VSS npn13G2 Nx=2",
-               ".ends npn_pair"]
-    ports = {"CA": "YP", "BA": "XP", "EA": "VSS", "CB": "YN", "BB": "XN", "EB": "VSS", "VSS": "VSS"}
-    assert core_layout.drawn_devices(netlist, ports) == [("npn13g2", ("YP", "XP", "VSS", "VSS"), (("nx", 2.0),))]
+def test_every_device_is_a_unit_of_the_half(plan):
+    roles = core_layout.roles_of(plan["devices"])
+    assert sum(entry["count"] for entry in roles.values()) * len(core_layout.HALVES) == len(plan["devices"]) == 136
+    assert roles["Q2"] == {"nx": 2, "count": 2}
+    assert roles["RE"] == {"w": pytest.approx(2e-6), "l": pytest.approx(8.99e-6), "count": 1}
 
 
-def test_unknown_port_fails():
-    netlist = [".subckt pair A1 A2 VSS", "XR0 A1 A3 VSS rppd w=2u l=4u", ".ends pair"]
-    with pytest.raises(core_layout.CoreError, match="no port"):
-        core_layout.drawn_devices(netlist, {"A1": "GP", "A2": "INP", "VSS": "VSS"})
+def test_device_the_half_does_not_draw_fails(tmp_path):
+    # an HBT beside Q5 in both core halves: the plan takes any role, the half draws none as Q6
+    path = edited(tmp_path, "XQ5P INP VST YP VSS npn13G2 Nx=1",
+                  "XQ5P INP VST YP VSS npn13G2 Nx=1\nXQ6P INP VST YP VSS npn13G2 Nx=1")
+    path.write_text(path.read_text().replace("XQ5N INN VST YN VSS npn13G2 Nx=1",
+                                             "XQ5N INN VST YN VSS npn13G2 Nx=1\nXQ6N INN VST YN VSS npn13G2 Nx=1"))
+    planned = core_plan.plan(path, CURRENTS)
+    with pytest.raises(core_layout.CoreError, match="draws no npn13g2 as Q6"):
+        core_layout.roles_of(planned["devices"])
+
+
+# LAYOUT FROM THE SCHEMATIC
+# The core is drawn in klayout, which holds the kit's PCells, from the plan of an edited schematic.
+
+def rppd_boxes(path):
+    """Sizes in nm of the rppd instances of the half cell, sorted."""
+    loaded = db.Layout()
+    loaded.read(str(path))
+    half = loaded.cell("tia_core_half")
+    return sorted((instance.bbox().width(), instance.bbox().height()) for instance in half.each_inst()
+                  if instance.cell.basic_name() == "rppd")
+
+
+def test_size_change_reaches_the_layout(tmp_path):
+    path = tmp_path / "tia_core.spice"
+    text = SCHEMATIC.read_text()
+    for half in ("P", "N", "RP", "RN"):
+        line = next(line for line in text.splitlines() if line.startswith(f"XRF{half} "))
+        assert line.endswith("rppd w=2u l=4.7050u")
+        text = text.replace(line, line.replace("l=4.7050u", "l=4.9050u"))
+    path.write_text(text)
+    planned = core_plan.plan(path, CURRENTS)
+    assert core_layout.roles_of(planned["devices"])["RF"]["l"] == pytest.approx(4.905e-6)
+    built = subprocess.run(["make", "-s", "build/cells/tia_core.gds"], cwd=ROOT, capture_output=True, text=True)
+    assert built.returncode == 0, built.stdout + built.stderr
+
+    # build.py reads the plan from build/cells below the folder it runs in
+    folder = tmp_path / "run"
+    (folder / "build" / "cells").mkdir(parents=True)
+    (folder / "build" / "cells" / "tia_core.plan.json").write_text(json.dumps(planned))
+    scratch = tmp_path / "scratch"
+    scratch.mkdir()
+    environment = dict(os.environ, TMPDIR=str(scratch),
+                       KLAYOUT_PATH=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout"))
+    result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "kimtrimbias" / "layout" / "build.py"),
+                             "-rd", f"out={tmp_path / 'out'}", "-rd", "cells=tia_core"], cwd=folder,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    before, after = rppd_boxes(ROOT / "build" / "cells" / "tia_core.gds"), rppd_boxes(tmp_path / "out" / "tia_core.gds")
+    gone = [box for box in before if box not in after]
+    come = [box for box in after if box not in before]
+    # RF and its dummy, turned a quarter, so that the longer body widens their boxes
+    assert len(gone) == len(come) == 2
+    assert come == [(width + 200, height) for width, height in gone]

@@ -1215,11 +1215,14 @@ def test_clean_cell_passes(source, cell):
 def test_clean_built_cell_passes(built_cells, cell):
     result = rules.inspect_gds(str(built_cells[cell]))
     assert result.findings == [], "\n".join(map(str, result.findings))
-    assert result.kit_devices == (44 if cell == "tia_core" else 0)
+    assert result.kit_devices == (36 if cell == "tia_core" else 0)
+    assert result.kit_devices == npn_units(built_cells[cell])
     if cell == "hv_mirror_nmos":
         assert (result.rings, result.devices, result.rows) == (1, 9, 1)
     if cell == "hv_mirror_pmos":
         assert (result.rings, result.devices, result.rows) == (1, 21, 3)
+    if cell == "tia_core":
+        assert (result.rings, result.devices, result.rows) == (6, 188, 24)
 
 
 @pytest.mark.parametrize("source, name, case, cell", planted_cases())
@@ -1248,7 +1251,7 @@ def test_command_line_on_cells(source, tmp_path):
 
 # KIT NPN13G2 IN BUILT CELLS
 
-HBT_CELLS = {"npn_pair": {}, "tia_core": {"parents": {"tia_core": "core_q2"}}}
+HBT_CELLS = {"npn_pair": {}, "tia_core": {"parents": {"tia_core": "tia_core_half"}}}
 
 
 @pytest.mark.parametrize("cell", HBT_CELLS)
@@ -1257,23 +1260,34 @@ def test_npn_unit_flattened_or_in_its_variant_passes(built_cells, cell, where, t
     case = dict(HBT_CELLS[cell], edit="npn_ring", action="keep", where=where, unit=1)
     result = rules.inspect_gds(str(plant(built_cells[cell], case, tmp_path)))
     assert result.findings == [], "\n".join(map(str, result.findings))
-    assert result.kit_devices == {"npn_pair": 6, "tia_core": 44}[cell]
+    assert result.kit_devices == {"npn_pair": 6, "tia_core": 36}[cell]
 
 
-def test_npn_ring_cut_in_core_q2_names_the_unit(built_cells, tmp_path):
+def test_npn_ring_cut_in_the_core_half_names_the_unit(built_cells, tmp_path):
+    """The half cell is placed four times, so the cut shows once at each placement, mirrored with it."""
     case = dict(HBT_CELLS["tia_core"], edit="npn_ring", action="cut", length=2.0, where="unit", unit=1)
     messages = [str(finding) for finding in rules.check_gds(str(plant(built_cells["tia_core"], case, tmp_path)))]
     layout, top = read(built_cells["tia_core"])
     parent, unit = npn_unit(layout, top, case)
-    trans = placement_in(top, parent) * unit.cplx_trans
-    centre = db.Region(unit.cell.shapes(layer(layout, "TRANS"))).bbox().transformed(trans).center()
-    x, y = centre.x * DBU, centre.y * DBU
-    outline = unit.cell.bbox().transformed(trans)
-    left, bottom = outline.center().x * DBU - 1.0, outline.bottom * DBU
-    assert len(messages) == 1, "\n".join(messages)
-    assert messages[0].startswith(f"tia_core: npn13G2 (Nx=2) at ({x:.3f}, {y:.3f}) differs from the kit's PCell: "
-                                  f"Activ 1/0 missing over ({left:.3f}, ")
-    assert f", pSD 14/0 missing over ({left:.3f}, {bottom:.3f})..({left + 2.0:.3f}, " in messages[0]
+    placements = [instance.cplx_trans for instance in top.each_inst() if instance.cell_index == parent.cell_index()]
+    assert len(placements) == 4
+    assert len(messages) == 4, "\n".join(messages)
+    outline_in_half = unit.bbox()
+    for placement in placements:
+        trans = placement * unit.cplx_trans
+        centre = db.Region(unit.cell.shapes(layer(layout, "TRANS"))).bbox().transformed(trans).center()
+        x, y = centre.x * DBU, centre.y * DBU
+        outline = outline_in_half.transformed(placement)
+        left = outline.center().x * DBU - 1.0
+        edge = placement * db.Point(outline_in_half.center().x, outline_in_half.bottom)
+        found = [message for message in messages if message.startswith(
+            f"tia_core: npn13G2 (Nx=2) at ({x:.3f}, {y:.3f}) differs from the kit's PCell: "
+            f"Activ 1/0 missing over ({left:.3f}, ")]
+        assert len(found) == 1, (x, y, messages)
+        if edge.y == outline.bottom:
+            assert f", pSD 14/0 missing over ({left:.3f}, {outline.bottom * DBU:.3f})..({left + 2.0:.3f}, " in found[0]
+        else:
+            assert f"..({left + 2.0:.3f}, {outline.top * DBU:.3f})" in found[0].split("pSD 14/0")[1]
 
 
 @pytest.mark.parametrize("overlap, failing", [(0.0, False), (0.001, True)])
@@ -1307,7 +1321,7 @@ def test_command_line_without_the_kit_fails(built_cells):
 
 # A cut in the variant reaches every unit of it; tia_core keeps its eight Nx=1 units.
 @pytest.mark.parametrize("cell, action, equal", [("npn_pair", "keep", 6), ("npn_pair", "cut", 0),
-                                                 ("tia_core", "keep", 44), ("tia_core", "cut", 8)])
+                                                 ("tia_core", "keep", 36), ("tia_core", "cut", 8)])
 def test_npn_without_pcell_context(built_cells, cell, action, equal, tmp_path):
     layout, top = read(built_cells[cell])
     edit_npn_ring(layout, top, dict(HBT_CELLS[cell], action=action, length=2.0, where="variant", unit=1))

@@ -12,6 +12,9 @@ from kimtrimbias.extract import wire_resistance as wires
 from kimtrimbias.extract.wire_resistance import WireError, read_netlist
 from kimtrimbias.hand import budget
 from kimtrimbias.hand.half import HandError
+from kimtrimbias.layout.draw import CUT_SIZE
+
+from drawn_core import STEP, across, along, arrays, devices_of_p, span
 
 CASES = Path(__file__).resolve().parent / "cases" / "node_table"
 HALVES = CASES / "halves.spice"
@@ -247,55 +250,100 @@ def test_capacitance_against_magic(core):
 
 
 # HAND COUNT
-# Q1P emitter to the RE head and the two Q2P bases, read off the drawn X net of half P. Q1's via stack
-# rises to a Metal4 pad, a Metal5 strap runs left to a Metal4 trunk, which runs down to a Metal3 strap
-# to RE and up to a Metal3 strap past both Q2 units. A strap between two via arrays counts from edge to
-# edge plus a third of each array's length. In um: width, gap, the two arrays' lengths along it.
-VIA_ARRAYS = {   # layer: cut count of each array of the X net of half P
-    "Via1": [4, 8, 8, 8, 8], "Via2": [8, 16, 16, 24], "Via3": [4, 4, 24], "Via4": [4, 16],
-}
-STRAPS = {       # layer: boxes of the X net of half P, nm
-    "Metal3": [(-33850, -192125, -720, -191125), (-33850, -149805, 15625, -148805), (-6425, -167770, -2725, -166215)],
-    "Metal4": [(-33850, -192125, -32850, -148805), (-6425, -174515, -2725, -166215)],
-    "Metal5": [(-33850, -174515, -2725, -173515)],
-}
-Q1P = db.Point(-4575, -166760)
+# Q1P emitter to RE's head and the two Q2P bases, over the X net of half P as drawn: Via1 under Q1's two
+# emitter strips to its Metal2 plate, a Metal2 leg from the plate's inner end down to a band along the foot
+# of the Q2 base bars, a Metal2 link from the band down to RE's head, and the Via1 arrays on RE's head and on
+# each base bar. A strip between two via arrays counts from edge to edge plus a third of each array's length,
+# as for current fed evenly along it. Corners and the Metal1 between contacts and cuts are left out.
+# Every length is read off the GDS, so that the count follows a small redraw.
+
+def x_net_of_p(layout):
+    """The X net of half P as drawn: Q1, the Q2 units, RE's head and every piece the hand count reads, nm."""
+    window, devices, q1, q2 = devices_of_p(layout, GDS)
+    net = q1.terminals[2].net
+    (re_head,) = [terminal for device in devices if device.model == "rppd"
+                  for terminal in device.terminals if terminal.net == net]
+    found = arrays(layout, net, "Via1", window)
+    emitter = sorted((array for array in found if q1.body.bbox().contains(array[1].center())),
+                     key=lambda array: array[1].left)
+    bases = [array for array in found if any(unit.body.bbox().contains(array[1].center()) for unit in q2)]
+    rest = [array for array in found if array not in emitter and array not in bases]
+    metal2 = layout.shapes(net, "Metal2").merged()
+    plate_y = span(metal2, along(emitter[0][1].center().x, window.bottom, window.top))
+    plate_x = span(metal2, across(window.left, window.right, (plate_y[0] + plate_y[1]) // 2))
+    leg = span(metal2, across(window.left, window.right, plate_y[0] - STEP))
+    band = span(metal2, along(leg[1] + STEP, window.bottom, plate_y[0] - STEP))
+    link = span(metal2, across(window.left, window.right, band[0] - STEP))
+    bars = []
+    for count, extent in bases:
+        bar_y = span(metal2, along(extent.center().x, window.bottom, plate_y[0] - STEP))
+        bar_x = span(metal2, across(leg[1] + STEP, window.right, bar_y[1] - STEP),
+                     db.Point(extent.center().x, bar_y[1] - STEP))
+        bars.append((count, extent, bar_x, bar_y))
+    return {"q1": q1, "q2": q2, "re_head": re_head, "net": net, "window": window, "emitter": emitter,
+            "bases": bases, "rest": rest, "plate": (plate_x[0], plate_y[0], plate_x[1], plate_y[1]), "leg": leg,
+            "band": band, "link": link, "bars": sorted(bars, key=lambda bar: abs(bar[2][0] - link[1]))}
 
 
-def hand_count(tech):
-    cut = tech.via["Via1"] / 0.19 ** 2
+def hand_count(tech, drawn):
+    per_cut = tech.via["Via1"] / CUT_SIZE["Via1"] ** 2
+    sheet = tech.sheet["Metal2"]
 
-    def strip(layer, width, gap, near, far):
-        return tech.sheet[layer] * (gap + (near + far) / 3) / width
+    def strip(length, width):
+        return sheet * length / width
 
-    shared = (cut / 16 + cut / 24 + cut / 24 + strip("Metal4", 3.7, 6.115, 1.15, 0.67) + cut / 16
-              + strip("Metal5", 1.0, 26.665, 3.55, 0.67) + cut / 4)
-    to_re = (strip("Metal4", 1.0, 16.94, 0.67, 0.67) + cut / 4 + strip("Metal3", 1.0, 30.5, 0.67, 1.63) + cut / 8
-             + strip("Metal2", 1.96, 2.1, 0.67, 0.19) + cut / 4)
-    unit = cut / 16 + strip("Metal2", 3.8, 3.86, 0.67, 0.19) + cut / 8
-    to_q2 = (strip("Metal4", 1.0, 24.04, 0.67, 0.67) + cut / 4 + strip("Metal3", 1.0, 17.515, 0.67, 3.55)
-             + parallel(unit, strip("Metal3", 1.0, 23.9, 3.55, 3.55) + unit))
-    return shared + parallel(to_re, to_q2)
+    plate, leg, band, link = drawn["plate"], drawn["leg"], drawn["band"], drawn["link"]
+    height = plate[3] - plate[1]
+    strips = [per_cut / count + strip(max(0, leg[0] - extent.right) + extent.width() / 3, height)
+              for count, extent in drawn["emitter"]]
+    middle = (band[0] + band[1]) / 2
+    shared = parallel(*strips) + strip(plate[1] - middle, leg[1] - leg[0])
+    to_band = strip(link[0] - leg[1], band[1] - band[0])
+    (count, extent), = drawn["rest"]
+    to_re = strip(middle - extent.top + extent.height() / 3, link[1] - link[0]) + per_cut / count
+
+    # the base bars from the far end inwards, each behind the band from the one before it
+    behind, start = None, None
+    for count, extent, bar_x, bar_y in reversed(drawn["bars"]):
+        bar_height = bar_y[1] - bar_y[0]
+        own = strip(extent.left - bar_x[0] + extent.width() / 3, bar_height) + per_cut / count
+        if behind is not None:
+            own = parallel(own, strip(bar_x[1] - bar_x[0], bar_height) + strip(start - bar_x[1], band[1] - band[0])
+                           + behind)
+        behind, start = own, bar_x[0]
+    to_bases = strip(start - link[1], band[1] - band[0]) + behind
+    return shared + to_band + parallel(to_re, to_bases)
 
 
-def test_hand_count_still_describes_the_drawing(core):
-    """The hand count holds for this drawing only: a redraw must redo it."""
+@pytest.fixture(scope="module")
+def drawn(core):
+    return x_net_of_p(wires.Layout(GDS, "tia_core"))
+
+
+def test_hand_count_still_describes_the_drawing(drawn):
+    """The hand count reads this wiring of the X net only: a redraw of another shape must redo it."""
     layout = wires.Layout(GDS, "tia_core")
-    net = layout.net_at("Metal5", db.Point(-20000, -174000))
-    q1 = next(device for device in wires.read_devices(layout) if device.model == wires.BIPOLAR and device.where == Q1P)
-    assert q1.terminals[2].net == net
-    for layer, counts in VIA_ARRAYS.items():
-        cuts = layout.shapes(net, layer)
-        arrays = [sum(1 for shape in cuts.each() if group.bbox().contains(shape.bbox().center()))
-                  for group in cuts.sized(300).merged().each()]
-        assert sorted(arrays) == counts, layer
-    for layer, boxes in STRAPS.items():
-        drawn = sorted((box.left, box.bottom, box.right, box.top)
-                       for box in (shape.bbox() for shape in layout.shapes(net, layer).merged().each()))
-        assert drawn == sorted(boxes), layer
+    net, window = drawn["net"], drawn["window"]
+    assert len(drawn["q2"]) == 2
+    assert [count for count, _ in drawn["emitter"]] == [8, 8]
+    assert sorted(count for count, _ in drawn["bases"]) == [16, 16]
+    assert [count for count, _ in drawn["rest"]] == [8]
+    re_contacts = db.Region(drawn["re_head"].polygons).bbox()
+    assert drawn["rest"][0][1].overlaps(re_contacts.enlarged(600))
+    for cut in ("Via2", "Via3", "Via4", "TopVia1"):
+        assert (layout.shapes(net, cut) & db.Region(window)).is_empty(), cut
+    metal2 = layout.shapes(net, "Metal2").merged()
+    assert metal2.count() == 1
+    # the band runs unbroken from the leg past the far base bar
+    band, leg, far = drawn["band"], drawn["leg"], drawn["bars"][-1]
+    reach = span(metal2, across(leg[0], far[2][1], (band[0] + band[1]) // 2))
+    assert reach == (leg[0], far[2][1])
+    assert drawn["link"][0] > leg[1] and drawn["bars"][0][2][0] > drawn["link"][1]
 
 
-def test_q1_emitter_of_p_against_the_hand_count(core):
-    hand = hand_count(wires.read_itf())
-    assert 10.5 < hand < 11.5
-    assert core["P"]["q1_emitter"] / hand == pytest.approx(1, abs=0.05)
+def test_q1_emitter_of_p_against_the_hand_count(core, drawn):
+    """The stand-in's square counting reads this short path above the hand count, which leaves out corners;
+    a factor of 2 either way still fails."""
+    hand = hand_count(wires.read_itf(), drawn)
+    ratio = core["P"]["q1_emitter"] / hand
+    assert 0.8 < ratio < 1.6, (core["P"]["q1_emitter"], hand)
