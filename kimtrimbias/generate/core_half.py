@@ -435,7 +435,7 @@ class Half:
         q2_ma = ma["Q2"]
         plate = (q2[-1].emitter[0], q2[0].emitter[1], q2[0].emitter[2], q2[0].emitter[3])
         rect(cell, "Metal1", *plate)
-        added = self._fill_via1(plate, [box for unit in q2 for box in unit.via1])
+        self._fill_via1(plate, [box for unit in q2 for box in unit.via1])
         self.stack("q2_e", "Metal2", "Metal4", plate, q2_ma * len(q2))
         rect(cell, "Metal5", *plate)
         cut_array(cell, "Via4", *plate)
@@ -445,7 +445,6 @@ class Half:
         for index, unit in enumerate(q2):
             self.straps.append({"name": f"q2_{index}_emitters", "kind": "emitter",
                                 "box": [round(v, 4) for v in unit.emitter], "current_ma": round(q2_ma, 5)})
-        self.q2_via1_added = added
         strap = (ring_x1 - 1.0, q2[0].base[1], 0.0, q2[0].collector[3])
         rect(cell, "TopMetal1", *strap)
         self.metal("vss_strap", "TopMetal1", [[strap[0] + 1.5, strap[1] - 0.1], [strap[0] + 1.5, strap[3] + 0.1]],
