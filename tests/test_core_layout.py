@@ -170,7 +170,7 @@ def test_straps_carry_the_plan_currents(layout, plan):
 
 @pytest.mark.parametrize("current, cuts", [(1.12, 1), (1.121, 2)])
 def test_top_via_count_just_past_its_rating(current, cuts):
-    assert core_half.cuts_for("TopVia1", current) == cuts
+    assert core_half.cuts_needed("TopVia1", current) == cuts
 
 
 # A Via1 box holds one cut from 0.29 um and two from 0.77 um.

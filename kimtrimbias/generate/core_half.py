@@ -6,7 +6,7 @@ from ..checks.current_density import LIMITS
 from ..layout import mos_row, npn_pair
 from ..layout.draw import CUT_ENCLOSURE, CUT_SIZE, CUT_SPACE, cut_array, rect, snap, via_stack
 from ..layout.guard_ring import draw_ntap_ring, draw_ring
-from ..layout.hv_mirror import _tap_strip
+from ..layout.hv_mirror import _tap_strip, cuts_fit, cuts_needed
 from ..layout.kit import DBU, USE, KitError, pcell, um
 
 GAP = 0.6             # between device outlines
@@ -102,17 +102,9 @@ def rppd(layout, params):
 
 # WIRING
 
-def cuts_for(name, current_ma):
-    return max(1, math.ceil(current_ma / (LIMITS[name]["ma_each"] * USE) - 1e-9))
-
-
 def fits(name, box):
-    size, pitch = CUT_SIZE[name], CUT_SIZE[name] + CUT_SPACE[name]
-    free_x = box[2] - box[0] - 2 * CUT_ENCLOSURE[name]
-    free_y = box[3] - box[1] - 2 * CUT_ENCLOSURE[name]
-    if free_x < size or free_y < size:
-        return 0
-    return (int((free_x - size) / pitch + 1e-9) + 1) * (int((free_y - size) / pitch + 1e-9) + 1)
+    """Cuts of one kind that a box holds, rows by columns."""
+    return cuts_fit(name, box[2] - box[0]) * cuts_fit(name, box[3] - box[1])
 
 
 def width_for(metal, current_ma, least=LINE):
@@ -165,7 +157,7 @@ class Half:
 
     def top_vias(self, name, box, current):
         """A row of TopVia1 pads along a Metal5 box, as many as the current needs."""
-        count = cuts_for("TopVia1", current)
+        count = cuts_needed("TopVia1", current)
         pitch = TOP_VIA_PAD + 0.5
         start = (box[0] + box[2]) / 2 - (count - 1) * pitch / 2
         middle = (box[1] + box[3]) / 2
