@@ -307,9 +307,10 @@ of those is not built yet.
      - The extracted column of the hand-analysis report on the redrawn core (run on commit d8bfe1f, annotated
        netlist, ideal bias, code picked by the replica's DC criterion): 32.0 to 34.8 GHz (slow_cold lowest) and
        at most 1.94 dB of peaking (passive_fast_cold), zt_trim 59.95 to 60.14 dBOhm, noise at most
-       19.7 pA/rtHz, power at most 32.3 mW, VCE at most 1.372 V. Before the redraw (run on commit b57fbf0):
-       tt 60.04 dBOhm, 22.7 GHz, 3.86 dB; slow_cold 60.31 dBOhm, 21.2 GHz, 3.29 dB. The per-node table of the
-       same report. The rows themselves wait for the block.
+       19.7 pA/rtHz over the five corners, power at most 32.3 mW, VCE at most 1.372 V. The core misses
+       20 pA/rtHz with fast devices at 85 C and 2.625 V (pending row ``missing:crossing:noise_fast_hot_hi``).
+       Before the redraw (run on commit b57fbf0): tt 60.04 dBOhm, 22.7 GHz, 3.86 dB; slow_cold 60.31 dBOhm,
+       21.2 GHz, 3.29 dB. The per-node table of the same report. The rows themselves wait for the block.
    * - R19
      - The replica halves moved out of the signal cells would carry their own wire resistance at DC, where it acts,
        while the replica already read 0.09 to 0.20 dB high, and the core benches picked the code by the core's

@@ -145,8 +145,9 @@ def replica_switch(calibrating):
 
 
 # BENCH BIAS
-# Ideal PTAT reference currents into real HV mirror diodes, the DAC as switched HV NMOS units pulling
-# vst down from vcas through RT, and the TRIM bits as ideal logic levels.
+# Ideal reference currents into real HV mirror diodes, flat over temperature, and a PTAT DAC reference;
+# the DAC as switched HV NMOS units pulling vst down from vcas through RT, and the TRIM bits as ideal
+# logic levels.
 
 def dac_units(code):
     if not isinstance(code, int) or not 0 <= code < CODES:

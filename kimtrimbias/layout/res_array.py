@@ -9,7 +9,10 @@ from .kit import DBU, USE, pcell, um
 
 # SHEET MODELS
 # Resistance of one PCell segment as the kit model computes it: sheet over the
-# effective width plus the metal-to-body resistance of both heads.
+# effective width plus the metal-to-body resistance of both heads. Extracted
+# segments carry postsim=1, which drops the heads' contact part; extraction gives
+# each head's contacts and vias to its port track instead, so the drawn resistor
+# can read above the value it was sized for.
 SHEET = {
     "rppd": {"rsh": 260.0, "dw": 0.006, "rz": 35e-6, "lmin": 0.5, "wmin": 0.5},
     "rsil": {"rsh": 7.0, "dw": 0.010, "rz": 4.5e-6, "lmin": 0.5, "wmin": 0.5},

@@ -29,7 +29,7 @@ The kit is `ihp-sg13g2` under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` fro
 |---|---|
 | `npn_pair` | two npn13G2 of Nx=4 as Nx=2 units in an ABBA row, one dummy at each end, ptap guard ring on VSS |
 | `res_array_rppd` | two 550 Ohm rppd resistors of two 2 um wide segments each, ABBA, one dummy at each end, guard ring |
-| `res_array_rsil` | two 100 Ohm rsil resistors of two 1 um wide segments each, ABBA, one dummy at each end, guard ring |
+| `res_array_rsil` | two rsil resistors of two 1 um wide segments each, 100 Ohm in the schematic; in extraction the contacts and vias of the four heads up to the Metal3 ports add to that; ABBA, one dummy at each end, guard ring |
 | `guard_ring` | closed ptap ring on VSS around an empty 20 x 20 um region |
 | `cmim_array` | four cap_cmim units of 12.91 um between VCC and VSS, 1.008 pF, ptap guard ring |
 | `hv_mirror_nmos` | the sink mirror: sg13_hv_nmos, reference 1 and one leg YA of 6 units of w=4 l=0.45 ng=2 (`core.SINK`) at 100 uA, in one row of 7, one dummy at each row end, ptap guard ring |

@@ -2,8 +2,9 @@
 # Core: hand, schematic and extracted figures
 
 Each corner runs `schematics/tia_core.spice` in the core bench of `kimtrimbias.hand.core`. The bench
-holds ideal PTAT reference currents into HV MOS mirror diodes, an ideal cascode bias, the trim DAC
-and the photodiode and load, and every half and replica half carries the wiring budget below. In
+holds ideal reference currents into HV MOS mirror diodes, flat over temperature, and a PTAT DAC
+reference. It also holds an ideal cascode bias, the trim DAC and the photodiode and load, and every
+half and replica half carries the wiring budget below. In
 the schematic column each corner's trim code is the least code whose 1 GHz transimpedance reaches
 60 dBOhm (tt 8, slow_cold 5, fast_hot 12, passive_slow_hot 1, passive_fast_cold 23), the code an ideal calibration would pick. The hand column is the nodal model of
 `kimtrimbias.hand`, with the same budget, at the operating point of the same code.
