@@ -145,9 +145,9 @@ def replica_switch(calibrating):
 
 
 # BENCH BIAS
-# Ideal reference currents into real HV mirror diodes, flat over temperature, and a PTAT DAC reference;
-# the DAC as switched HV NMOS units pulling vst down from vcas through RT, and the TRIM bits as ideal
-# logic levels.
+# Ideal reference currents into real HV mirror diodes, flat over temperature at the bias_exponent of
+# SIZES (0), and a PTAT DAC reference; the DAC as switched HV NMOS units pulling vst down from vcas
+# through RT, and the TRIM bits as ideal logic levels.
 
 def dac_units(code):
     if not isinstance(code, int) or not 0 <= code < CODES:
