@@ -11,6 +11,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ..layout.kit import LABEL_PURPOSE, LAYERS, PIN_PURPOSE, KitError, pdk_klayout_path
+from . import wide_space
 
 ROW_TOLERANCE = 0.05  # um, spread of device centres in y within one row
 RING_FILL = 0.5       # a contacted tap shape filling less of its box is taken as an open ring
@@ -56,6 +57,8 @@ CODES = {
     "vss_label": "no VSS label in the top cell, or a VSS label off its metal",
     "dummy": "row of matched devices without a shorted dummy at one end",
     "device": "device that cannot be read (terminal label, head metal, gate oxide or contact missing)",
+    "wide_space": "two Metal1 to Metal5 lines closer than the kit's wide-line space (M1.e to M5.e, M1.f to "
+                  "M5.f), one wider than the rule's width and the two side by side over more than its run",
     "kit": "npn13G2 that differs from a fresh kit PCell of its parameters within its outline (a shape missing "
            "on any layer, or extra on a layer other than metal and via), an emitter window in no npn13G2, "
            "or kit PCells that cannot be drawn",
@@ -670,6 +673,11 @@ def check(layout, top, kit=None):
     # DUMMIES
     result.rows = check_rows(geometry, devices, findings, cell)
 
+    # WIDE-LINE SPACE
+    # The kit deck checks these rules with a shielded separation, which misses a line beside a wide one.
+    for rule, message in wide_space.check(geometry.layout, geometry.top):
+        findings.append(Finding(cell, "wide_space", f"{rule}: {message}"))
+
     # KIT DEVICES
     result.kit_devices = check_kit_devices(layout, top, geometry, findings, cell, kit or KIT)
     return result
@@ -748,8 +756,8 @@ def inspect(layout, top=None, kit=None):
 def main(argv=None):
     codes = "\n".join(f"  {code:13} {meaning}" for code, meaning in CODES.items())
     parser = argparse.ArgumentParser(prog="python -m kimtrimbias.checks.rules",
-                                     description="Guard ring, VSS tie, end dummy and kit npn13G2 check of SG13G2 "
-                                                 "primitive cells.",
+                                     description="Guard ring, VSS tie, end dummy, kit npn13G2 and wide-line space "
+                                                 "check of SG13G2 primitive cells.",
                                      epilog=f"finding codes:\n{codes}",
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("gds", nargs="+", help="GDS file with one top cell")

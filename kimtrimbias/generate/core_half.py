@@ -19,6 +19,7 @@ SUPPLY_HEIGHT = 3.4   # TopMetal1 supply straps
 INP_WIDTH = 1.0
 TAP_WIDTH = 0.5       # substrate strip between row 1 and the resistor tier
 LINE = 0.6            # signal lines that carry no more than a few mA on Metal2 to Metal4
+WIDE_SPACE = 0.24     # Metal2 beside a line wider than 0.39 um over a run of more than 1.0 um (M2.e)
 RPPD = {"b": "0", "ps": "0.18u"}
 
 
@@ -30,6 +31,16 @@ class HalfError(KitError):
 
 def shift(box, dx, dy):
     return (snap(box[0] + dx), snap(box[1] + dy), snap(box[2] + dx), snap(box[3] + dy))
+
+
+def clear_of(bar, plate, space):
+    """The bar cut back on the side that faces the plate, to the space from it."""
+    x1, y1, x2, y2 = bar
+    if y2 <= plate[1]:
+        return (x1, y1, x2, min(y2, snap(plate[1] - space)))
+    if y1 >= plate[3]:
+        return (x1, max(y1, snap(plate[3] + space)), x2, y2)
+    raise HalfError("a bar beside an emitter plate is neither above nor below it")
 
 
 def grown(box, side, amount=GROWTH):
@@ -60,6 +71,8 @@ class Hbt:
         self.emitter = place(emitter)
         self.collector = grown(place(collector), "down" if flip else "up")
         self.base = grown(place(base), "up" if flip else "down")
+        # the kit's base pin sits 0.235 um from the emitter's Metal2, under the wide-line space
+        self.base_metal2 = clear_of(self.base, self.emitter, WIDE_SPACE)
         self.centre = snap((self.emitter[0] + self.emitter[2]) / 2)
         self.windows = [shift(place((b.left * DBU, b.bottom * DBU, b.right * DBU, b.top * DBU)), 0, 0)
                         for b in (s.bbox() for s in device.shapes(layout.layer(33, 0)).each())]
@@ -328,14 +341,14 @@ class Half:
         # Q3's collector and Q4's base share one Metal2 bar, which rises to the RC and RF heads.
         for bar in (q3.collector, q4.base, rc.low, rf.low):
             rect(cell, "Metal1", *bar)
-        for bar in (q3.collector, q4.base):
+        for bar in (q3.collector, q4.base_metal2):
             rect(cell, "Metal2", *bar)
             cut_array(cell, "Via1", *bar)
         cut_array(cell, "Via1", *rc.low)
         cut_array(cell, "Via1", *rf.low)
         self.via("q3_c_via1", "Via1", q3.collector, ma["Q3"])
         self.via("rc_low_via1", "Via1", rc.low, ma["RC"])
-        gy1, gy2 = max(q3.collector[1], q4.base[1]), min(q3.collector[3], q4.base[3])
+        gy1, gy2 = max(q3.collector[1], q4.base_metal2[1]), min(q3.collector[3], q4.base_metal2[3])
         if gy2 - gy1 < 0.4:
             raise HalfError("Q3's collector and Q4's base do not face each other")
         rect(cell, "Metal2", q3.collector[0], gy1, q4.base[2], gy2)
@@ -411,8 +424,8 @@ class Half:
         xb = (q2[0].base[1], snap(q2[0].base[1] + 0.4))
         for unit in q2:
             rect(cell, "Metal1", *unit.base)
-            rect(cell, "Metal2", *unit.base)
-            cut_array(cell, "Via1", *unit.base)
+            rect(cell, "Metal2", *unit.base_metal2)
+            cut_array(cell, "Via1", *unit.base_metal2)
         x_leg = (snap(q1.emitter[2] - LINE), xb[0], q1.emitter[2], q1.emitter[3])
         rect(cell, "Metal2", *x_leg)
         rect(cell, "Metal2", x_leg[0], xb[0], q2[0].base[2], xb[1])

@@ -45,6 +45,8 @@ over the reference, and `tests/test_mirror_ratio.py` holds both mirrors within 2
 - `python -m kimtrimbias.checks.current_density CELL.gds CELL.straps.json ...` measures each strap's drawn width or cut count in the GDS and compares the stated current with the SG13G2 Process Specification, Section 2.15 and Section 3.1.
 - `python -m kimtrimbias.checks.rules CELL.gds ...` fails on a guard ring that is open, missing or not on its tie net (VSS for a ptap ring, the labelled bulk net for an ntap ring around HV PMOS), and on a row of matched HBTs, resistors or HV MOS units without a shorted dummy at each end. It also compares every npn13G2 with a fresh kit PCell of the same parameters, read from the PCell variant or, where the device was flattened, from its emitter count. Within the PCell's outline every layer must hold all of the kit's shapes and, but for metals and vias, no others, so a cut in or a missing p+ ring around an HBT fails. klayout draws the kit PCells (`klayout` on PATH, or `KLAYOUT`, and `PDK_ROOT`), about two seconds for each cell that needs a PCell not yet drawn in the run; without them a cell that holds an npn13G2 fails. LVS drops shorted dummies and sees an HBT only by its emitter, base and collector, and RC extraction cannot see a ring, so this check is their only guard.
 
+  The same check fails on two Metal1 to Metal5 lines closer than the kit's wide-line space (M1.e to M5.e and M1.f to M5.f) where one of them is wider than the rule's width and the two run side by side over more than its run (`kimtrimbias.checks.wide_space`). It stands in for these rules because the kit deck that signoff runs passed `tia_core` with twelve Metal2 spaces of 0.235 um beside the emitter plates (signoff drc on commit e32fb56). The deck checks the metal against its own wide part with a shielded two-layer separation, and KLayout finds none of the twelve that way and all of them unshielded. The fault `base_space_cut` puts the Q2 base Metal2 back over the whole bar, and the check must fail it.
+
 ## Wire resistance of the HBT nets
 
 Magic gives every net that touches an npn13G2 terminal one node and no wire resistance, so in its
