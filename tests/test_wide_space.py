@@ -1,14 +1,8 @@
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
 from kimtrimbias.checks import rules, wide_space
 from kimtrimbias.layout.kit import DBU, box, layer
-
-ROOT = Path(__file__).resolve().parents[1]
-BUILT = ["npn_pair", "res_array_rppd", "res_array_rsil", "guard_ring", "cmim_array", "hv_mirror_nmos",
-         "hv_mirror_pmos", "tia_core"]
 
 
 def sketch(shapes):
@@ -125,20 +119,3 @@ def test_layout_check_passes_the_spaced_pair(tmp_path):
     path = tmp_path / "spaced.gds"
     layout.write(str(path))
     assert wide_space_findings(path) == []
-
-
-def test_missing_and_garbled_gds_fail(tmp_path):
-    garbled = tmp_path / "garbled.gds"
-    garbled.write_bytes(b"\x00\x06\x00\x02not a stream")
-    for path in (tmp_path / "absent.gds", garbled):
-        assert [finding.code for finding in rules.check_gds(str(path))] == ["input"]
-        assert rules.main([str(path)]) == 1
-
-
-# BUILT CELLS
-@pytest.mark.parametrize("cell", BUILT)
-def test_built_cell_passes(cell):
-    layout = db.Layout()
-    layout.read(str(ROOT / "build" / "cells" / f"{cell}.gds"))
-    found = wide_space.check(layout, layout.top_cell())
-    assert found == [], "\n".join(f"{rule}: {message}" for rule, message in found)

@@ -3,6 +3,7 @@ import math
 import klayout.db as db
 
 from ..checks.current_density import LIMITS
+from ..checks.wide_space import RULES as WIDE_RULES
 from ..layout import mos_row, npn_pair
 from ..layout.draw import CUT_ENCLOSURE, CUT_SIZE, CUT_SPACE, cut_array, rect, snap, via_stack
 from ..layout.guard_ring import draw_ntap_ring, draw_ring
@@ -19,7 +20,7 @@ SUPPLY_HEIGHT = 3.4   # TopMetal1 supply straps
 INP_WIDTH = 1.0
 TAP_WIDTH = 0.5       # substrate strip between row 1 and the resistor tier
 LINE = 0.6            # signal lines that carry no more than a few mA on Metal2 to Metal4
-WIDE_SPACE = 0.24     # Metal2 beside a line wider than 0.39 um over a run of more than 1.0 um (M2.e)
+_, _, WIDE_SPACE, _ = WIDE_RULES["Metal2"][0]  # M2.e
 RPPD = {"b": "0", "ps": "0.18u"}
 
 
